@@ -1,0 +1,334 @@
+//! Turns a solved (or greedy) model into drawn rectangles on the kit's layers,
+//! on top of the template's background: rails, wells, implants, markers.
+use crate::model::{GeometryVars, LiRole, Topology, Column};
+use crate::netlist::{Dir, Kind, Netlist};
+use crate::rules::{Rules, Template, GRID_NM};
+use crate::error::Result;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Layer {
+    Nwell,
+    Diff,
+    Tap,
+    Poly,
+    Licon,
+    Li1,
+    Mcon,
+    Met1,
+    Nsdm,
+    Psdm,
+    Hvtp,
+    Npc,
+    AreaidSc,
+    Boundary,
+}
+
+impl Layer {
+    /// GDS layer/datatype of the drawing.
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Nwell => (64, 20),
+            Layer::Diff => (65, 20),
+            Layer::Tap => (65, 44),
+            Layer::Poly => (66, 20),
+            Layer::Licon => (66, 44),
+            Layer::Li1 => (67, 20),
+            Layer::Mcon => (67, 44),
+            Layer::Met1 => (68, 20),
+            Layer::Nsdm => (93, 44),
+            Layer::Psdm => (94, 20),
+            Layer::Hvtp => (78, 44),
+            Layer::Npc => (95, 20),
+            Layer::AreaidSc => (81, 4),
+            Layer::Boundary => (235, 4),
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+    pub fn w(&self) -> i64 {
+        self.x1 - self.x0
+    }
+    pub fn h(&self) -> i64 {
+        self.y1 - self.y0
+    }
+    pub fn contains(&self, o: &Rect) -> bool {
+        self.x0 <= o.x0 && self.y0 <= o.y0 && self.x1 >= o.x1 && self.y1 >= o.y1
+    }
+    pub fn overlaps(&self, o: &Rect) -> bool {
+        self.x0 < o.x1 && o.x0 < self.x1 && self.y0 < o.y1 && o.y0 < self.y1
+    }
+    pub fn square(cx: i64, cy: i64, half: i64) -> Rect {
+        Rect::new(cx - half, cy - half, cx + half, cy + half)
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+    /// p-type diffusion (decides ndiff/pdiff and the implant in the .mag view)
+    pub ptype: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub dir: Dir,
+    pub layer: Layer,
+    pub rects: Vec<Rect>,
+    /// where the text label goes
+    pub label_at: (i64, i64),
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CellClass {
+    Core,
+    WellTap,
+    Spacer,
+}
+
+#[derive(Clone, Debug)]
+pub struct CellLayout {
+    pub name: String,
+    pub class: CellClass,
+    pub width: i64,
+    pub height: i64,
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+}
+
+impl CellLayout {
+    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(|s| s.to_string()), ptype: false });
+    }
+    fn add_p(&mut self, layer: Layer, rect: Rect, net: Option<&str>, ptype: bool) {
+        self.shapes.push(Shape { layer, rect, net: net.map(|s| s.to_string()), ptype });
+    }
+    pub fn rects(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
+        self.shapes.iter().filter(move |s| s.layer == layer)
+    }
+}
+
+/// Rails, wells, implants and markers every cell of the row carries.
+pub fn background(name: &str, class: CellClass, width: i64, t: &Template, r: &Rules) -> Result<CellLayout> {
+    let h = t.row_h;
+    let mut c = CellLayout { name: name.to_string(), class, width, height: h, shapes: vec![], pins: vec![] };
+    let m1 = t.rail_m1_w / 2;
+    let li = t.rail_li_w / 2;
+    let ct = r.nm("ct.1")? / 2;
+    for (net, y) in [("VGND", 0), ("VPWR", h)] {
+        c.add(Layer::Met1, Rect::new(0, y - m1, width, y + m1), Some(net));
+        c.add(Layer::Li1, Rect::new(0, y - li, width, y + li), Some(net));
+        let mut x = t.rail_mcon_offset;
+        while x + ct <= width {
+            c.add(Layer::Mcon, Rect::square(x, y, ct), Some(net));
+            x += t.rail_mcon_pitch;
+        }
+        let dir = if net == "VPWR" { Dir::Power } else { Dir::Ground };
+        c.pins.push(Pin { name: net.into(), dir, layer: Layer::Met1, rects: vec![Rect::new(0, y - m1, width, y + m1)], label_at: (width / 2 / GRID_NM * GRID_NM, y) });
+    }
+    let ov = t.nwell_overhang;
+    let nwell = Rect::new(-ov, t.nwell_y, width + ov, h + ov);
+    c.add(Layer::Nwell, nwell, Some("VPB"));
+    c.add(Layer::Hvtp, Rect::new(0, t.hvtp_y, width, h), None);
+    if class == CellClass::WellTap {
+        // implant islands over the taps, with necks of full implant width between them
+        c.add(Layer::Psdm, Rect::new(0, 0, width, t.tap_psdm_top), None);
+        c.add(Layer::Nsdm, Rect::new(0, t.tap_psdm_top, width, t.implant_y), None);
+        c.add(Layer::Psdm, Rect::new(0, t.implant_y, width, t.tap_nsdm_bottom), None);
+        c.add(Layer::Nsdm, Rect::new(0, t.tap_nsdm_bottom, width, h), None);
+    } else {
+        c.add(Layer::Nsdm, Rect::new(0, 0, width, t.implant_y), None);
+        c.add(Layer::Psdm, Rect::new(0, t.implant_y, width, h), None);
+    }
+    c.add(Layer::AreaidSc, Rect::new(0, 0, width, h), None);
+    c.add(Layer::Boundary, Rect::new(0, 0, width, h), None);
+    if class != CellClass::WellTap {
+        // body pins: the nwell and the substrate are separate nets until a tap joins them
+        let mid = (width / 2) / GRID_NM * GRID_NM;
+        c.pins.push(Pin { name: "VPB".into(), dir: Dir::Power, layer: Layer::Nwell, rects: vec![nwell], label_at: (mid, (t.nwell_y + h) / 2 / GRID_NM * GRID_NM) });
+        c.pins.push(Pin { name: "VNB".into(), dir: Dir::Ground, layer: Layer::Nsdm, rects: vec![Rect::new(0, 0, width, t.nwell_y)], label_at: (mid, t.rail_m1_w / 2 + GRID_NM * 10) });
+    }
+    Ok(c)
+}
+
+/// The tap cell: a ptap under VGND and an ntap under VPWR, each strapped to its rail.
+pub fn tap_cell(name: &str, t: &Template, r: &Rules) -> Result<CellLayout> {
+    let w = t.site_w;
+    let mut c = background(name, CellClass::WellTap, w, t, r)?;
+    let half = r.nm("licon.1")? / 2;
+    let enc = r.nm("licon.7")?;
+    let li5 = r.nm("li.5")?;
+    let cx = (t.tap_x.0 + t.tap_x.1) / 2;
+    let (p0, p1) = t.tap_ptap;
+    let (n0, n1) = t.tap_ntap;
+    c.add_p(Layer::Tap, Rect::new(t.tap_x.0, p0, t.tap_x.1, p1), Some("VGND"), true);
+    c.add_p(Layer::Tap, Rect::new(t.tap_x.0, n0, t.tap_x.1, n1), Some("VPWR"), false);
+    // licon.7: the tap encloses its contact by licon.7 on the rail-facing ends
+    let py = p0 + enc + half;
+    let ny = n1 - enc - half;
+    c.add(Layer::Licon, Rect::square(cx, py, half), Some("VGND"));
+    c.add(Layer::Licon, Rect::square(cx, ny, half), Some("VPWR"));
+    let li = r.nm("li.1")? / 2;
+    c.add(Layer::Li1, Rect::new(cx - li, 0, cx + li, py + half + li5), Some("VGND"));
+    c.add(Layer::Li1, Rect::new(cx - li, ny - half - li5, cx + li, t.row_h), Some("VPWR"));
+    Ok(c)
+}
+
+fn nm(v: i64) -> i64 {
+    v * GRID_NM
+}
+
+/// A logic cell from its topology and solved geometry (`values` in model units).
+pub fn logic_cell(
+    net: &Netlist,
+    cols: &[Column],
+    topo: &Topology,
+    gv: &GeometryVars,
+    values: &[i64],
+    t: &Template,
+    r: &Rules,
+) -> Result<CellLayout> {
+    let v = |x: usize| nm(values[x]);
+    let width = v(gv.width);
+    let mut c = background(&net.name, CellClass::Core, width, t, r)?;
+    let n = topo.slots.len();
+    let hl = t.gate_l / 2;
+    let half = r.nm("licon.1")? / 2;
+    let dev = |k: usize, row: usize| &net.devices[if row == 0 { cols[topo.slots[k]].n } else { cols[topo.slots[k]].p }];
+    // gates and their poly pads, licons and npc
+    let poly_lo = t.ndiff_bottom - r.nm("poly.8")?;
+    let poly_hi = t.pdiff_top + r.nm("poly.8")?;
+    let mut npcs: Vec<Rect> = Vec::new();
+    for k in 0..n {
+        let gx = v(gv.gate_x[k]);
+        let gnet = cols[topo.slots[k]].gate.as_str();
+        c.add(Layer::Poly, Rect::new(gx - hl, poly_lo, gx + hl, poly_hi), Some(gnet));
+        let py = t.li_y_offset + values[gv.poly_track[k]] * t.li_y_pitch;
+        let wide = values[gv.poly_pad_wide[k].var] != 0;
+        let (ex, ey) = if wide { (r.nm("licon.8a")?, r.nm("licon.8")?) } else { (r.nm("licon.8")?, r.nm("licon.8a")?) };
+        c.add(Layer::Poly, Rect::new(gx - half - ex, py - half - ey, gx + half + ex, py + half + ey), Some(gnet));
+        c.add(Layer::Licon, Rect::square(gx, py, half), Some(gnet));
+        npcs.push(Rect::square(gx, py, half + r.nm("licon.15")?));
+    }
+    // npc of neighbouring contacts on one track is drawn as one piece (npc.2)
+    npcs.sort();
+    let gap = r.nm("npc.2")?;
+    let mut merged: Vec<Rect> = Vec::new();
+    for q in npcs {
+        if let Some(last) = merged.last_mut() {
+            if last.y0 == q.y0 && q.x0 - last.x1 < gap {
+                last.x1 = last.x1.max(q.x1);
+                continue;
+            }
+        }
+        merged.push(q);
+    }
+    for q in merged {
+        c.add(Layer::Npc, q, None);
+    }
+    // diffusion: each slot's own width, split between neighbours at the contact or midway
+    for p in &gv.pieces {
+        let row = p.row;
+        for k in p.first..=p.last {
+            let x0 = if k == p.first {
+                v(p.left)
+            } else {
+                let mid = (v(gv.gate_x[k - 1]) + v(gv.gate_x[k])) / 2;
+                gv.contacts.iter().find(|ct| ct.row == row && ct.boundary == k && ct.side == 0).map(|ct| v(ct.x)).unwrap_or(mid)
+            };
+            let x1 = if k == p.last {
+                v(p.right)
+            } else {
+                let mid = (v(gv.gate_x[k]) + v(gv.gate_x[k + 1])) / 2;
+                gv.contacts.iter().find(|ct| ct.row == row && ct.boundary == k + 1 && ct.side == 0).map(|ct| v(ct.x)).unwrap_or(mid)
+            };
+            let w = dev(k, row).w_nm;
+            let (y0, y1) = if row == 0 { (t.ndiff_bottom, t.ndiff_bottom + w) } else { (t.pdiff_top - w, t.pdiff_top) };
+            c.add_p(Layer::Diff, Rect::new(x0 / GRID_NM * GRID_NM, y0, x1 / GRID_NM * GRID_NM, y1), None, dev(k, row).kind == Kind::P);
+        }
+    }
+    for ct in &gv.contacts {
+        c.add(Layer::Licon, Rect::square(v(ct.x), ct.y_nm, half), Some(&ct.net));
+    }
+    // li1 (rails come with the background)
+    let mut pin_rects: std::collections::BTreeMap<String, Vec<Rect>> = Default::default();
+    for s in &gv.li {
+        if s.role == LiRole::Rail {
+            continue;
+        }
+        let rect = Rect::new(v(s.rect.l), v(s.rect.b), v(s.rect.r), v(s.rect.t));
+        c.add(Layer::Li1, rect, Some(&s.net));
+        if net.pin(&s.net).map(|p| matches!(p.dir, Dir::Input | Dir::Output)).unwrap_or(false) {
+            pin_rects.entry(s.net.clone()).or_default().push(rect);
+        }
+    }
+    for p in &net.pins {
+        if !matches!(p.dir, Dir::Input | Dir::Output) {
+            continue;
+        }
+        let rects = pin_rects.get(&p.name).cloned().unwrap_or_default();
+        let xt = t.li_x_offset + values[gv.pin_track[&p.name]] * t.li_x_pitch;
+        // the label sits on the access point: the track crossing inside the pin
+        let yt = rects
+            .iter()
+            .flat_map(|q| {
+                let mut ys = vec![];
+                let mut y = t.li_y_offset;
+                while y < t.row_h {
+                    if q.contains(&Rect::square(xt, y, half)) {
+                        ys.push(y);
+                    }
+                    y += t.li_y_pitch;
+                }
+                ys
+            })
+            .next()
+            .unwrap_or(t.li_y_offset);
+        c.pins.push(Pin { name: p.name.clone(), dir: p.dir, layer: Layer::Li1, rects, label_at: (xt, yt) });
+    }
+    c.shapes.sort();
+    Ok(c)
+}
+
+/// Diffusion and li1 capacitance of one net, from the drawn shapes (aF).
+pub fn net_cap_af(c: &CellLayout, net: &str, par: &crate::rules::Parasitics, poly_lines: bool) -> f64 {
+    let _ = poly_lines;
+    let um = |v: i64| v as f64 / 1000.0;
+    let mut cap = 0.0;
+    for s in &c.shapes {
+        if s.net.as_deref() == Some(net) && s.layer == Layer::Li1 {
+            cap += par.c_li_area * um(s.rect.w()) * um(s.rect.h()) + par.c_li_perim * 2.0 * (um(s.rect.w()) + um(s.rect.h()));
+        }
+    }
+    // diffusion of the net: the parts of diffusion rects between the gates that hold its contacts
+    let contacts: Vec<&Shape> = c.shapes.iter().filter(|s| s.layer == Layer::Licon && s.net.as_deref() == Some(net)).collect();
+    let gates: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == Layer::Poly && s.rect.h() > 1000).map(|s| s.rect).collect();
+    for d in c.shapes.iter().filter(|s| s.layer == Layer::Diff) {
+        for ct in &contacts {
+            if !d.rect.contains(&ct.rect) {
+                continue;
+            }
+            // the region runs from the nearest gate (or diff end) on each side of the contact
+            let cx = (ct.rect.x0 + ct.rect.x1) / 2;
+            let left = gates.iter().filter(|g| g.x1 <= cx && g.x1 > d.rect.x0).map(|g| g.x1).max().unwrap_or(d.rect.x0);
+            let right = gates.iter().filter(|g| g.x0 >= cx && g.x0 < d.rect.x1).map(|g| g.x0).min().unwrap_or(d.rect.x1);
+            let cj = if d.ptype { par.cj_p_area } else { par.cj_n_area };
+            cap += cj * um(right - left) * um(d.rect.h()) + par.cj_perim * 2.0 * um(right - left);
+        }
+    }
+    cap
+}

@@ -1,0 +1,100 @@
+//! LEF view (lef21): our SITEs and one MACRO per cell, pins on li1 and the met1 rails.
+use crate::error::{Error, Result};
+use crate::geometry::{CellClass, CellLayout, Layer, Rect};
+use crate::netlist::Dir;
+use crate::rules::Template;
+use lef21::*;
+use std::path::Path;
+
+fn dec(nm: i64) -> LefDecimal {
+    LefDecimal::new(nm, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
+}
+
+fn layer_name(l: Layer, pin: &str) -> &'static str {
+    match (l, pin) {
+        (_, "VNB") => "pwell",
+        (Layer::Nwell, _) => "nwell",
+        (Layer::Met1, _) => "met1",
+        _ => "li1",
+    }
+}
+
+fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries { layer_name: layer.into(), geometries: rects.iter().map(rect).collect(), ..Default::default() }
+}
+
+pub fn sites(t: &Template) -> Vec<LefSite> {
+    let site = |name: &str, h: i64| LefSite {
+        name: name.into(),
+        class: LefSiteClass::Core,
+        size: (dec(t.site_w), dec(h)),
+        symmetry: Some(vec![LefSymmetry::Y]),
+        row_pattern: Default::default(),
+    };
+    vec![site(&t.site_name, t.row_h), site(&t.dbl_site_name, t.dbl_row_h)]
+}
+
+pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
+    let mut m = LefMacro::new(c.name.clone());
+    m.class = Some(LefMacroClass::Core {
+        tp: match c.class {
+            CellClass::Core => None,
+            CellClass::WellTap => Some(LefCoreClassType::WellTap),
+            CellClass::Spacer => Some(LefCoreClassType::Spacer),
+        },
+    });
+    m.foreign = Some(LefForeign { cell_name: c.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: Default::default() });
+    m.origin = Some(LefPoint::new(dec(0), dec(0)));
+    m.size = Some((dec(c.width), dec(c.height)));
+    m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    m.site = Some(t.site_name.clone());
+    let mut pin_li: Vec<Rect> = Vec::new();
+    for p in &c.pins {
+        let (direction, use_) = match p.dir {
+            Dir::Input => (LefPinDirection::Input, LefPinUse::Signal),
+            Dir::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+            Dir::Power => (LefPinDirection::Inout, LefPinUse::Power),
+            Dir::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
+        };
+        let shape = if p.layer == Layer::Met1 { Some(LefPinShape::Abutment) } else { None };
+        if p.layer == Layer::Li1 {
+            pin_li.extend(p.rects.iter().copied());
+        }
+        m.pins.push(LefPin {
+            name: p.name.clone(),
+            ports: vec![LefPort { class: None, layers: vec![geometries(layer_name(p.layer, &p.name), &p.rects)] }],
+            direction: Some(direction),
+            use_: Some(use_),
+            shape,
+            ..Default::default()
+        });
+    }
+    // everything on li1 that is not a signal pin blocks the router: straps, rails, inner nets
+    let mut obs: Vec<Rect> = c.rects(Layer::Li1).map(|s| s.rect).filter(|r| !pin_li.contains(r)).collect();
+    obs.sort();
+    obs.dedup();
+    if !obs.is_empty() {
+        m.obs.push(geometries("li1", &obs));
+    }
+    m
+}
+
+pub fn library(cells: &[&CellLayout], t: &Template) -> LefLibrary {
+    let mut lib = LefLibrary::new();
+    lib.version = Some(LefDecimal::new(58, 1));
+    lib.bus_bit_chars = Some(('[', ']'));
+    lib.divider_char = Some('/');
+    lib.sites = sites(t);
+    lib.macros = cells.iter().map(|c| cell_macro(c, t)).collect();
+    lib
+}
+
+pub fn write(path: &Path, cells: &[&CellLayout], t: &Template) -> Result<()> {
+    let text = library(cells, t).to_string().map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e:?}")))?;
+    let tmp = path.with_extension("lef.part");
+    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e}")))
+}

@@ -1,0 +1,282 @@
+//! Reads a cell's transistor netlist: the hand-written CDL schematic (one .subckt).
+use crate::error::{Error, Result};
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Kind {
+    N,
+    P,
+}
+
+/// The devices the library may use, with the widths (nm) each model name covers; anything
+/// else is refused. The kit names an nfet_01v8 narrower than 0.42 um inside
+/// areaid.standardc `special_nfet_01v8` (its own model card and LVS class).
+pub const DEVICES: &[(&str, Kind, i64, i64)] = &[
+    ("sky130_fd_pr__nfet_01v8", Kind::N, 420, i64::MAX),
+    ("sky130_fd_pr__special_nfet_01v8", Kind::N, 360, 419),
+    ("sky130_fd_pr__pfet_01v8_hvt", Kind::P, 420, i64::MAX),
+];
+
+#[derive(Clone, Debug)]
+pub struct Device {
+    pub name: String,
+    pub kind: Kind,
+    pub model: String,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub body: String,
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub line: usize,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Dir {
+    Input,
+    Output,
+    Power,
+    Ground,
+}
+
+#[derive(Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub dir: Dir,
+}
+
+#[derive(Clone, Debug)]
+pub struct Netlist {
+    pub file: PathBuf,
+    pub name: String,
+    pub subckt_line: usize,
+    pub pins: Vec<Pin>,
+    pub devices: Vec<Device>,
+}
+
+pub const POWER_NETS: &[&str] = &["VPWR", "VPB"];
+pub const GROUND_NETS: &[&str] = &["VGND", "VNB"];
+
+impl Netlist {
+    pub fn is_supply(net: &str) -> bool {
+        POWER_NETS.contains(&net) || GROUND_NETS.contains(&net)
+    }
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|p| p.name == name)
+    }
+}
+
+/// Parses a length such as `0.36`, `0.36u` or `360n` into nanometres.
+fn parse_len(text: &str) -> Option<i64> {
+    let t = text.trim().to_ascii_lowercase();
+    let (num, scale) = if let Some(v) = t.strip_suffix('u') {
+        (v, 1000.0)
+    } else if let Some(v) = t.strip_suffix('n') {
+        (v, 1.0)
+    } else {
+        (t.as_str(), 1000.0) // the kit's models run with scale=1e-6: bare numbers are um
+    };
+    let v: f64 = num.parse().ok()?;
+    let nm = v * scale;
+    if !(nm > 0.0) || (nm - nm.round()).abs() > 1e-6 {
+        return None;
+    }
+    Some(nm.round() as i64)
+}
+
+/// Joins '+' continuation lines, keeping the number of the first physical line.
+fn logical_lines(text: &str) -> Vec<(usize, String)> {
+    let mut out: Vec<(usize, String)> = Vec::new();
+    for (i, raw) in text.lines().enumerate() {
+        let line = raw.trim_end();
+        if let Some(rest) = line.trim_start().strip_prefix('+') {
+            if let Some(last) = out.last_mut() {
+                last.1.push(' ');
+                last.1.push_str(rest);
+                continue;
+            }
+        }
+        out.push((i + 1, line.to_string()));
+    }
+    out
+}
+
+pub fn read(path: &Path) -> Result<Netlist> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| Error::at(path, 0, format!("cannot read netlist: {e}")))?;
+    parse(path, &text)
+}
+
+pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
+    let mut name: Option<(String, usize)> = None;
+    let mut pins: Vec<String> = Vec::new();
+    let mut pininfo: Vec<(String, Dir)> = Vec::new();
+    let mut devices = Vec::new();
+    let mut ended = false;
+    for (ln, line) in logical_lines(text) {
+        let t = line.trim();
+        if t.is_empty() {
+            continue;
+        }
+        if let Some(info) = t.strip_prefix("*.PININFO").or_else(|| t.strip_prefix("*.pininfo")) {
+            for item in info.split_whitespace() {
+                let (pin, d) = item.split_once(':').ok_or_else(|| {
+                    Error::at(path, ln, format!("malformed PININFO entry '{item}' (want NAME:I|O|P|G)"))
+                })?;
+                let dir = match d {
+                    "I" => Dir::Input,
+                    "O" => Dir::Output,
+                    "P" => Dir::Power,
+                    "G" => Dir::Ground,
+                    _ => return Err(Error::at(path, ln, format!("unknown pin direction '{d}' for {pin}"))),
+                };
+                pininfo.push((pin.to_string(), dir));
+            }
+            continue;
+        }
+        if t.starts_with('*') {
+            continue;
+        }
+        let words: Vec<&str> = t.split_whitespace().collect();
+        let head = words[0].to_ascii_lowercase();
+        if head == ".subckt" {
+            if name.is_some() {
+                return Err(Error::at(path, ln, "a second .subckt: one cell per netlist"));
+            }
+            if words.len() < 2 {
+                return Err(Error::at(path, ln, ".subckt without a name"));
+            }
+            name = Some((words[1].to_string(), ln));
+            pins = words[2..].iter().map(|s| s.to_string()).collect();
+            continue;
+        }
+        if head == ".ends" {
+            if name.is_none() {
+                return Err(Error::at(path, ln, ".ends without .subckt"));
+            }
+            ended = true;
+            continue;
+        }
+        if head.starts_with('.') {
+            return Err(Error::at(path, ln, format!("unsupported directive '{}'", words[0])));
+        }
+        if name.is_none() || ended {
+            return Err(Error::at(path, ln, "device outside .subckt ... .ends"));
+        }
+        let first = head.chars().next().unwrap();
+        if first != 'x' && first != 'm' {
+            return Err(Error::at(path, ln, format!("'{}' is not a transistor (X or M line)", words[0])));
+        }
+        let positional: Vec<&str> = words[1..].iter().copied().filter(|w| !w.contains('=')).collect();
+        if positional.len() != 5 {
+            return Err(Error::at(
+                path,
+                ln,
+                format!("transistor '{}' needs drain gate source body model, found {} fields", words[0], positional.len()),
+            ));
+        }
+        let model = positional[4];
+        let (kind, wlo, whi) = DEVICES
+            .iter()
+            .find(|(m, ..)| *m == model)
+            .map(|(_, k, lo, hi)| (*k, *lo, *hi))
+            .ok_or_else(|| {
+                let known: Vec<&str> = DEVICES.iter().map(|(m, ..)| *m).collect();
+                Error::at(path, ln, format!("unknown device '{model}' (known: {})", known.join(", ")))
+            })?;
+        let (mut w, mut l) = (None, None);
+        for p in words[1..].iter().filter(|w| w.contains('=')) {
+            let (k, v) = p.split_once('=').unwrap();
+            match k.to_ascii_lowercase().as_str() {
+                "w" => w = Some(parse_len(v).ok_or_else(|| Error::at(path, ln, format!("bad width '{v}'")))?),
+                "l" => l = Some(parse_len(v).ok_or_else(|| Error::at(path, ln, format!("bad length '{v}'")))?),
+                "m" | "mult" | "nf" if v.trim() == "1" => {}
+                _ => return Err(Error::at(path, ln, format!("unsupported parameter '{p}'"))),
+            }
+        }
+        let w_nm = w.ok_or_else(|| Error::at(path, ln, format!("'{}' has no w=", words[0])))?;
+        let l_nm = l.ok_or_else(|| Error::at(path, ln, format!("'{}' has no l=", words[0])))?;
+        if w_nm < wlo || w_nm > whi {
+            let other: Vec<&str> = DEVICES.iter().filter(|d| d.1 == kind && w_nm >= d.2 && w_nm <= d.3).map(|d| d.0).collect();
+            return Err(Error::at(path, ln, format!("{model} does not cover w={} um{}", w_nm as f64 / 1000.0,
+                other.first().map(|o| format!(" (the kit calls this width {o})")).unwrap_or_default())));
+        }
+        devices.push(Device {
+            name: words[0].to_string(),
+            kind,
+            model: model.to_string(),
+            drain: positional[0].to_string(),
+            gate: positional[1].to_string(),
+            source: positional[2].to_string(),
+            body: positional[3].to_string(),
+            w_nm,
+            l_nm,
+            line: ln,
+        });
+    }
+    let (name, subckt_line) = name.ok_or_else(|| Error::at(path, 1, "no .subckt in netlist"))?;
+    if !ended {
+        return Err(Error::at(path, subckt_line, format!(".subckt {name} has no .ends")));
+    }
+    let mut out_pins = Vec::new();
+    for p in &pins {
+        let dir = if let Some((_, d)) = pininfo.iter().find(|(n, _)| n == p) {
+            *d
+        } else if POWER_NETS.contains(&p.as_str()) {
+            Dir::Power
+        } else if GROUND_NETS.contains(&p.as_str()) {
+            Dir::Ground
+        } else if devices.iter().any(|d| d.drain == *p || d.source == *p) {
+            Dir::Output
+        } else {
+            Dir::Input
+        };
+        out_pins.push(Pin { name: p.clone(), dir });
+    }
+    for d in &devices {
+        let want = if d.kind == Kind::N { "VNB" } else { "VPB" };
+        if d.body != want {
+            return Err(Error::at(path, d.line, format!("{} body is {}; this template ties it to {want}", d.name, d.body)));
+        }
+        for net in [&d.drain, &d.gate, &d.source] {
+            if !pins.contains(net) && Netlist::is_supply(net) {
+                return Err(Error::at(path, d.line, format!("supply net {net} used but not a pin of {name}")));
+            }
+        }
+    }
+    Ok(Netlist { file: path.to_path_buf(), name, subckt_line, pins: out_pins, devices })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn p(text: &str) -> Result<Netlist> {
+        parse(Path::new("t.cdl"), text)
+    }
+    #[test]
+    fn reads_an_inverter() {
+        let n = p(".subckt inv A Y VPWR VGND VPB VNB\nXN Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n\
+                   XP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55\n+ l=0.15\n.ends\n")
+            .unwrap();
+        assert_eq!(n.devices.len(), 2);
+        assert_eq!(n.devices[1].w_nm, 550);
+        assert_eq!(n.pin("Y").unwrap().dir, Dir::Output);
+        assert_eq!(n.pin("A").unwrap().dir, Dir::Input);
+    }
+    #[test]
+    fn unknown_device_names_the_line() {
+        let e = p(".subckt inv A Y VPWR VGND VPB VNB\n\nXN Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.36 l=0.5\n.ends\n")
+            .unwrap_err();
+        assert_eq!(e.line, 3);
+        assert!(e.msg.contains("unknown device"));
+    }
+    #[test]
+    fn malformed_line_names_the_line() {
+        let e = p(".subckt inv A Y VPWR VGND VPB VNB\nXN Y A VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n").unwrap_err();
+        assert_eq!(e.line, 2);
+        let e = p(".subckt inv A Y VPWR VGND VPB VNB\nXN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=0.15\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("bad width"));
+        let e = p(".subckt inv A Y\n").unwrap_err();
+        assert_eq!(e.line, 1);
+    }
+}
