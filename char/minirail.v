@@ -15,7 +15,7 @@ module minirail__inv_1 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (89, 45);
+    (A => Y) = (97, 49);
   endspecify
 endmodule
 `endcelldefine

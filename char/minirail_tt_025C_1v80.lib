@@ -1,6 +1,6 @@
 /* minirail_tt_025C_1v80: minirail 7-track (2.38 um) low-energy cells, sky130A.
    Characterized with ngspice (char/characterize.py), tt, 25 C, 1.8 V.
-   Netlists: ../cells/inv_1/inv_1.cdl
+   Netlists: ../pex/inv_1/minirail__inv_1.pex.spice
    Slew 20-80 %, delay 50 %, internal power in pJ (load C*V^2 excluded). */
 library (minirail_tt_025C_1v80) {
   technology (cmos);
@@ -56,14 +56,14 @@ library (minirail_tt_025C_1v80) {
   cell (minirail__inv_1) {
     area : 3.2844;
     cell_footprint : "minirail__inv";
-    cell_leakage_power : 8.864894e-07;
+    cell_leakage_power : 8.693695e-07;
     leakage_power () {
       when : "!A";
-      value : 9.435766e-08;
+      value : 7.712968e-08;
     }
     leakage_power () {
       when : "A";
-      value : 1.678621e-06;
+      value : 1.661609e-06;
     }
     pg_pin (VPWR) {
         pg_type : primary_power;
@@ -87,9 +87,9 @@ library (minirail_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00120826;
-      rise_capacitance : 0.00120843;
-      fall_capacitance : 0.0012081;
+      capacitance : 0.00155693;
+      rise_capacitance : 0.00155698;
+      fall_capacitance : 0.00155688;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -98,7 +98,7 @@ library (minirail_tt_025C_1v80) {
       direction : output;
       function : "!A";
       max_capacitance : 0.02;
-      max_transition : 0.364031;
+      max_transition : 0.37311;
       power_down_function : "!VPWR + VGND";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -108,54 +108,54 @@ library (minirail_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (del_5x5) {
             values ( \
-            "0.0191839, 0.0388731, 0.0761082, 0.137123, 0.258574", \
-            "0.0328983, 0.0518023, 0.089069, 0.150421, 0.272226", \
-            "0.0531108, 0.0798524, 0.116826, 0.177999, 0.299919", \
-            "0.0871342, 0.132762, 0.186425, 0.248939, 0.370404", \
-            "0.129886, 0.196022, 0.276309, 0.363821, 0.489502" );
+            "0.0279739, 0.0472705, 0.0844001, 0.145412, 0.266876", \
+            "0.0410809, 0.0599663, 0.0972408, 0.158618, 0.280464", \
+            "0.0664471, 0.0880499, 0.124834, 0.186071, 0.30806", \
+            "0.109439, 0.146507, 0.195431, 0.256859, 0.378408", \
+            "0.161402, 0.216223, 0.289517, 0.373115, 0.4974" );
         }
         rise_transition (del_5x5) {
             values ( \
-            "0.0141179, 0.0398241, 0.0912511, 0.176967, 0.348402", \
-            "0.0168066, 0.0398244, 0.0912513, 0.176968, 0.348402", \
-            "0.0289814, 0.0474391, 0.0919736, 0.176968, 0.348402", \
-            "0.0501714, 0.0789885, 0.114828, 0.184011, 0.348402", \
-            "0.0748438, 0.119162, 0.169159, 0.227306, 0.364031" );
+            "0.0245154, 0.0502226, 0.101652, 0.187369, 0.358804", \
+            "0.0251735, 0.0502254, 0.101653, 0.18737, 0.358804", \
+            "0.0372247, 0.055367, 0.101887, 0.18737, 0.358804", \
+            "0.0640388, 0.0872089, 0.122143, 0.193199, 0.358804", \
+            "0.0963186, 0.131509, 0.176971, 0.234415, 0.37311" );
         }
         cell_fall (del_5x5) {
             values ( \
-            "0.0108444, 0.0190795, 0.0347309, 0.0605624, 0.112114", \
-            "0.0172207, 0.0292383, 0.0453709, 0.0712844, 0.122891", \
-            "0.0211871, 0.0409132, 0.0650958, 0.0930186, 0.144575", \
-            "0.0199558, 0.052262, 0.091838, 0.136442, 0.199295", \
-            "0.00763701, 0.0544226, 0.111842, 0.176475, 0.266852" );
+            "0.0147579, 0.0227701, 0.0383789, 0.0642055, 0.115757", \
+            "0.0234389, 0.0332988, 0.0490087, 0.0749181, 0.126529", \
+            "0.0311211, 0.0473074, 0.0694947, 0.0966208, 0.148197", \
+            "0.0359109, 0.0624672, 0.0987513, 0.141497, 0.202999", \
+            "0.0305126, 0.0690052, 0.121673, 0.183593, 0.27199" );
         }
         fall_transition (del_5x5) {
             values ( \
-            "0.00541067, 0.0154327, 0.0354739, 0.0688893, 0.135726", \
-            "0.010749, 0.0188126, 0.0360328, 0.0688892, 0.135727", \
-            "0.0191689, 0.0314675, 0.0472522, 0.073405, 0.135814", \
-            "0.0349672, 0.0547866, 0.0790143, 0.107284, 0.155228", \
-            "0.0561721, 0.0846194, 0.119134, 0.158475, 0.215269" );
+            "0.00944776, 0.0194742, 0.0395186, 0.0729352, 0.139773", \
+            "0.0142762, 0.0218183, 0.0397974, 0.0729364, 0.139773", \
+            "0.0246856, 0.0349677, 0.0498698, 0.076816, 0.1398", \
+            "0.0440114, 0.0603017, 0.0827102, 0.110014, 0.158285", \
+            "0.0691851, 0.0925774, 0.124381, 0.162248, 0.21801" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (pwr_5x5) {
             values ( \
-            "0.00283361, 0.00304584, 0.00316531, 0.00322038, 0.00325169", \
-            "0.00272204, 0.00283867, 0.00297402, 0.00308255, 0.00316733", \
-            "0.00273749, 0.00277725, 0.00285364, 0.0029467, 0.00305398", \
-            "0.00289135, 0.00285252, 0.00284671, 0.00287407, 0.00293941", \
-            "0.00323209, 0.00310822, 0.00301629, 0.00296356, 0.00294778" );
+            "0.00441424, 0.00456865, 0.0046728, 0.00472694, 0.00475968", \
+            "0.00421894, 0.00432935, 0.00446399, 0.00457557, 0.00466575", \
+            "0.00418895, 0.00423741, 0.00432073, 0.00442135, 0.00453835", \
+            "0.00430168, 0.00428432, 0.0042913, 0.00432784, 0.00440398", \
+            "0.00459739, 0.00451504, 0.00444324, 0.00440239, 0.00439763" );
         }
         fall_power (pwr_5x5) {
             values ( \
-            "-0.00109449, -9.423861e-04, -8.863031e-04, -8.657516e-04, -8.553038e-04", \
-            "-0.00130736, -0.00111354, -9.828564e-04, -9.202534e-04, -8.846204e-04", \
-            "-0.00137137, -0.00124875, -0.00110374, -0.00100237, -9.324974e-04", \
-            "-0.00127574, -0.00127424, -0.00120233, -0.00110681, -0.00101042", \
-            "-9.529935e-04, -0.00108958, -0.00113699, -0.00111609, -0.00105072" );
+            "-3.894300e-04, -3.068676e-04, -2.648178e-04, -2.463354e-04, -2.360628e-04", \
+            "-6.102378e-04, -4.691124e-04, -3.617082e-04, -3.034620e-04, -2.674098e-04", \
+            "-7.366788e-04, -6.205608e-04, -4.864986e-04, -3.892518e-04, -3.185658e-04", \
+            "-7.190640e-04, -6.880860e-04, -6.051780e-04, -5.055930e-04, -4.045752e-04", \
+            "-4.736826e-04, -5.459526e-04, -5.654412e-04, -5.312556e-04, -4.559526e-04" );
         }
       }
     }

@@ -5,12 +5,13 @@
 # usage: char/models.sh RUN_DIR
 # MODELS (env) chooses the model set:
 #   fet      (default) the kit's discrete tt cards for exactly the devices the
-#            cells use (nfet_01v8, pfet_01v8_hvt) + mismatch switches + LOD
+#            cells use (nfet_01v8, special_nfet_01v8 = the kit's name for a
+#            standard-cell nfet below 0.42 um, defined in the nfet_01v8 card
+#            file too, pfet_01v8_hvt) + mismatch + LOD
 #            params: same numbers as "full", loads in 0.2 s instead of 23 s.
 #   full     libs.tech/ngspice/sky130.lib.spice tt (whole discrete library)
-#   combined libs.tech/combined/sky130.lib.spice tt. NOTE: its continuous
-#            nfet_01v8 has no bin below W = 0.42 um, so our W = 0.36 nfet
-#            fails ("could not find a valid modelname"). Kept for W >= 0.42.
+#   combined libs.tech/combined/sky130.lib.spice tt (continuous cards; its
+#            nfet_01v8 starts at 0.42 um, narrower ones are special_nfet_01v8)
 set -eu
 run=${1:?usage: models.sh RUN_DIR}
 pdk=${PDK_ROOT:?PDK_ROOT not set}/${PDK:-sky130A}

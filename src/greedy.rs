@@ -1,7 +1,7 @@
 //! The baseline: a greedy placer on a coarse grid. Columns in netlist order, flips chosen to
 //! share diffusion with the left neighbour, then every gate and contact put left to right at
 //! the first grid point the rules allow, tracks taken bottom-up. No search, no backtracking.
-use crate::model::{self, Column, Dist, GeometryVars, LiRole, Model, Topology};
+use crate::model::{self, Column, Dist, GeometryVars, LiRole, Model, Topology, Var};
 use crate::netlist::Netlist;
 
 /// The greedy grid: 0.05 um, the manual-layout grid.
@@ -42,7 +42,6 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
     // a signal contact's riser must clear the gate pads beside it: pad, li.3, riser
     let riser_clear = d.li1 / 2 + d.li3 + d.li1 / 2;
     let signal = |name: &str| !Netlist::is_supply(name);
-    let u = |nm: i64| nm / crate::rules::GRID_NM;
     // ---- x: left to right
     let mut x_floor = 0i64;
     for k in 0..n {
@@ -66,6 +65,8 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
             v[c.x] = Some(cx);
             gx = gx.max(snap(cx + need));
         }
+        // gates stand on li1 x tracks, so a gate pin is reached without a jog
+        let gx = d.li_x_off + ((gx - d.li_x_off + d.li_x_pitch - 1).div_euclid(d.li_x_pitch)) * d.li_x_pitch;
         v[gv.gate_x[k]] = Some(gx);
         // contacts right of this gate that end a piece
         for c in gv.contacts.iter().filter(|c| c.boundary == k + 1 && c.side == -1) {
@@ -98,18 +99,47 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
         v[gv.poly_pad_wide[k].var] = Some(0);
         used.push(t);
     }
-    let pad_reach = d.licon / 2 + d.li5;
-    let low = gv.contacts.iter().filter(|c| c.row == 0).map(|c| u(c.y_nm) + pad_reach).max().unwrap_or(0);
-    let high = gv.contacts.iter().filter(|c| c.row == 1).map(|c| u(c.y_nm) - pad_reach).min().unwrap_or(d.row);
-    for (name, &tv) in &gv.trunk_track {
-        let gate_tracks: Vec<i64> = (0..n).filter(|&k| &gate_net(k) == name).map(|k| v[gv.poly_track[k]].unwrap()).collect();
-        let t = if let Some(&t) = gate_tracks.first() { t } else {
-            (0..ntracks)
-                .find(|&t| !used.contains(&t) && y_of(t) - d.li1 / 2 >= low + d.li3 && y_of(t) + d.li1 / 2 <= high - d.li3)
-                .unwrap_or(0)
-        };
-        used.push(t);
+    // first fit: diffusion pads with li.5 on their y sides, else on their x sides; each trunk
+    // on the lowest track that leaves the layout legal so far, judged by the model
+    let mut best: Option<(usize, Vec<i64>)> = None;
+    for pads_on_x in [false, true] {
+        let mut tracks: Vec<(Var, i64)> = Vec::new();
+        for (name, &tv) in &gv.trunk_track {
+            let on_gate: Vec<i64> = (0..n).filter(|&k| &gate_net(k) == name).map(|k| v[gv.poly_track[k]].unwrap()).collect();
+            let candidates: Vec<i64> = if on_gate.is_empty() { (0..ntracks).collect() } else { on_gate[..1].to_vec() };
+            let mut pick = (usize::MAX, candidates[0]);
+            for t in candidates {
+                let mut trial = tracks.clone();
+                trial.push((tv, t));
+                let bad = m.violations(&finish(m, gv, d, &gate_net, v.clone(), pads_on_x, &trial)).len();
+                if bad < pick.0 {
+                    pick = (bad, t);
+                }
+            }
+            tracks.push((tv, pick.1));
+        }
+        let values = finish(m, gv, d, &gate_net, v.clone(), pads_on_x, &tracks);
+        let bad = m.violations(&values).len();
+        if best.as_ref().map(|b| bad < b.0).unwrap_or(true) {
+            best = Some((bad, values));
+        }
+    }
+    best.unwrap().1
+}
+
+/// Draws li1 and sizes the cell for one choice of pad sides and trunk tracks.
+fn finish(m: &Model, gv: &GeometryVars, d: &Dist, gate_net: &dyn Fn(usize) -> String, mut v: Vec<Option<i64>>, pads_on_x: bool, tracks: &[(Var, i64)]) -> Vec<i64> {
+    let n = gv.gate_x.len();
+    let hl = d.gate_l / 2;
+    let u = |nm: i64| nm / crate::rules::GRID_NM;
+    let y_of = |t: i64| d.li_y_off + t * d.li_y_pitch;
+    for &(tv, t) in tracks {
         v[tv] = Some(t);
+    }
+    for (_, &tv) in &gv.trunk_track {
+        if v[tv].is_none() {
+            v[tv] = Some(0);
+        }
     }
     // ---- li1 shapes: pads extend on the y sides (li.5), straps and risers 0.17 wide
     let xmid = |x: i64| (x - d.li1 / 2, x + d.li1 / 2);
@@ -121,9 +151,10 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
         let (l, r, b, t);
         if let Some(c) = gv.contacts.iter().find(|c| c.pad == gv.li.iter().position(|x| std::ptr::eq(x, s)).unwrap()) {
             let cx = v[c.x].unwrap();
-            (l, r) = xmid(cx);
-            b = u(c.y_nm) - d.licon / 2 - d.li5;
-            t = u(c.y_nm) + d.licon / 2 + d.li5;
+            let (ex, ey) = if pads_on_x { (d.li5, 0) } else { (0, d.li5) };
+            (l, r) = (cx - d.licon / 2 - ex, cx + d.licon / 2 + ex);
+            b = u(c.y_nm) - d.licon / 2 - ey;
+            t = u(c.y_nm) + d.licon / 2 + ey;
         } else if let Some(k) = name.strip_prefix("gatepad[").and_then(|x| x.split(']').next()).and_then(|x| x.parse::<usize>().ok()) {
             let gx = v[gv.gate_x[k]].unwrap();
             let py = y_of(v[gv.poly_track[k]].unwrap());
@@ -169,10 +200,9 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
         v[s.rect.r] = Some(r.max(xt + d.li1 / 2));
         v[a] = Some(idx);
     }
-    // pads take li.5 on their y sides
     for (i, name) in m.var_names.iter().enumerate() {
         if name.ends_with(".li5x") {
-            v[i] = Some(0);
+            v[i] = Some((pads_on_x && name.starts_with("pad[")) as i64);
         }
     }
     // ---- width: the rightmost requirement, rounded up to whole sites

@@ -93,8 +93,36 @@ pub fn library(cells: &[&CellLayout], t: &Template) -> LefLibrary {
     lib
 }
 
+/// lef21 0.2 ends SITE, MACRO and END name lines with ';' and glues ';' to CLASS CORE;
+/// the Si2 LEF reader in OpenROAD rejects both, so those lines are put right here.
+fn tidy(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let t = line.trim_end();
+        let words: Vec<&str> = t.split_whitespace().collect();
+        let fixed = match words.as_slice() {
+            [kw @ ("SITE" | "MACRO" | "END"), name, ";"] if !t.starts_with(' ') => format!("{kw} {name}"),
+            _ if t.ends_with(';') && !t.ends_with(" ;") => format!("{} ;", &t[..t.len() - 1]),
+            _ => t.to_string(),
+        };
+        out.push_str(&fixed);
+        out.push('\n');
+    }
+    out
+}
+
 pub fn write(path: &Path, cells: &[&CellLayout], t: &Template) -> Result<()> {
     let text = library(cells, t).to_string().map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e:?}")))?;
+    let text = tidy(&text);
     let tmp = path.with_extension("lef.part");
     std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e}")))
+}
+
+#[cfg(test)]
+mod tests {
+    #[test]
+    fn tidy_makes_si2_lef() {
+        let t = super::tidy("SITE s ; \n    CLASS CORE;\n    SIZE 1 BY 2 ;\nEND s ; \nMACRO m ; \n    PIN A \n    END A \nEND m \n");
+        assert_eq!(t, "SITE s\n    CLASS CORE ;\n    SIZE 1 BY 2 ;\nEND s\nMACRO m\n    PIN A\n    END A\nEND m\n");
+    }
 }

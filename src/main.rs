@@ -20,27 +20,37 @@ const USAGE: &str = "usage: minirail [--tech DIR] [--drop-rule ID] [--lib DIR] -
   Generates each cell (CELL_DIR/<cell>.cdl) into DIR/<cell>/: .gds, .mag, .lef and report.txt.
   --lib DIR      also writes the merged library DIR/minirail.lef and DIR/minirail.gds
   --tech DIR     rule table, template and capacitance weights (default tech/sky130)
-  --drop-rule ID removes every constraint of rule ID from the model (planted faults only)";
+  --rules FILE   another rule table than DIR/rules.csv
+  --drop-rule ID removes every constraint of rule ID from the model (planted faults only)
+  --placer greedy writes the greedy baseline's layout instead of the CP-SAT one";
 
 struct Args {
     tech: PathBuf,
+    rules: Option<PathBuf>,
     out: PathBuf,
     lib: Option<PathBuf>,
     drop_rule: Option<String>,
+    greedy: bool,
     cells: Vec<PathBuf>,
 }
 
 fn parse_args() -> std::result::Result<Args, String> {
-    let mut a = Args { tech: PathBuf::from("tech/sky130"), out: PathBuf::new(), lib: None, drop_rule: None, cells: vec![] };
+    let mut a = Args { tech: PathBuf::from("tech/sky130"), rules: None, out: PathBuf::new(), lib: None, drop_rule: None, greedy: false, cells: vec![] };
     let mut it = std::env::args().skip(1);
     let mut out = None;
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or(format!("{name} needs a value"));
         match x.as_str() {
             "--tech" => a.tech = PathBuf::from(val("--tech")?),
+            "--rules" => a.rules = Some(PathBuf::from(val("--rules")?)),
             "--out" => out = Some(PathBuf::from(val("--out")?)),
             "--lib" => a.lib = Some(PathBuf::from(val("--lib")?)),
             "--drop-rule" => a.drop_rule = Some(val("--drop-rule")?),
+            "--placer" => match val("--placer")?.as_str() {
+                "greedy" => a.greedy = true,
+                "cpsat" => a.greedy = false,
+                other => return Err(format!("unknown placer {other} (cpsat or greedy)")),
+            },
             "-h" | "--help" => return Err(String::new()),
             _ if x.starts_with("--") => return Err(format!("unknown option {x}")),
             _ => a.cells.push(PathBuf::from(x)),
@@ -69,7 +79,7 @@ fn um(nm: i64) -> String {
     format!("{:.3}", nm as f64 / 1000.0)
 }
 
-fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, scratch: &Path) -> Result<Generated> {
+fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, greedy_view: bool, scratch: &Path) -> Result<Generated> {
     let stem = dir.file_name().and_then(|s| s.to_str()).unwrap_or("").to_string();
     let cdl = dir.join(format!("{stem}.cdl"));
     let net = netlist::read(&cdl)?;
@@ -140,12 +150,16 @@ fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, scratch: &Path) ->
     for b in gbroken.iter().take(10) {
         let _ = writeln!(report, "  {b}");
     }
+    if greedy_view {
+        let _ = writeln!(report, "view: greedy layout");
+        return Ok(Generated { layout: glayout, report });
+    }
     Ok(Generated { layout, report })
 }
 
 fn run(a: &Args) -> Result<()> {
     let tech = Tech {
-        rules: Rules::read(&a.tech.join("rules.csv"))?,
+        rules: Rules::read(&a.rules.clone().unwrap_or_else(|| a.tech.join("rules.csv")))?,
         tpl: Template::read(&a.tech.join("template.txt"))?,
         par: Parasitics::read(&a.tech.join("parasitics.txt"))?,
     };
@@ -154,7 +168,7 @@ fn run(a: &Args) -> Result<()> {
     let mut done = Vec::new();
     let result = (|| {
         for dir in &a.cells {
-            done.push(generate(dir, &tech, a.drop_rule.as_deref(), &scratch)?);
+            done.push(generate(dir, &tech, a.drop_rule.as_deref(), a.greedy, &scratch)?);
         }
         Ok::<(), Error>(())
     })();

@@ -43,7 +43,9 @@ pub fn solve(m: &Model, work: &Path, stem: &str) -> Result<Solution> {
     std::fs::create_dir_all(work).map_err(|e| Error::at(work, 0, format!("cannot create: {e}")))?;
     let model_path = work.join(format!("{stem}.model.json"));
     let sol_path = work.join(format!("{stem}.solution.json"));
-    std::fs::write(&model_path, m.to_json(SEED, MAX_CONFLICTS, MAX_DETERMINISTIC_TIME))
+    // a smaller count limit (never a time limit) may be asked for, to test the status check
+    let conflicts = std::env::var("MINIRAIL_MAX_CONFLICTS").ok().and_then(|v| v.parse().ok()).unwrap_or(MAX_CONFLICTS);
+    std::fs::write(&model_path, m.to_json(SEED, conflicts, MAX_DETERMINISTIC_TIME))
         .map_err(|e| Error::at(&model_path, 0, format!("cannot write: {e}")))?;
     let _ = std::fs::remove_file(&sol_path);
     let py = python();

@@ -1,0 +1,50 @@
+# minirail: `make library` builds the library into build/; `make test` runs every check.
+SHELL   := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+export PDK_ROOT PDK
+BUILD   ?= build
+BIN     := target/release/minirail
+VENV    := .venv
+CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
+LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
+LIB     := minirail_tt_025C_1v80.lib
+
+.PHONY: library test venv bin cells pex char golden clean
+
+library: char
+	@echo "library in $(BUILD)/lib:"; ls $(BUILD)/lib
+
+venv: $(VENV)/.stamp
+$(VENV)/.stamp: solver/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r solver/requirements.txt
+	touch $@
+
+bin: $(BIN)
+$(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+	cargo build --release --locked
+
+# layout of every cell (CP-SAT through the venv's driver), merged LEF and GDS
+cells: $(BIN) $(VENV)/.stamp
+	MINIRAIL_PYTHON=$(VENV)/bin/python $(BIN) --out $(BUILD)/cells --lib $(BUILD)/lib $(addprefix cells/,$(CELLS))
+
+# Magic extraction with capacitance, the netlist Liberty is made from
+pex: cells
+	@set -e; for c in $(LOGIC); do \
+	  signoff/pex.sh $(BUILD)/cells/$$c/minirail__$$c.gds minirail__$$c $(BUILD)/pex/$$c cells/$$c/$$c.cdl; done
+
+# Liberty, Verilog and datasheet from our own ngspice runs on the extracted cells
+char: pex
+	char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
+
+# refresh the committed views from a fresh build (the only way golden files change)
+golden: library
+	cp $(BUILD)/lib/minirail.lef lef/minirail.lef
+	cp $(BUILD)/lib/$(LIB) $(BUILD)/lib/minirail.v $(BUILD)/lib/datasheet.md char/
+
+test: venv bin
+	python3 tests/run_tests.py
+
+clean:
+	rm -rf $(BUILD)

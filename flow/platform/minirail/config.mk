@@ -1,0 +1,105 @@
+# ORFS platform for the minirail SKY130 7-track library (row 2.38 um, SITE minirail_site 0.46 x 2.38).
+# Used with PLATFORM=minirail and PLATFORM_DIR pointing here (flow/run_block.sh sets both).
+# Kit and ORFS files are read in place; nothing from them is copied here.
+#
+# Library views (override on the command line / environment to drop in other files):
+#   MINIRAIL_LEF  cell LEF; declares SITE minirail_site and minirail_dbl_site (default build/lib/minirail.lef)
+#   MINIRAIL_LIB  Liberty   (default char/minirail_tt_025C_1v80.lib)
+#   MINIRAIL_GDS  cell GDS  (default build/lib/minirail.gds)
+#   MINIRAIL_ROOT repository root (default: three levels up from PLATFORM_DIR; run_block.sh sets it)
+
+export PROCESS = 130
+
+MINIRAIL_ROOT ?= $(abspath $(PLATFORM_DIR)/../../..)
+export MINIRAIL_LEF ?= $(MINIRAIL_ROOT)/build/lib/minirail.lef
+export MINIRAIL_LIB ?= $(MINIRAIL_ROOT)/char/minirail_tt_025C_1v80.lib
+export MINIRAIL_GDS ?= $(MINIRAIL_ROOT)/build/lib/minirail.gds
+
+#-----------------------------------------------------
+# Tech/Libs
+#-----------------------------------------------------
+# Kit tech LEF, read in place. Its SITEs (unithd, unithddbl) are unused; ours come from MINIRAIL_LEF.
+export TECH_LEF = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+export SC_LEF = $(MINIRAIL_LEF)
+export LIB_FILES = $(MINIRAIL_LIB) $(ADDITIONAL_LIBS)
+export GDS_FILES = $(MINIRAIL_GDS) $(ADDITIONAL_GDS)
+
+# Only physical cells besides the inverter; keep the tools from using them as logic.
+export DONT_USE_CELLS += minirail__tap_1 minirail__fill_1
+
+export FILL_CELLS ?= minirail__fill_1
+
+#-----------------------------------------------------
+# Synthesis (Yosys)
+#-----------------------------------------------------
+# The library has no tie cells and no buffers.
+# hilomap is always run by ORFS synth.tcl and needs a cell/port pair; it only instantiates
+# the cell if the netlist contains a constant 1/0 after synthesis. Point it at the inverter
+# output so the command parses; designs must not drive constants. post_synth.tcl stops the
+# flow if such a "tie" inverter (input A unconnected) or any other floating input appears.
+export TIEHI_CELL_AND_PORT ?= minirail__inv_1 Y
+export TIELO_CELL_AND_PORT ?= minirail__inv_1 Y
+# repair_tie_fanout at floorplan would treat those "tie cells" as real; skip it.
+export SKIP_REPAIR_TIE_FANOUT ?= 1
+export POST_SYNTH_TCL ?= $(PLATFORM_DIR)/post_synth.tcl
+# insbuf (buffers for pass-through port-to-port wires) needs a buffer; there is none.
+export SYNTH_INSBUF ?= 0
+# MIN_BUF_CELL_AND_PORTS is left unset (no buffer cell).
+# ABC needs a driver cell for its constraint file; the inverter is the only candidate.
+export ABC_DRIVER_CELL ?= minirail__inv_1
+export ABC_LOAD_IN_FF ?= 5
+# No latch/clock-gate/adder cells: LATCH_MAP_FILE, CLKGATE_MAP_FILE, ADDER_MAP_FILE unset.
+# No flops either: dfflibmap finds nothing to map, which is fine for flop-less netlists.
+
+#-----------------------------------------------------
+# Sizing / buffering (no buffer cell in the library)
+#-----------------------------------------------------
+export MATCH_CELL_FOOTPRINT ?= 1
+# The resizer needs a buffer cell for every command below ([ERROR RSZ-0022] no buffers found):
+#  - 3_3_place_gp, global_place.tcl: buffer_ports (input/output port buffers) -> DONT_BUFFER_PORTS=1
+#  - 3_3_place_gp, global_placement -timing_driven calls the resizer          -> GPL_TIMING_DRIVEN=0
+#  - 2_1_floorplan repair_timing, 3_4_place_resized repair_design (no variable skips it),
+#    4_1_cts repair_timing and 5_1_grt repair_design/repair_timing go through ORFS's
+#    repair_*_helper procs, and 4_1_cts clock_tree_synthesis fails even with no clock
+#    (RSZ-0110); platform.tcl (PLATFORM_TCL) turns these into logged no-ops while the
+#    library has no buffer. Set the two variables back to 0/1 once a buffer cell exists.
+export DONT_BUFFER_PORTS ?= 1
+export GPL_TIMING_DRIVEN ?= 0
+export PLATFORM_TCL ?= $(PLATFORM_DIR)/platform.tcl
+
+#-----------------------------------------------------
+# Floorplan
+#-----------------------------------------------------
+export PLACE_SITE = minirail_site
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+export TAP_CELL_NAME = minirail__tap_1
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export MACRO_PLACE_HALO ?= 40 40
+
+#-----------------------------------------------------
+# Place / route
+#-----------------------------------------------------
+export PLACE_DENSITY ?= 0.50
+export MIN_ROUTING_LAYER ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER ?= met5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+
+#-----------------------------------------------------
+# Back end: kit/ORFS files read in place
+#-----------------------------------------------------
+# KLayout tech (layer map for DEF->GDS merge; pins go to xx/16, labels xx/5)
+export KLAYOUT_TECH_FILE = $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+export FILL_CONFIG = $(FLOW_HOME)/platforms/sky130hd/fill.json
+# OpenRCX rules for the sky130 metal stack (sky130hd links to this same file)
+export RCX_RULES = $(FLOW_HOME)/platforms/sky130hs/rcx_patterns.rules
+
+export PWR_NETS_VOLTAGES ?= VDD 1.8
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1
+
+export REMOVE_CELLS_FOR_LEC = minirail__tap_1 minirail__fill_1
+# tapcell -distance (see tapcell.tcl): 6.9 puts every cell within 13.8 um of a tap in its row.
+export MINIRAIL_TAP_DISTANCE ?= 6.9

@@ -1,0 +1,17 @@
+# Sourced by the flow/signoff/*.sh scripts. Sets BLOCK, WORK, RES (ORFS results dir), OUT.
+# Usage of the callers: <script> <build-dir>   (BLOCK=<name>, default inv_chain)
+[ $# -ge 1 ] || { echo "usage: $0 <build-dir>  (env BLOCK, default inv_chain)" >&2; exit 2; }
+SIGNOFF_DIR=$(cd "$(dirname "$0")" && pwd)
+FLOW_DIR=$(dirname "$SIGNOFF_DIR")
+ROOT=$(dirname "$FLOW_DIR")
+BLOCK=${BLOCK:-inv_chain}
+PLATFORM=${PLATFORM:-minirail}
+FLOW_VARIANT=${FLOW_VARIANT:-base}
+[ -d "$1" ] || { echo "no build dir $1" >&2; exit 2; }
+WORK=$(cd "$1" && pwd)
+RES=$WORK/results/$PLATFORM/$BLOCK/$FLOW_VARIANT
+OUT=${SIGNOFF_OUT:-$WORK/signoff}   # the fault tests write elsewhere
+mkdir -p "$OUT"
+PDK=${PDK:-sky130A}
+: "${PDK_ROOT:?PDK_ROOT not set}"
+need() { [ -f "$1" ] || { echo "missing $1" >&2; exit 2; }; }

@@ -1,0 +1,21 @@
+#!/bin/bash
+# Sign-off of a routed block from flow/run_block.sh:
+#   route DRC = 0, tap spacing, Magic drc(full) = 0, KLayout kit deck (feol/beol/offgrid) = 0,
+#   Netgen LVS (Magic extraction vs. write_verilog -include_pwr_gnd + cells/<cell>/<cell>.cdl).
+# Usage: flow/signoff_block.sh <build-dir>   (BLOCK=<name>, default inv_chain)
+# Reports in <build-dir>/signoff/. Exit 0 only if every check passes.
+set -u
+[ $# -eq 1 ] || { sed -n '2,6p' "$0"; exit 2; }
+S=$(cd "$(dirname "$0")/signoff" && pwd)
+FAIL=0; SUMMARY=""
+for chk in route_drc check_taps magic_drc_block klayout_drc_block lvs_block; do
+  echo "== $chk"
+  T0=$(date +%s)
+  "$S/$chk.sh" "$1"; RC=$?
+  T=$(( $(date +%s) - T0 ))
+  [ $RC -eq 0 ] && R=PASS || { R="FAIL(rc=$RC)"; FAIL=1; }
+  SUMMARY="$SUMMARY$(printf '%-18s %-10s %3ss' "$chk" "$R" "$T")\n"
+done
+printf "\n== signoff summary (%s)\n$SUMMARY" "${BLOCK:-inv_chain}"
+[ $FAIL -eq 0 ] && echo "SIGNOFF PASS" || echo "SIGNOFF FAIL"
+exit $FAIL

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Plants one fault into a copy of a view, for the fault tests of tests/run_tests.py.
+
+usage: plant.py FAULT IN OUT
+  speck          GDS: a lone 0.1 x 0.1 um met1 square just right of the top cell
+  swap-labels    GDS: the A and Y labels (and pin shapes) trade places
+  drop-contact   GDS: the first licon on diffusion is deleted
+  pin-off-track  LEF: pin A's shapes shifted 0.23 um (half a track) in x
+  open-pfet      SPICE: the pfet's drain leaves the output net
+  liberty        Liberty: the first delay table loses a value
+  rewire         Verilog: the first two .A() connections trade nets
+"""
+import re
+import sys
+
+
+def gds(path_in, path_out, edit):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(path_in)
+    edit(ly, ly.top_cell())
+    ly.write(path_out)
+
+
+def speck(ly, top):
+    b = top.bbox()
+    x, y = b.right + 500, b.center().y
+    top.shapes(ly.layer(68, 20)).insert(db_box(x, y - 50, x + 100, y + 50))
+
+
+def db_box(*a):
+    import klayout.db as db
+    return db.Box(*a)
+
+
+def swap_labels(ly, top):
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text_string in ("A", "Y"):
+                s.text_string = "Y" if s.text_string == "A" else "A"
+
+
+def drop_contact(ly, top):
+    import klayout.db as db
+    diff = db.Region(top.begin_shapes_rec(ly.layer(65, 20)))
+    licon = top.shapes(ly.layer(66, 44))
+    for s in licon.each():
+        if not (db.Region(s.box) & diff).is_empty():
+            licon.erase(s)
+            return
+    sys.exit("plant.py: no contact on diffusion")
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    fault, src, dst = sys.argv[1:]
+    if fault in ("speck", "swap-labels", "drop-contact"):
+        gds(src, dst, {"speck": speck, "swap-labels": swap_labels, "drop-contact": drop_contact}[fault])
+        return
+    text = open(src).read()
+    if fault == "pin-off-track":
+        m = re.search(r"(PIN A\b.*?END A\b)", text, re.S)
+        shifted = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
+                         lambda r: "RECT %.3f %s %.3f %s" % (float(r[1]) + 0.23, r[2], float(r[3]) + 0.23, r[4]), m[1])
+        text = text.replace(m[1], shifted)
+    elif fault == "open-pfet":
+        lines = text.splitlines()
+        i = next(i for i, l in enumerate(lines) if "pfet" in l and l.upper().startswith("X"))
+        f = lines[i].split()
+        f[1] = "pfet_drain_open"
+        lines[i] = " ".join(f)
+        text = "\n".join(lines) + "\n"
+    elif fault == "rewire":
+        a, b = list(re.finditer(r"\.A\(([^)]*)\)", text))[:2]
+        text = text[:a.start(1)] + b[1] + text[a.end(1):b.start(1)] + a[1] + text[b.end(1):]
+    elif fault == "liberty":
+        text = re.sub(r'(values\s*\(\s*\\?\s*"[^"]*?),\s*[-\d.eE+]+"', r'\1"', text, count=1)
+    else:
+        sys.exit(f"plant.py: unknown fault {fault}")
+    if text == open(src).read():
+        sys.exit(f"plant.py: {fault} changed nothing in {src}")
+    open(dst, "w").write(text)
+
+
+if __name__ == "__main__":
+    main()
