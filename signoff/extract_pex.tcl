@@ -3,19 +3,7 @@
 # the .subckt port list is rewritten into that order; it must name the same set of ports). Run in the run folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract_pex.tcl   (or pex.sh)
 # Also writes $OUT.ports (one line: the final port order). Prints "PEX_PORTS <order>".
-set cell $::env(CELL)
-if {[info exists ::env(GDS)] && $::env(GDS) ne ""} {
-    gds readonly true
-    gds read $::env(GDS)
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} { puts "ERROR: no cell $cell in GDS"; quit -noprompt }
-    load $cell
-} else {
-    set mag [file normalize $::env(MAG)]
-    if {![file exists $mag]} { puts "ERROR: no file $mag"; quit -noprompt }
-    addpath [file dirname $mag]
-    load [file rootname $mag]
-}
-select top cell
+source [file join [file dirname [info script]] load_cell.tcl]
 extract do local
 extract all
 ext2spice lvs

@@ -2,20 +2,7 @@
 # Env: CELL (top cell), one of GDS=<file.gds> or MAG=<file.mag>, REPORT=<report file>.
 # Run via magic_drc.sh, or: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic_drc.tcl
 # Prints one line per rule ("<rule text>: <boxes> boxes") and "DRC_COUNT <n>"; writes the report.
-set cell $::env(CELL)
-if {[info exists ::env(GDS)] && $::env(GDS) ne ""} {
-    gds readonly true
-    gds read $::env(GDS)
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} { puts "ERROR: no cell $cell in GDS"; quit -noprompt }
-    load $cell
-} else {
-    # full path first so a same-named kit cell on the magicrc search path cannot win
-    set mag [file normalize $::env(MAG)]
-    if {![file exists $mag]} { puts "ERROR: no file $mag"; quit -noprompt }
-    addpath [file dirname $mag]
-    load [file rootname $mag]
-}
-select top cell
+source [file join [file dirname [info script]] load_cell.tcl]
 if {[lindex [box values] 2] <= [lindex [box values] 0]} { puts "ERROR: cell $cell is empty"; quit -noprompt }
 drc style drc(full)
 drc euclidean on

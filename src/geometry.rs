@@ -66,9 +66,6 @@ impl Rect {
     pub fn contains(&self, o: &Rect) -> bool {
         self.x0 <= o.x0 && self.y0 <= o.y0 && self.x1 >= o.x1 && self.y1 >= o.y1
     }
-    pub fn overlaps(&self, o: &Rect) -> bool {
-        self.x0 < o.x1 && o.x0 < self.x1 && self.y0 < o.y1 && o.y0 < self.y1
-    }
     pub fn square(cx: i64, cy: i64, half: i64) -> Rect {
         Rect::new(cx - half, cy - half, cx + half, cy + half)
     }
@@ -305,8 +302,7 @@ pub fn logic_cell(
 }
 
 /// Diffusion and li1 capacitance of one net, from the drawn shapes (aF).
-pub fn net_cap_af(c: &CellLayout, net: &str, par: &crate::rules::Parasitics, poly_lines: bool) -> f64 {
-    let _ = poly_lines;
+pub fn net_cap_af(c: &CellLayout, net: &str, par: &crate::rules::Parasitics) -> f64 {
     let um = |v: i64| v as f64 / 1000.0;
     let mut cap = 0.0;
     for s in &c.shapes {

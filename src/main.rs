@@ -144,7 +144,7 @@ fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, greedy_view: bool,
     let _ = writeln!(report, "area cpsat {:.4} um2", layout.width as f64 * layout.height as f64 / 1e6);
     for p in net.pins.iter().filter(|p| p.dir == netlist::Dir::Output) {
         let _ = writeln!(report, "output {} capacitance cpsat {:.2} fF greedy {:.2} fF", p.name,
-            geometry::net_cap_af(&layout, &p.name, &tech.par, false) / 1000.0, geometry::net_cap_af(&glayout, &p.name, &tech.par, false) / 1000.0);
+            geometry::net_cap_af(&layout, &p.name, &tech.par) / 1000.0, geometry::net_cap_af(&glayout, &p.name, &tech.par) / 1000.0);
     }
     let _ = writeln!(report, "greedy model violations {}", gbroken.len());
     for b in gbroken.iter().take(10) {

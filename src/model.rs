@@ -119,10 +119,6 @@ impl Model {
         out
     }
 
-    pub fn objective_values(&self, values: &[i64]) -> Vec<i64> {
-        self.objectives.iter().map(|o| o.iter().map(|(v, k)| values[*v] * k).sum()).collect()
-    }
-
     pub fn to_json(&self, seed: i64, max_conflicts: i64, max_dtime: f64) -> String {
         #[derive(Serialize)]
         struct J<'a> {
@@ -164,9 +160,6 @@ pub struct Column {
     pub n: usize, // index into netlist.devices
     pub p: usize,
 }
-
-/// The two rows of a cell, index 0 = nfets (bottom), 1 = pfets (top).
-pub const ROWS: [Kind; 2] = [Kind::N, Kind::P];
 
 pub fn columns(net: &Netlist) -> Result<Vec<Column>> {
     let mut gates: Vec<String> = Vec::new();
@@ -217,9 +210,7 @@ pub struct Dist {
     pub poly2_half: i64,
     pub poly7: i64,
     pub licon: i64,
-    pub licon2: i64,
     pub licon5a: i64,
-    pub licon5c: i64,
     pub licon8: i64,
     pub licon8a: i64,
     pub licon11: i64,
@@ -258,9 +249,7 @@ impl Dist {
             poly2_half: u(r.half_nm("poly.2")?),
             poly7: u(r.nm("poly.7")?),
             licon: u(r.nm("licon.1")?),
-            licon2: u(r.nm("licon.2")?),
             licon5a: u(r.nm("licon.5a")?),
-            licon5c: u(r.nm("licon.5c")?),
             licon8: u(r.nm("licon.8")?),
             licon8a: u(r.nm("licon.8a")?),
             licon11: u(r.nm("licon.11")?),
@@ -362,7 +351,7 @@ pub fn topology_model(net: &Netlist, cols: &[Column], d: &Dist) -> (Model, Topol
                 let mut terms = Vec::new();
                 for c in 0..n {
                     for f in 0..2 {
-                        let (l, rt) = terms_of(net, dev(c, r), f == 1);
+                        let (l, rt) = terminals(net, dev(c, r), f == 1);
                         if rt == *mname {
                             terms.push((y[r][c][j][f].var, 1));
                         }
@@ -377,7 +366,7 @@ pub fn topology_model(net: &Netlist, cols: &[Column], d: &Dist) -> (Model, Topol
             let mut ext = vec![(gap, 1)];
             for c in 0..n {
                 for f in 0..2 {
-                    let (_, rt) = terms_of(net, dev(c, r), f == 1);
+                    let (_, rt) = terminals(net, dev(c, r), f == 1);
                     if net_is_external(net, &rt) {
                         ext.push((y[r][c][j][f].var, -(d.pitch_contacted() - d.pitch_plain())));
                     }
@@ -394,10 +383,6 @@ pub fn topology_model(net: &Netlist, cols: &[Column], d: &Dist) -> (Model, Topol
     m.objectives.push(width_terms);
     m.objectives.push(break_terms);
     (m, TopologyVars { at, flip, share })
-}
-
-fn terms_of(net: &Netlist, dev: usize, flip: bool) -> (String, String) {
-    terminals(net, dev, flip)
 }
 
 /// The decoded topology: slots in order, each with its column, flips and sharing.
@@ -422,32 +407,6 @@ impl Topology {
         let flips = slots.iter().map(|&c| [tv.flip[c][0].holds(values), tv.flip[c][1].holds(values)]).collect();
         let share = tv.share.iter().map(|s| [s[0].holds(values), s[1].holds(values)]).collect();
         Topology { slots, flips, share }
-    }
-
-    /// The values of the topology model's variables for this topology (for checking a greedy one).
-    pub fn encode(&self, m: &Model, tv: &TopologyVars) -> Vec<i64> {
-        let mut v = vec![0i64; m.var_names.len()];
-        for (k, &c) in self.slots.iter().enumerate() {
-            v[tv.at[c][k].var] = 1;
-            v[tv.flip[c][0].var] = self.flips[k][0] as i64;
-            v[tv.flip[c][1].var] = self.flips[k][1] as i64;
-        }
-        for (j, s) in self.share.iter().enumerate() {
-            v[tv.share[j][0].var] = s[0] as i64;
-            v[tv.share[j][1].var] = s[1] as i64;
-        }
-        // the auxiliary variables follow from these
-        for (i, name) in m.var_names.iter().enumerate() {
-            if let Some(rest) = name.strip_prefix("y[") {
-                let idx: Vec<usize> = rest.trim_end_matches(']').split("][").map(|x| x.parse().unwrap()).collect();
-                let (r, c, k, f) = (idx[0], idx[1], idx[2], idx[3]);
-                v[i] = (self.slots[k] == c && self.flips[k][r] == (f == 1)) as i64;
-            } else if let Some(rest) = name.strip_prefix("break[") {
-                let idx: Vec<usize> = rest.trim_end_matches(']').split("][").map(|x| x.parse().unwrap()).collect();
-                v[i] = !self.share[idx[0]][idx[1]] as i64;
-            }
-        }
-        v
     }
 }
 
@@ -514,9 +473,6 @@ pub struct GeometryVars {
     pub li: Vec<LiShape>,
     pub pin_track: BTreeMap<String, Var>,
     pub trunk_track: BTreeMap<String, Var>,
-    /// switched-capacitance terms per net, in 0.001 aF per model unit
-    pub cap_terms: BTreeMap<String, Vec<(Var, i64)>>,
-    pub cap_const: BTreeMap<String, i64>,
 }
 
 pub struct GeometryInput<'a> {
@@ -576,10 +532,9 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     let mut contacts: Vec<Contact> = Vec::new();
     let mut li: Vec<LiShape> = Vec::new();
     let mut cap_terms: BTreeMap<String, Vec<(Var, i64)>> = BTreeMap::new();
-    let mut cap_const: BTreeMap<String, i64> = BTreeMap::new();
     let unit_um = GRID_NM as f64 / 1000.0;
     // a rectangle of li1 with free edges
-    let mut new_rect = |m: &mut Model, name: &str| RectVars {
+    let new_rect = |m: &mut Model, name: &str| RectVars {
         l: m.int(format!("{name}.l"), 0, wmax),
         r: m.int(format!("{name}.r"), 0, wmax),
         b: m.int(format!("{name}.b"), -d.row, 2 * d.row),
@@ -752,8 +707,6 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     }
     let mut trunk_track = BTreeMap::new();
     let mut pin_track = BTreeMap::new();
-    let li_cap = |len_units: i64| len_units; // placeholder to keep the closure shape below readable
-    let _ = li_cap;
     let li_per_unit = ((g.par.c_li_area * unit_um * u(170) as f64 * unit_um + g.par.c_li_perim * 2.0 * unit_um) * 1000.0).round() as i64;
     // supply contacts: a strap of li1 straight to the rail
     for c in contacts.iter().filter(|c| Netlist::is_supply(&c.net)) {
@@ -822,7 +775,6 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
                     m.add("riser", vec![(y, 1)], -INF, cy, vec![]);
                     let e = cap_terms.entry(nname.clone()).or_default();
                     e.push((y, -li_per_unit));
-                    *cap_const.entry(nname.clone()).or_default() += 0;
                 }
                 li.push(LiShape { net: nname.clone(), role: LiRole::Riser, rect: rs });
             }
@@ -891,7 +843,7 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     }
     m.objectives.push(tidy);
     Ok((m, GeometryVars {
-        sites, width, gate_x, poly_track, poly_pad_wide, pieces, contacts, li, pin_track, trunk_track, cap_terms, cap_const,
+        sites, width, gate_x, poly_track, poly_pad_wide, pieces, contacts, li, pin_track, trunk_track,
     }))
 }
 
@@ -907,10 +859,4 @@ impl Model {
     pub fn eq_if(&mut self, rule: &str, a: Var, b: Var, dd: i64, only_if: Vec<Lit>) {
         self.add(rule, vec![(a, 1), (b, -1)], dd, dd, only_if);
     }
-}
-
-/// Evaluates one net's switched capacitance (aF) on a solution.
-pub fn net_cap_af(gv: &GeometryVars, net: &str, values: &[i64]) -> f64 {
-    let terms = gv.cap_terms.get(net).map(|t| t.iter().map(|(v, k)| values[*v] * k).sum::<i64>()).unwrap_or(0);
-    (terms + gv.cap_const.get(net).copied().unwrap_or(0)) as f64 / 1000.0
 }

@@ -21,7 +21,6 @@ pub const DEVICES: &[(&str, Kind, i64, i64)] = &[
 pub struct Device {
     pub name: String,
     pub kind: Kind,
-    pub model: String,
     pub drain: String,
     pub gate: String,
     pub source: String,
@@ -204,7 +203,6 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
         devices.push(Device {
             name: words[0].to_string(),
             kind,
-            model: model.to_string(),
             drain: positional[0].to_string(),
             gate: positional[1].to_string(),
             source: positional[2].to_string(),

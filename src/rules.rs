@@ -113,9 +113,6 @@ impl KeyFile {
         um_to_nm(&self.file, line, key, v)
     }
 
-    pub fn line(&self, key: &str) -> usize {
-        self.values.get(key).map(|x| x.1).unwrap_or(self.lines)
-    }
 }
 
 /// The fixed row template, in nm.

@@ -13,7 +13,6 @@ pub const MAX_DETERMINISTIC_TIME: f64 = 60.0;
 #[derive(Deserialize, Debug)]
 pub struct Solution {
     pub status: Vec<String>,
-    pub objectives: Vec<i64>,
     pub values: Option<Vec<i64>>,
     pub conflicts: i64,
     pub deterministic_time: f64,

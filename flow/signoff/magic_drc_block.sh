@@ -9,7 +9,7 @@ cd "$OUT" || exit 2
 export GDS CELL=$BLOCK REPORT=$OUT/magic_drc.rpt
 rm -f "$REPORT"
 magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
-  "$SIGNOFF_DIR/magic_drc_block.tcl" </dev/null >"$OUT/magic_drc.log" 2>&1
+  "$ROOT/signoff/magic_drc.tcl" </dev/null >"$OUT/magic_drc.log" 2>&1
 N=$(sed -n 's/^DRC_COUNT \([0-9][0-9]*\)$/\1/p' "$REPORT" 2>/dev/null)
 [ -n "$N" ] || { echo "MAGIC_DRC ERROR: no count (see $OUT/magic_drc.log)"; exit 2; }
 grep ' boxes$' "$REPORT"
