@@ -5,7 +5,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 BUILD   ?= build
 BIN     := target/release/minirail
-VENV    := .venv
+VENV    := $(BUILD)/venv
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
 LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
 LIB     := minirail_tt_025C_1v80.lib

@@ -30,7 +30,7 @@ fn python() -> PathBuf {
         return PathBuf::from(p);
     }
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    root.join(".venv/bin/python")
+    root.join("build/venv/bin/python")
 }
 
 pub fn driver() -> PathBuf {

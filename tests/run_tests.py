@@ -20,7 +20,7 @@ BUILD = os.path.join(ROOT, os.environ.get("BUILD", "build"))
 TEST = os.path.join(BUILD, "test")
 BIN = os.path.join(ROOT, "target", "release", "minirail")
 PY = os.environ.get("PYTHON_EXE", "python3")
-VENV_PY = os.path.join(ROOT, ".venv", "bin", "python")
+VENV_PY = os.path.join(BUILD, "venv", "bin", "python")
 LIB = "minirail_tt_025C_1v80.lib"
 ENV = dict(os.environ, MINIRAIL_PYTHON=VENV_PY)
 
