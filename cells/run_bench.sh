@@ -5,7 +5,7 @@
 # CELL_DIR holds tb_<cell>.spice; the subckt is minirail__<cell>, bound by port
 # name (CDL order A Y VPWR VGND VPB VNB) so extracted netlists work too.
 # Everything is written to RUN_DIR, nothing into the repo.
-# Models: char/models.sh (MODELS=fet|full|combined, default fet).
+# Models: char/models.sh (the kit's combined library, section tt).
 set -eu
 [ $# -eq 3 ] || { echo "usage: $0 CELL_DIR NETLIST RUN_DIR" >&2; exit 2; }
 cell_dir=$(cd "$1" && pwd); netlist=$(cd "$(dirname "$2")" && pwd)/$(basename "$2")

@@ -56,7 +56,7 @@ def build(cell, spec, netlist, run):
     card, ctl, meas = [], [], []
     card += [f"* characterization of minirail__{cell} ({netlist})",
              ".include models.spice", ".include dut.spice",
-             f".temp {TEMP}", ".option gmin=1e-15",
+             f".temp {TEMP}", ".option gmin=1e-18",
              "Vgnd vgnd 0 0", "Vnb vnb 0 0"]
     points = []
     k = 0

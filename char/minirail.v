@@ -15,7 +15,7 @@ module minirail__inv_1 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (97, 49);
+    (A => Y) = (106, 49);
   endspecify
 endmodule
 `endcelldefine

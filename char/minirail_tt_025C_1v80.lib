@@ -56,14 +56,14 @@ library (minirail_tt_025C_1v80) {
   cell (minirail__inv_1) {
     area : 3.2844;
     cell_footprint : "minirail__inv";
-    cell_leakage_power : 8.693695e-07;
+    cell_leakage_power : 1.314523e-06;
     leakage_power () {
       when : "!A";
-      value : 7.712968e-08;
+      value : 7.386668e-08;
     }
     leakage_power () {
       when : "A";
-      value : 1.661609e-06;
+      value : 2.555179e-06;
     }
     pg_pin (VPWR) {
         pg_type : primary_power;
@@ -87,9 +87,9 @@ library (minirail_tt_025C_1v80) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00155693;
-      rise_capacitance : 0.00155698;
-      fall_capacitance : 0.00155688;
+      capacitance : 0.00149755;
+      rise_capacitance : 0.0014976;
+      fall_capacitance : 0.00149751;
       max_transition : 0.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -98,7 +98,7 @@ library (minirail_tt_025C_1v80) {
       direction : output;
       function : "!A";
       max_capacitance : 0.02;
-      max_transition : 0.37311;
+      max_transition : 0.413188;
       power_down_function : "!VPWR + VGND";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -108,54 +108,54 @@ library (minirail_tt_025C_1v80) {
         timing_type : combinational;
         cell_rise (del_5x5) {
             values ( \
-            "0.0279739, 0.0472705, 0.0844001, 0.145412, 0.266876", \
-            "0.0410809, 0.0599663, 0.0972408, 0.158618, 0.280464", \
-            "0.0664471, 0.0880499, 0.124834, 0.186071, 0.30806", \
-            "0.109439, 0.146507, 0.195431, 0.256859, 0.378408", \
-            "0.161402, 0.216223, 0.289517, 0.373115, 0.4974" );
+            "0.0305885, 0.0520571, 0.0934098, 0.161393, 0.296758", \
+            "0.043341, 0.0644203, 0.105957, 0.174351, 0.310138", \
+            "0.0689849, 0.0920093, 0.133102, 0.201384, 0.337354", \
+            "0.11359, 0.151843, 0.203154, 0.271154, 0.406782", \
+            "0.167995, 0.224311, 0.299907, 0.387348, 0.524112" );
         }
         rise_transition (del_5x5) {
             values ( \
-            "0.0245154, 0.0502226, 0.101652, 0.187369, 0.358804", \
-            "0.0251735, 0.0502254, 0.101653, 0.18737, 0.358804", \
-            "0.0372247, 0.055367, 0.101887, 0.18737, 0.358804", \
-            "0.0640388, 0.0872089, 0.122143, 0.193199, 0.358804", \
-            "0.0963186, 0.131509, 0.176971, 0.234415, 0.37311" );
+            "0.0274644, 0.056386, 0.114203, 0.210556, 0.403251", \
+            "0.02784, 0.0563838, 0.114204, 0.210556, 0.403252", \
+            "0.0385471, 0.0604238, 0.114208, 0.210556, 0.403252", \
+            "0.0647506, 0.0899724, 0.131123, 0.214451, 0.403252", \
+            "0.0961938, 0.132998, 0.182337, 0.24988, 0.413188" );
         }
         cell_fall (del_5x5) {
             values ( \
-            "0.0147579, 0.0227701, 0.0383789, 0.0642055, 0.115757", \
-            "0.0234389, 0.0332988, 0.0490087, 0.0749181, 0.126529", \
-            "0.0311211, 0.0473074, 0.0694947, 0.0966208, 0.148197", \
-            "0.0359109, 0.0624672, 0.0987513, 0.141497, 0.202999", \
-            "0.0305126, 0.0690052, 0.121673, 0.183593, 0.27199" );
+            "0.0146142, 0.0226064, 0.0381962, 0.064013, 0.115559", \
+            "0.0232955, 0.0331746, 0.0488624, 0.0747497, 0.126344", \
+            "0.0309571, 0.0471751, 0.069368, 0.0964863, 0.148035", \
+            "0.0357507, 0.0623336, 0.0986293, 0.141372, 0.202874", \
+            "0.0303735, 0.0688956, 0.121572, 0.183486, 0.271871" );
         }
         fall_transition (del_5x5) {
             values ( \
-            "0.00944776, 0.0194742, 0.0395186, 0.0729352, 0.139773", \
-            "0.0142762, 0.0218183, 0.0397974, 0.0729364, 0.139773", \
-            "0.0246856, 0.0349677, 0.0498698, 0.076816, 0.1398", \
-            "0.0440114, 0.0603017, 0.0827102, 0.110014, 0.158285", \
-            "0.0691851, 0.0925774, 0.124381, 0.162248, 0.21801" );
+            "0.00946735, 0.0194599, 0.0394969, 0.0729121, 0.139747", \
+            "0.0143263, 0.0218605, 0.0397959, 0.0729124, 0.139747", \
+            "0.024745, 0.035015, 0.0499234, 0.0768383, 0.139777", \
+            "0.0441014, 0.0603445, 0.0827432, 0.110065, 0.158327", \
+            "0.06928, 0.0926326, 0.124397, 0.162265, 0.218055" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (pwr_5x5) {
             values ( \
-            "0.00441424, 0.00456865, 0.0046728, 0.00472694, 0.00475968", \
-            "0.00421894, 0.00432935, 0.00446399, 0.00457557, 0.00466575", \
-            "0.00418895, 0.00423741, 0.00432073, 0.00442135, 0.00453835", \
-            "0.00430168, 0.00428432, 0.0042913, 0.00432784, 0.00440398", \
-            "0.00459739, 0.00451504, 0.00444324, 0.00440239, 0.00439763" );
+            "0.00423692, 0.00438461, 0.00448467, 0.00453685, 0.00456852", \
+            "0.00404167, 0.00414938, 0.00427995, 0.00438849, 0.00447668", \
+            "0.00400317, 0.00405383, 0.00413706, 0.00423624, 0.0043509", \
+            "0.00408989, 0.00408009, 0.00409435, 0.00413539, 0.00421371", \
+            "0.00433609, 0.00426709, 0.00421045, 0.00418315, 0.00419016" );
         }
         fall_power (pwr_5x5) {
             values ( \
-            "-3.894300e-04, -3.068676e-04, -2.648178e-04, -2.463354e-04, -2.360628e-04", \
-            "-6.102378e-04, -4.691124e-04, -3.617082e-04, -3.034620e-04, -2.674098e-04", \
-            "-7.366788e-04, -6.205608e-04, -4.864986e-04, -3.892518e-04, -3.185658e-04", \
-            "-7.190640e-04, -6.880860e-04, -6.051780e-04, -5.055930e-04, -4.045752e-04", \
-            "-4.736826e-04, -5.459526e-04, -5.654412e-04, -5.312556e-04, -4.559526e-04" );
+            "-2.399004e-04, -1.702530e-04, -1.367622e-04, -1.224108e-04, -1.145466e-04", \
+            "-4.493556e-04, -3.166092e-04, -2.220210e-04, -1.720098e-04, -1.416672e-04", \
+            "-5.737014e-04, -4.585950e-04, -3.336120e-04, -2.470788e-04, -1.859634e-04", \
+            "-5.526954e-04, -5.212728e-04, -4.413168e-04, -3.487050e-04, -2.589642e-04", \
+            "-3.160008e-04, -3.788676e-04, -3.967272e-04, -3.649320e-04, -2.977056e-04" );
         }
       }
     }

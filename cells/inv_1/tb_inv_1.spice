@@ -1,13 +1,13 @@
 * tb_inv_1 -- minirail__inv_1 bench: tt, 25 C, VPWR = 1.8 V, 5 fF load.
 * Run by cells/run_bench.sh in a run folder that holds:
-*   models.spice  model cards, tt (char/models.sh)
+*   models.spice  the kit's combined models, section tt (char/models.sh)
 *   dut.spice     subckt "dut" with ports A Y VPWR VGND VPB VNB (CDL order),
 *                 bound by name to the netlist under test (hand CDL or extracted)
 .title tb_inv_1
 .include models.spice
 .include dut.spice
 .temp 25
-.option gmin=1e-15
+.option gmin=1e-18
 
 * separate sources so VPWR and n-well (VPB) currents can be told apart
 Vpwr vpwr 0 1.8
