@@ -9,8 +9,11 @@ VENV    := $(BUILD)/venv
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
 LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
 LIB     := minirail_tt_025C_1v80.lib
+# a working cargo and rustc (setup/rust.sh), first on PATH for every recipe
+RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin
+export PATH := $(RUST_BIN):$(PATH)
 
-.PHONY: library test venv bin cells pex char golden clean
+.PHONY: library test venv rust bin cells pex char golden clean
 
 library: char
 	@echo "library in $(BUILD)/lib:"; ls $(BUILD)/lib
@@ -21,8 +24,11 @@ $(VENV)/.stamp: solver/requirements.txt
 	$(VENV)/bin/pip install -q -r solver/requirements.txt
 	touch $@
 
+rust:
+	@setup/rust.sh $(RUST_BIN)
+
 bin: $(BIN)
-$(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+$(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs) | rust
 	cargo build --release --locked
 
 # layout of every cell (CP-SAT through the venv's driver), merged LEF and GDS

@@ -23,11 +23,10 @@ python3 "$here/../char/spicebind.py" "$netlist" "minirail__$cell" dut \
 cp "$tb" "$run/tb.spice"
 
 cd "$run"
-t0=$(date +%s.%N)
+t0=$(date +%s)
 ngspice -b tb.spice > sim.log 2>&1 || { echo "ngspice failed, see $run/sim.log" >&2; exit 1; }
-t1=$(date +%s.%N)
 grep -E '^(RESULT|FUNCTION)' sim.log | tee results.txt
-echo "wall $(echo "$t1 - $t0" | bc) s" >&2
+echo "wall $(( $(date +%s) - t0 )) s" >&2
 
 want=$(grep -c '^echo "RESULT' tb.spice)
 got=$(grep -cE '^RESULT [A-Za-z0-9_]+ [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' results.txt || true)
