@@ -21,6 +21,11 @@ def tokens(text):
 class Group:
     def __init__(self, kind, args):
         self.kind, self.args, self.attrs, self.groups = kind, args, {}, []
+        self.repeated = {}  # every value of each attribute, in order (attrs keeps the last)
+
+    def every(self, name):
+        """All values of an attribute that may repeat (voltage_map, ...)."""
+        return self.repeated.get(name, [])
 
     def find(self, kind, name=None):
         return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
@@ -42,6 +47,7 @@ def parse(text):
             i += 1
             if toks[i] == ":":
                 g.attrs[name] = toks[i + 1]
+                g.repeated.setdefault(name, []).append(toks[i + 1])
                 i += 2
                 if toks[i] == ";":
                     i += 1
@@ -58,6 +64,7 @@ def parse(text):
                     g.groups.append(group(name, a))
                 else:
                     g.attrs[name] = a
+                    g.repeated.setdefault(name, []).append(a)
                     if toks[i] == ";":
                         i += 1
             else:

@@ -35,12 +35,14 @@ def main(model_path, out_path):
     p.max_deterministic_time = spec["max_deterministic_time"]
     objectives = spec["objectives"] or [[]]
     values = None
+    conflicts = 0  # the most any one solve needed: a limit above it proves every stage
     for terms in objectives:
         expr = sum(k * v[i] for i, k in terms)
         if terms:
             m.Minimize(expr)
         status = solver.Solve(m)
         statuses.append(solver.StatusName(status))
+        conflicts = max(conflicts, solver.num_conflicts)
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             break
         values = [solver.Value(x) for x in v]
@@ -53,7 +55,7 @@ def main(model_path, out_path):
                 m.AddHint(x, val)
     with open(out_path, "w") as f:
         json.dump({"status": statuses, "objectives": optima, "values": values,
-                   "conflicts": solver.num_conflicts, "deterministic_time": solver.deterministic_time}, f)
+                   "conflicts": conflicts, "deterministic_time": solver.deterministic_time}, f)
 
 
 if __name__ == "__main__":
