@@ -3,6 +3,7 @@
 
 usage: plant.py FAULT IN OUT
   speck          GDS: a lone 0.1 x 0.1 um met1 square just right of the top cell
+  met1-square:WxH  GDS: a lone W x H um met1 rectangle 1 um right of the top cell (DRC gate cases)
   swap-labels    GDS: the A and Y labels (and pin shapes) trade places
   drop-contact   GDS: the first licon on diffusion is deleted
   pin-off-track  LEF: pin A's shapes shifted 0.23 um (half a track) in x
@@ -26,6 +27,16 @@ def speck(ly, top):
     b = top.bbox()
     x, y = b.right + 500, b.center().y
     top.shapes(ly.layer(68, 20)).insert(db_box(x, y - 50, x + 100, y + 50))
+
+
+def met1_square(size):
+    w, h = (round(float(v) * 1000) for v in size.split("x"))
+
+    def edit(ly, top):
+        b = top.bbox()
+        x, y = b.right + 1000, b.center().y
+        top.shapes(ly.layer(68, 20)).insert(db_box(x, y - h // 2, x + w, y - h // 2 + h))
+    return edit
 
 
 def db_box(*a):
@@ -55,6 +66,9 @@ def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     fault, src, dst = sys.argv[1:]
+    if fault.startswith("met1-square:"):
+        gds(src, dst, met1_square(fault.split(":", 1)[1]))
+        return
     if fault in ("speck", "swap-labels", "drop-contact"):
         gds(src, dst, {"speck": speck, "swap-labels": swap_labels, "drop-contact": drop_contact}[fault])
         return

@@ -1,0 +1,235 @@
+"""Independent arc check of the Liberty (tests/arc_check.py: own ngspice deck and measurement code,
+nothing from char/ but the generic Liberty reader), its planted faults and its gate.
+
+check_arcs()        every logic cell of build/lib's Liberty against its Magic-extracted netlist
+                    (build/pex): one record per cell with the worst lib/sim ratio per entry type
+check_arc_faults()  five faults planted into copies of the built Liberty must each make arc_check.py
+                    exit 1: a delay table halved, cell_rise swapped with cell_fall, timing_sense
+                    flipped, an internal_power table doubled, cell_leakage_power replaced by the
+                    smallest `when` state.  The simulation is done once (--sim-cache: the values are
+                    reused while the ngspice deck is unchanged, and none of the faults changes it)
+check_arc_gates()   arc_check.within() just past and just inside each tolerance, on numbers
+
+Run folders: build/test/arcs/check/, build/test/arcs/faults/.
+"""
+import os
+import re
+import shutil
+import sys
+
+sys.dont_write_bytecode = True
+TESTS = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if TESTS not in sys.path:
+    sys.path.insert(0, TESTS)
+from harness import sh, record, fresh, last, TEST, PY, cells, pex_of, built_lib  # noqa: E402
+
+ARC = os.path.join(TESTS, "arc_check.py")
+RUN = os.path.join(TEST, "arcs")
+NUM = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def run_arc_check(lib, run, names, cache):
+    cmd = [PY, ARC, lib, pex_of("{cell}"), run, "--sim-cache", cache]
+    if names:
+        cmd += ["--cells", ",".join(names)]
+    return sh(cmd)
+
+
+def worst_of(line):
+    """'ARC_CELL c PASS 37 comparisons, 0 failed; worst ratio ...: x' -> the text after 'type: '."""
+    return line.split("type: ", 1)[1] if "type: " in line else line
+
+
+def fail_lines(out, n=4):
+    return [l for l in out.splitlines() if l.startswith("ARC ") and l.endswith(" FAIL")][:n]
+
+
+# ------------------------------------------------------------------------------------------------
+
+def check_arcs(names=None):
+    """The arc check of every logic cell, or of those named, in a run folder of its own (build/test/arcs/check/<cells>)."""
+    logic = [c for c, lg in cells() if lg and (names is None or c in names)]
+    if not logic:
+        record("independent arc check: logic cells found", False, f"no logic cell under cells/ among {names}")
+        return
+    run = fresh(os.path.join(RUN, "check", "+".join(logic)))
+    rc, out = run_arc_check(built_lib(), os.path.join(run, "sim"), logic, os.path.join(run, "sim.json"))
+    open(os.path.join(run, "arc_check.log"), "w").write(out)
+    err = last(out, r"^ARC_CHECK ERROR")
+    for c in logic:
+        line = last(out, rf"^ARC_CELL {re.escape(c)} ")
+        ok = rc in (0, 1) and not err and line.startswith(f"ARC_CELL {c} PASS")
+        if err or not line:
+            detail = err or f"no result for {c} (exit {rc})"
+        else:
+            n = re.search(r"(\d+) comparisons, (\d+) failed", line)
+            detail = f"{n.group(1)} comparisons, {n.group(2)} failed; worst lib/sim: {worst_of(line)}"
+            if not ok:
+                detail += " | " + " | ".join(l for l in fail_lines(out) if l.startswith(f"ARC {c} "))
+        record(f"{c}: independent arc check (Liberty vs re-simulation)", ok, detail)
+
+
+# ------------------------------------------------------------------------------------------------
+# planting: text edits of a Liberty, each must change something
+
+class PlantError(Exception):
+    pass
+
+
+def _table(name):
+    return re.compile(rf"(\b{name}\s*\(\s*[\w.]*\s*\)\s*\{{\s*values\s*\()(.*?)(\)\s*;)", re.S)
+
+
+def _scale_body(body, f):
+    return NUM.sub(lambda m: f"{float(m.group(0)) * f:.6g}", body)
+
+
+def scale_table(text, name, f):
+    """The first `name` table (e.g. cell_rise) of the file, every value times f."""
+    m = _table(name).search(text)
+    if not m:
+        raise PlantError(f"no {name} table")
+    body = _scale_body(m.group(2), f)
+    if body == m.group(2):
+        raise PlantError(f"scaling {name} by {f} changed nothing")
+    return text[:m.start(2)] + body + text[m.end(2):]
+
+
+def _group_end(text, start):
+    """Index just past the '}' closing the group whose '{' is the first one at or after start."""
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return j + 1
+    raise PlantError("unbalanced braces")
+
+
+def swap_rise_fall(text):
+    """In the first timing group: the values of cell_rise and cell_fall trade places."""
+    m = re.search(r"\btiming\s*\(\s*\)\s*\{", text)
+    if not m:
+        raise PlantError("no timing group")
+    end = _group_end(text, m.start())
+    grp = text[m.start():end]
+    r, f = _table("cell_rise").search(grp), _table("cell_fall").search(grp)
+    if not r or not f:
+        raise PlantError("timing group lacks cell_rise or cell_fall")
+    if r.group(2) == f.group(2):
+        raise PlantError("cell_rise equals cell_fall: a swap changes nothing")
+    spans = sorted([(r.start(2), r.end(2), f.group(2)), (f.start(2), f.end(2), r.group(2))], reverse=True)
+    for a, b, body in spans:
+        grp = grp[:a] + body + grp[b:]
+    return text[:m.start()] + grp + text[end:]
+
+
+def flip_sense(text):
+    m = re.search(r"(\btiming_sense\s*:\s*)(positive_unate|negative_unate)", text)
+    if not m:
+        raise PlantError("no positive/negative timing_sense")
+    new = "positive_unate" if m.group(2) == "negative_unate" else "negative_unate"
+    return text[:m.start(2)] + new + text[m.end(2):]
+
+
+def leakage_to_min(text):
+    """In the first cell with leakage_power groups: cell_leakage_power := the smallest `when` state."""
+    for m in re.finditer(r"\bcell\s*\(\s*\"?([\w.]+)\"?\s*\)\s*\{", text):
+        end = _group_end(text, m.start())
+        grp = text[m.start():end]
+        vals = [float(v) for v in re.findall(
+            r"\bleakage_power\s*\(\s*\)\s*\{[^{}]*?\bwhen\s*:[^;]*;[^{}]*?\bvalue\s*:\s*(" + NUM.pattern + ")", grp)]
+        if not vals:
+            continue
+        cl = re.search(r"(\bcell_leakage_power\s*:\s*)(" + NUM.pattern + ")", grp)
+        if not cl:
+            raise PlantError(f"{m.group(1)}: no cell_leakage_power")
+        if float(cl.group(2)) == min(vals):
+            raise PlantError(f"{m.group(1)}: cell_leakage_power already equals the smallest state")
+        grp = grp[:cl.start(2)] + f"{min(vals):.6e}" + grp[cl.end(2):]
+        return text[:m.start()] + grp + text[end:]
+    raise PlantError("no cell with leakage_power when states")
+
+
+FAULTS = [  # (what, plant, entry type whose FAIL proves the catch)
+    ("one delay table halved (cell_rise)", lambda t: scale_table(t, "cell_rise", 0.5), "cell_rise"),
+    ("cell_rise swapped with cell_fall", swap_rise_fall, "cell_"),
+    ("timing_sense flipped", flip_sense, "timing_sense"),
+    ("one internal_power table doubled (fall_power)", lambda t: scale_table(t, "fall_power", 2.0), "fall_power"),
+    ("cell_leakage_power replaced by the smallest when state", leakage_to_min, "cell_leakage"),
+]
+
+
+def first_logic_cell(text):
+    """The cell holding the first timing group (the one every planting edits)."""
+    m = re.search(r"\btiming\s*\(\s*\)\s*\{", text)
+    names = re.findall(r"\bcell\s*\(\s*\"?([\w.]+)\"?\s*\)\s*\{", text[:m.start()]) if m else []
+    return names[-1] if names else None
+
+
+def check_arc_faults():
+    run = fresh(os.path.join(RUN, "faults"))
+    cache = os.path.join(run, "sim.json")
+    text = open(built_lib()).read()
+    cell = first_logic_cell(text)
+    seed = os.path.join(RUN, "check", str(cell).removeprefix("minirail__"), "sim.json")  # check_arcs' simulation of it, if it ran (deck-keyed)
+    if os.path.isfile(seed):
+        shutil.copy(seed, cache)
+    base = os.path.join(run, "base.lib")
+    open(base, "w").write(text)
+    rc, out = run_arc_check(base, os.path.join(run, "sim"), [cell] if cell else [], cache)
+    open(os.path.join(run, "base.log"), "w").write(out)
+    base_ok = rc == 0
+    for i, (what, plant, entry) in enumerate(FAULTS):
+        name = f"fault caught: {what} (independent arc check)"
+        if not base_ok:
+            record(name, False, f"the unmodified Liberty does not pass (exit {rc}): {last(out, '^ARC_CHECK')}")
+            continue
+        try:
+            bad = plant(text)
+        except PlantError as e:
+            record(name, False, f"planting failed: {e}")
+            continue
+        lib = os.path.join(run, f"fault{i + 1}.lib")
+        open(lib, "w").write(bad)
+        frc, fout = run_arc_check(lib, os.path.join(run, "sim"), [cell], cache)
+        open(os.path.join(run, f"fault{i + 1}.log"), "w").write(fout)
+        hits = [l for l in fail_lines(fout, 1000) if l.split()[3].startswith(entry)]
+        reused = "reused from the cache" in fout
+        ok = frc == 1 and bool(hits)
+        detail = (f"exit {frc}, {len(fail_lines(fout, 1000))} comparisons FAIL ({len(hits)} {entry}*), "
+                  f"simulation {'reused' if reused else 're-run'}")
+        if hits:
+            detail += "; e.g. " + hits[0]
+        elif frc == 2:
+            detail += "; " + last(fout, r"^ARC_CHECK ERROR")
+        record(name, ok, detail)
+
+
+# ------------------------------------------------------------------------------------------------
+
+def check_arc_gates():
+    """within(kind, lib, sim): just past each limit fails (both sides), just inside passes."""
+    import arc_check  # tests/arc_check.py (stdlib only; loads char/libparse.py by path)
+    for kind, (rel, ab) in arc_check.TOL.items():
+        w = lambda lv, sv: arc_check.within(kind, lv, sv)  # noqa: E731
+        big = 10 * ab / rel        # relative limit governs (rel x big = 10 x abs)
+        small = ab / rel / 4       # absolute floor governs (rel x small = abs / 4)
+        bad, good = [], []
+        for s in (big, -big):      # power tables are negative too (fall_power)
+            bad += [(s * (1 + 1.02 * rel), s), (s * (1 - 1.02 * rel), s), (2 * s, s), (0.5 * s, s)]
+            good += [(s * (1 + 0.98 * rel), s), (s * (1 - 0.98 * rel), s), (s, s)]
+        for s in (small, -small):
+            bad += [(s + 1.02 * ab, s), (s - 1.02 * ab, s)]
+            good += [(s + 0.98 * ab, s), (s - 0.98 * ab, s)]
+        bad += [(float("nan"), big), (big, float("nan")), (None, big), (big, float("inf"))]
+        wrong = [f"{lv}/{sv} passed" for lv, sv in bad if w(lv, sv)] + \
+                [f"{lv}/{sv} failed" for lv, sv in good if not w(lv, sv)]
+        record(f"arc check gate, {kind}: {rel * 100:g} % or {ab:g} (just past fails, just inside passes)",
+               not wrong,
+               "; ".join(wrong) if wrong else
+               f"at {big:.3g}: +-{102 * rel:.3g} % FAIL, +-{98 * rel:.3g} % PASS, x2 and /2 FAIL; at {small:.3g}: "
+               f"+-{1.02 * ab:.3g} FAIL, +-{0.98 * ab:.3g} PASS (also negative values); nan/missing FAIL")

@@ -1,0 +1,158 @@
+"""Function after extraction = the Verilog model (signoff/function_check.py), and its planted fault.
+
+check_function([cells])  every logic cell (or those named), Magic-extracted netlist (build/pex) against build/lib/minirail.v,
+                         at tt 25 C 1.80 V and ss 100 C 1.60 V: one record per cell and corner
+check_function_faults()  two labels swapped in a cell's GDS, re-extracted (signoff/pex.sh): the function check
+                         must fail. The swap is picked from the models: two inputs of a cell whose exchange
+                         changes its function (decided with Icarus over every vector), else inv_1's input
+                         and output (A and Y).
+Run folders: build/test/function/.
+
+Also a small CLI, run with $PYTHON_EXE (klayout.db) by the fault check:
+  function.py swap-labels IN.gds OUT.gds LABEL1 LABEL2    the two text strings trade places in the top cell
+  function.py pick VERILOG CELL...                        prints the planting check_function_faults would choose
+"""
+import os
+import sys
+
+sys.dont_write_bytecode = True
+TESTS = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if TESTS not in sys.path:
+    sys.path.insert(0, TESTS)
+from harness import sh, record, fresh, last, TEST, BUILD, ROOT, PY, cells, pex_of  # noqa: E402
+
+CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60)]
+RUN = os.path.join(TEST, "function")
+PREFIX = "minirail__"
+
+
+def verilog():
+    return os.path.join(BUILD, "lib", "minirail.v")
+
+
+def cell_gds(cell):
+    return os.path.join(BUILD, "cells", cell, f"{PREFIX}{cell}.gds")
+
+
+def _fc():
+    """signoff/function_check.py as a module (its Verilog reader and Icarus truth table)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("function_check", os.path.join(ROOT, "signoff", "function_check.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def function_check(cell, netlist, run, corner, temp, vdd):
+    """(exit code, summary line, whole output) of signoff/function_check.py."""
+    rc, out = sh([PY, os.path.join(ROOT, "signoff", "function_check.py"), cell, netlist, verilog(), run,
+                  "--corner", corner, "--temp", str(temp), "--vdd", f"{vdd:.2f}"])
+    return rc, last(out, r"^FUNCTION_CHECK (PASS|FAIL|ERROR)"), out
+
+
+def check_function(names=None):
+    for cell, logic in cells():
+        if not logic or (names is not None and cell not in names):
+            continue
+        for corner, temp, vdd in CORNERS:
+            run = fresh(os.path.join(RUN, cell, corner))
+            rc, line, out = function_check(cell, pex_of(cell), run, corner, temp, vdd)
+            detail = line.split(": ", 1)[-1] if line else (out.strip().splitlines() or ["no output"])[-1]
+            margin = last(out, r"^FUNCTION_CHECK margins")
+            if margin:
+                detail += "; " + margin.split("margins ", 1)[1]
+            record(f"{cell}: function after extraction = Verilog ({corner} {temp}C {vdd:.2f}V)", rc == 0, detail)
+
+
+# ------------------------------------------------------------------------------------------------
+# the planted fault
+
+def swappable_inputs(inputs, table):
+    """The first pair of inputs (i, j) whose exchange changes the function in `table` ({vector: outputs})."""
+    n = len(inputs)
+    for i in range(n):
+        for j in range(i + 1, n):
+            for v in range(1 << n):
+                bi, bj = (v >> i) & 1, (v >> j) & 1
+                w = v & ~((1 << i) | (1 << j)) | (bj << i) | (bi << j)
+                if table[v] != table[w]:
+                    return inputs[i], inputs[j]
+    return None
+
+
+def pick_fault(vfile, logic_cells, run):
+    """(cell, label1, label2, what): two inputs whose swap changes a cell's function, else inv_1's
+    (or the first logic cell's) first input and first output."""
+    fc = _fc()
+    for cell in logic_cells:
+        inputs, outputs, table = fc.truth_table(vfile, PREFIX + cell, os.path.join(run, "truth", cell))
+        pair = swappable_inputs(inputs, table)
+        if pair:
+            return cell, pair[0], pair[1], f"{cell} inputs {pair[0]} and {pair[1]} swapped in the GDS"
+    cell = "inv_1" if "inv_1" in logic_cells else logic_cells[0]
+    inputs, outputs, _ = fc.verilog_module(vfile, PREFIX + cell)
+    if not inputs:
+        raise RuntimeError(f"{cell}: no input to swap with its output")
+    return cell, inputs[0], outputs[0], f"{cell} {inputs[0]} and {outputs[0]} labels swapped in the GDS"
+
+
+def swap_labels(src, dst, a, b):
+    """Texts a and b of the top cell of src trade strings (positions and layers stay); writes dst.
+    Returns the number of texts changed; both labels must exist."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(src)
+    top = ly.top_cell()
+    seen = {a: 0, b: 0}
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_text() and s.text_string in seen:
+                seen[s.text_string] += 1
+                s.text_string = b if s.text_string == a else a
+    if not all(seen.values()):
+        raise SystemExit(f"swap-labels: {src} top cell {top.name} has texts {seen}; need both")
+    ly.write(dst)
+    return sum(seen.values())
+
+
+def check_function_faults():
+    run = fresh(os.path.join(RUN, "fault"))
+    logic = [c for c, l in cells() if l]
+    name = "fault caught: {} (function after extraction)"
+    try:
+        cell, a, b, what = pick_fault(verilog(), logic, run)
+    except Exception as e:
+        record(name.format("no fault could be planted"), False, str(e)[:500])
+        return
+    planted = os.path.join(run, f"{PREFIX}{cell}.gds")
+    rc, out = sh([PY, os.path.abspath(__file__), "swap-labels", cell_gds(cell), planted, a, b])
+    if rc != 0 or not os.path.isfile(planted):
+        record(name.format(what), False, "planting failed: " + out.strip()[-300:])
+        return
+    pex_run = os.path.join(run, "pex")
+    rc, out = sh(["signoff/pex.sh", planted, PREFIX + cell, pex_run, f"cells/{cell}/{cell}.cdl"])
+    netlist = os.path.join(pex_run, f"{PREFIX}{cell}.pex.spice")
+    if rc != 0 or not os.path.isfile(netlist):
+        # a swap of two existing labels keeps the port set, so pex.sh has no reason to refuse it
+        record(name.format(what), False, "re-extraction refused: " + last(out, "PEX"))
+        return
+    corner, temp, vdd = CORNERS[0]
+    rc, line, out = function_check(cell, netlist, os.path.join(run, "check"), corner, temp, vdd)
+    seen = last(out, r"MISMATCH")
+    record(name.format(what), rc == 1, line + (f" (last: {seen.strip()})" if seen else ""))
+
+
+def main(argv):
+    if len(argv) == 6 and argv[1] == "swap-labels":
+        n = swap_labels(*argv[2:6])
+        print(f"swap-labels: {n} texts changed -> {argv[3]}")
+        return 0
+    if len(argv) >= 4 and argv[1] == "pick":
+        print("pick: %s %s<->%s (%s)" % pick_fault(argv[2], argv[3:], os.path.join(RUN, "pick")))
+        return 0
+    print(__doc__)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

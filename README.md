@@ -14,16 +14,19 @@ baseline it reports against (`build/cells/<cell>/report.txt`).
 
 ## On a fresh machine
 
-Needs the tools of this workplace (Magic, Netgen, KLayout, ngspice, OpenROAD-flow-scripts at
-`$FLOW_HOME`, Yosys, OpenSTA, Rust) and the kit at `$PDK_ROOT/$PDK` (sky130A). The Makefile
-makes the Python venv for the solver driver (`solver/requirements.txt`) and builds with cargo.
+Needs the EDA tools of this workplace (Magic, Netgen, KLayout, ngspice, Icarus, OpenROAD-flow-scripts
+at `$FLOW_HOME`, Yosys, OpenSTA) and the kit at `$PDK_ROOT/$PDK` (sky130A). The Makefile installs the
+rest: a working cargo (`setup/rust.sh`: the one on PATH if it runs, else Debian's `cargo` and `rustc`),
+the crates, and the Python venv for the solver driver (`solver/requirements.txt`).
 
 ```sh
 make library   # the main job: cells, extraction and Liberty into build/lib/
 make test      # every check: DRC, LVS, benches, Liberty, the routed block, planted faults, bad input
 ```
 
-`.ci/run` installs what is needed and runs `make test`, then prints `GAPS.md`.
+`.ci/run` runs `make test` with the kit's default location, then prints its elapsed time and `GAPS.md`.
+The tests run the central cells (isolation cells, level shifters) and the routed block first and stop
+at their first failure, then sequential cells, then the rest with the library-wide checks.
 
 ## Layout of the repository
 
@@ -37,8 +40,10 @@ make test      # every check: DRC, LVS, benches, Liberty, the routed block, plan
 | `char/` | characterization from our ngspice runs; the committed Liberty, Verilog and datasheet |
 | `lef/` | the committed library LEF |
 | `flow/` | the OpenROAD platform, the `inv_chain` block and its sign-off |
-| `tests/` | `run_tests.py` (walks every cell folder), planted faults, bad-input fixtures |
+| `setup/` | `rust.sh`: a working cargo on a fresh machine |
+| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/`; the independent arc check (`arc_check.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
 
 A new cell is a new folder under `cells/`; the tests cover it without further edits. The
 committed views (`lef/minirail.lef`, `char/*.lib`, `char/minirail.v`, `char/datasheet.md`)
-change only through `make golden`, and the tests fail while they differ from a fresh build.
+change only through `make golden`, and the tests fail while they differ from a fresh build: the LEF
+byte for byte, the others figure by figure within 1 % (0.5 ps for Liberty times).
