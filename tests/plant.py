@@ -4,7 +4,8 @@
 usage: plant.py FAULT IN OUT
   speck          GDS: a lone 0.1 x 0.1 um met1 square just right of the top cell
   met1-square:WxH  GDS: a lone W x H um met1 rectangle 1 um right of the top cell (DRC gate cases)
-  swap-labels    GDS: the A and Y labels (and pin shapes) trade places
+  swap-labels[:L1,L2]  GDS: the texts L1 and L2 (default A and Y) trade strings; both must exist
+  move-label:L,DX,DY   GDS: every text L moved by DX, DY um
   drop-contact   GDS: the first licon on diffusion is deleted
   pin-off-track  LEF: pin A's shapes shifted 0.23 um (half a track) in x
   open-pfet      SPICE: the pfet's drain leaves the output net
@@ -44,11 +45,29 @@ def db_box(*a):
     return db.Box(*a)
 
 
-def swap_labels(ly, top):
-    for li in ly.layer_indexes():
-        for s in top.shapes(li).each():
-            if s.is_text() and s.text_string in ("A", "Y"):
-                s.text_string = "Y" if s.text_string == "A" else "A"
+def texts(ly, top, names):
+    """The text shapes of the top cell whose string is in names; each name must appear."""
+    found = [s for li in ly.layer_indexes() for s in top.shapes(li).each() if s.is_text() and s.text_string in names]
+    missing = set(names) - {s.text_string for s in found}
+    if missing:
+        sys.exit(f"plant.py: no label {', '.join(sorted(missing))} in {top.name}")
+    return found
+
+
+def swap_labels(a="A", b="Y"):
+    def edit(ly, top):
+        for s in texts(ly, top, (a, b)):
+            s.text_string = b if s.text_string == a else a
+    return edit
+
+
+def move_label(name, dx, dy):
+    def edit(ly, top):
+        import klayout.db as db
+        d = db.Vector(round(float(dx) / ly.dbu), round(float(dy) / ly.dbu))
+        for s in texts(ly, top, (name,)):
+            s.text = s.text.moved(d)
+    return edit
 
 
 def drop_contact(ly, top):
@@ -69,8 +88,13 @@ def main():
     if fault.startswith("met1-square:"):
         gds(src, dst, met1_square(fault.split(":", 1)[1]))
         return
-    if fault in ("speck", "swap-labels", "drop-contact"):
-        gds(src, dst, {"speck": speck, "swap-labels": swap_labels, "drop-contact": drop_contact}[fault])
+    kind, _, args = fault.partition(":")
+    if kind in ("swap-labels", "move-label") and (args or kind == "swap-labels"):
+        make = swap_labels if kind == "swap-labels" else move_label
+        gds(src, dst, make(*args.split(",")) if args else make())
+        return
+    if fault in ("speck", "drop-contact"):
+        gds(src, dst, {"speck": speck, "drop-contact": drop_contact}[fault])
         return
     text = open(src).read()
     if fault == "pin-off-track":

@@ -8,9 +8,8 @@ check_function_faults()  two labels swapped in a cell's GDS, re-extracted (signo
                          and output (A and Y).
 Run folders: build/test/function/.
 
-Also a small CLI, run with $PYTHON_EXE (klayout.db) by the fault check:
-  function.py swap-labels IN.gds OUT.gds LABEL1 LABEL2    the two text strings trade places in the top cell
-  function.py pick VERILOG CELL...                        prints the planting check_function_faults would choose
+The planting is tests/plant.py swap-labels. A small CLI for looking:
+  function.py pick VERILOG CELL...   prints the planting check_function_faults would choose
 """
 import os
 import sys
@@ -96,25 +95,6 @@ def pick_fault(vfile, logic_cells, run):
     return cell, inputs[0], outputs[0], f"{cell} {inputs[0]} and {outputs[0]} labels swapped in the GDS"
 
 
-def swap_labels(src, dst, a, b):
-    """Texts a and b of the top cell of src trade strings (positions and layers stay); writes dst.
-    Returns the number of texts changed; both labels must exist."""
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(src)
-    top = ly.top_cell()
-    seen = {a: 0, b: 0}
-    for li in ly.layer_indexes():
-        for s in top.shapes(li).each():
-            if s.is_text() and s.text_string in seen:
-                seen[s.text_string] += 1
-                s.text_string = b if s.text_string == a else a
-    if not all(seen.values()):
-        raise SystemExit(f"swap-labels: {src} top cell {top.name} has texts {seen}; need both")
-    ly.write(dst)
-    return sum(seen.values())
-
-
 def check_function_faults():
     run = fresh(os.path.join(RUN, "fault"))
     logic = [c for c, l in cells() if l]
@@ -125,7 +105,7 @@ def check_function_faults():
         record(name.format("no fault could be planted"), False, str(e)[:500])
         return
     planted = os.path.join(run, f"{PREFIX}{cell}.gds")
-    rc, out = sh([PY, os.path.abspath(__file__), "swap-labels", cell_gds(cell), planted, a, b])
+    rc, out = sh([PY, "tests/plant.py", f"swap-labels:{a},{b}", cell_gds(cell), planted])
     if rc != 0 or not os.path.isfile(planted):
         record(name.format(what), False, "planting failed: " + out.strip()[-300:])
         return
@@ -143,10 +123,6 @@ def check_function_faults():
 
 
 def main(argv):
-    if len(argv) == 6 and argv[1] == "swap-labels":
-        n = swap_labels(*argv[2:6])
-        print(f"swap-labels: {n} texts changed -> {argv[3]}")
-        return 0
     if len(argv) >= 4 and argv[1] == "pick":
         print("pick: %s %s<->%s (%s)" % pick_fault(argv[2], argv[3:], os.path.join(RUN, "pick")))
         return 0

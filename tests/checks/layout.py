@@ -15,7 +15,6 @@ check_layout_faults()   planted faults, each must make its check exit 1:
 Run folder: build/test/layout/ (faults in build/test/layout/faults/).
 
 Also a small CLI, run with $PYTHON_EXE (klayout.db) by the fault check:
-  layout.py move-label IN.gds OUT.gds LABEL DX DY             every text LABEL of the top cell moved by DX DY um
   layout.py kit-copy LIB.gds KIT.gds KITCELL NEWNAME OUT.gds [R0|MY|MX] [DX DY]
                                                                LIB plus KITCELL (flattened, transformed, moved)
                                                                as NEWNAME
@@ -181,7 +180,7 @@ def check_layout_faults():
     # 2. GDS label A moved one track (+0.46 um x) out of its LEF pin
     moved = os.path.join(run, "label_moved", os.path.basename(gds))
     os.makedirs(os.path.dirname(moved), exist_ok=True)
-    rc_p, out_p = sh([PY, ME, "move-label", gds, moved, pin, "0.46", "0"])
+    rc_p, out_p = sh([PY, "tests/plant.py", f"move-label:{pin},0.46,0", gds, moved])
     rc, line, misses = lef_vs_gds(lef, moved) if rc_p == 0 else (None, out_p.strip(), [])
     record(f"fault caught: {cell} GDS label {pin} moved one track out of its LEF pin (lef_vs_gds)",
            rc == 1 and any(f"GDS label {pin} " in l and f"outside LEF PIN {pin}" in l for l in misses),
@@ -220,23 +219,6 @@ def check_layout_faults():
 # ---------------------------------------------------------------------------------------------
 # CLI for the GDS plantings (klayout.db)
 
-def _move_label(src, dst, label, dx, dy):
-    import klayout.db as db
-    ly = db.Layout()
-    ly.read(src)
-    top = ly.top_cell()
-    d = db.Vector(int(round(float(dx) / ly.dbu)), int(round(float(dy) / ly.dbu)))
-    n = 0
-    for li in ly.layer_indexes():
-        for s in top.shapes(li).each():
-            if s.is_text() and s.text_string == label:
-                s.text = s.text.moved(d)
-                n += 1
-    if not n:
-        sys.exit(f"layout.py: no label {label} in {src}")
-    ly.write(dst)
-
-
 def _kit_copy(lib, kit, kitcell, newname, dst, orient="R0", dx="0", dy="0"):
     import klayout.db as db
     ly = db.Layout()
@@ -258,7 +240,7 @@ def _kit_copy(lib, kit, kitcell, newname, dst, orient="R0", dx="0", dy="0"):
 
 
 if __name__ == "__main__":
-    cmds = {"move-label": (_move_label, 5), "kit-copy": (_kit_copy, (5, 8))}
+    cmds = {"kit-copy": (_kit_copy, (5, 8))}
     if len(sys.argv) < 2 or sys.argv[1] not in cmds:
         sys.exit(__doc__)
     fn, n = cmds[sys.argv[1]]
