@@ -13,7 +13,7 @@ LIB     := minirail_tt_025C_1v80.lib
 RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin
 export PATH := $(RUST_BIN):$(PATH)
 
-.PHONY: library test venv rust bin cells pex char golden clean
+.PHONY: library test venv rust bin cells pex char golden readme-table clean
 
 library: char
 	@echo "library in $(BUILD)/lib:"; ls $(BUILD)/lib
@@ -28,7 +28,7 @@ rust:
 	@setup/rust.sh $(RUST_BIN)
 
 bin: $(BIN)
-$(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs) | rust
+$(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) | rust
 	cargo build --release --locked
 
 # layout of every cell (CP-SAT through the venv's driver), merged LEF and GDS
@@ -42,12 +42,16 @@ pex: cells
 
 # Liberty, Verilog and datasheet from our own ngspice runs on the extracted cells
 char: pex
-	char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
+	JOBS=2 char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
 
 # refresh the committed views from a fresh build (the only way golden files change)
 golden: library
 	cp $(BUILD)/lib/minirail.lef lef/minirail.lef
 	cp $(BUILD)/lib/$(LIB) $(BUILD)/lib/minirail.v $(BUILD)/lib/datasheet.md char/
+
+# the README's table of every logic cell against the kit's same-named cell (signoff/kit_compare.py)
+readme-table: pex
+	python3 signoff/kit_compare.py --build $(BUILD)
 
 test: venv bin
 	python3 tests/run_tests.py

@@ -1,22 +1,42 @@
 #!/usr/bin/env python3
-"""NLDM characterization of one minirail cell with ngspice (tt, 25 C, 1.8 V).
+"""NLDM characterization of one minirail cell with ngspice.
 
   characterize.py CELL NETLIST RUN_DIR      -> RUN_DIR/CELL.json
 
-All table points, the input-cap and the leakage states go into ONE ngspice
-run (one instance per point, one model load).  The netlist is bound by port
-name (char/spicebind.py), so the hand CDL and a Magic-extracted netlist with
+Corner, temperature and supply come from cells.json "_conditions" (tt, 25 C, 1.8 V).
+All table points, the input-cap points and the leakage states go into ONE ngspice
+run (one instance per point, one model load, num_threads=1).  The netlist is bound
+by port name (char/spicebind.py), so the hand CDL and a Magic-extracted netlist with
 another port order both work.
+
+Timing arcs come from the cell's function: for every input pin, every assignment of
+the other inputs under which the output depends on the pin sensitizes an arc; its
+sense is positive_unate when the output follows the pin.  A pin with exactly one
+sensitizing side state (inv, buf, nand2: B = 1, nor2: B = 0) gets one arc with no
+`when` (the kit's style); a pin with several gets one arc per side state, each
+with its `when`.
+
+Table indices: input slew SLEWS (20-80 %, shared by every cell); output load
+BASE_LOADS x the cell's "drive" in cells.json (the kit also widens the load index
+with the drive strength), so the RC time constants, and with them the settling
+window, stay alike across drives and the table covers the cell's max_capacitance.
 
 Conventions (as the sky130 kit Liberty):
   delay       50 % in -> 50 % out
   transition  20-80 % (slew_derate 1.0); the input ramp is linear, its 20-80 %
               time is the table index (0-100 % = slew / 0.6)
-  energy      E = -1.8 V * integral(i(VPWR) + i(VPB)) over the edge;
+  energy      E = -VDD * integral(i(VPWR) + i(VPB)) over the edge;
               rise_power = E(out rising) - C_load * VDD^2 ; fall_power = E(out
               falling); the tool adds 1/2 C V^2 per toggle itself
-  input cap   C = charge delivered by the input source / VDD
+  input cap   C = charge delivered by the input source / VDD over each edge of the
+              pin's arc at the middle table point (the mean over the pin's arcs)
   leakage     DC op, VPWR + VPB current x VDD, per input state
+  max_capacitance  per output: the load at which the 20-80 % output transition at
+              the largest input slew reaches the library max_transition (= the
+              largest slew index), linear between the load points of the table's
+              last row (the transition is convex in load, so this errs low), the
+              smallest over the output's arcs and both edges.  If no point of the
+              row reaches it, the table end (flagged "capped").
 """
 import itertools
 import json
@@ -31,12 +51,14 @@ sys.path.insert(0, HERE)
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 import spicebind  # noqa: E402
 
-VDD = 1.8
-TEMP = 25.0
-SLEWS = [0.01, 0.04, 0.1, 0.25, 0.5]            # ns, 20-80 %
-LOADS = [0.0005, 0.002, 0.005, 0.01, 0.02]      # pF
-T1, T2, TEND = 0.5, 4.5, 8.5                    # ns: first edge, second edge, stop
-CAP_POINT = (2, 2)                              # (slew, load) index used for pin cap
+SLEWS = [0.01, 0.04, 0.1, 0.25, 0.5]                    # ns, 20-80 %
+BASE_LOADS = [0.0005, 0.002, 0.005, 0.01, 0.02, 0.03]   # pF at drive 1; x "drive"
+T1, WINDOW = 0.5, 5.0   # ns: first edge; each edge's window: the slowest point (nor2_1 rising into
+                        # 30 fF from a 0.5 ns input) settles to SETTLE in 5 ns, not in 4
+SETTLE = 1e-3           # output within SETTLE x VDD of its rail at the end of each window, else an
+# error: the energy missed is up to SETTLE x C V^2, ~1 % of rise_power at the table end (rise_power is
+# E - C V^2); it also proves the function.  The step is 1 ps (TSTEP caps it): 2 ps moves 20-80 %
+# transitions by up to 1.6 % and the VPB charge by 8 % (nor2_1), so the run time goes with the window.
 
 
 def logic(func, values):
@@ -47,69 +69,88 @@ def logic(func, values):
     return bool(eval(expr, {"__builtins__": {}}, {k: bool(v) for k, v in values.items()}))
 
 
-def build(cell, spec, netlist, run):
+def arcs_of(ins, func):
+    """Timing arcs from the function: (pin, side state, sense, needs_when)."""
+    arcs = []
+    for p in ins:
+        others = [q for q in ins if q != p]
+        sides = []
+        for v in itertools.product([0, 1], repeat=len(others)):
+            side = dict(zip(others, v))
+            lo, hi = logic(func, dict(side, **{p: 0})), logic(func, dict(side, **{p: 1}))
+            if lo != hi:
+                sides.append((side, "positive_unate" if hi else "negative_unate"))
+        if not sides:
+            raise SystemExit(f"characterize: output of '{func}' never depends on {p}")
+        for side, sense in sides:
+            arcs.append({"pin": p, "side": side, "sense": sense, "when": len(sides) > 1})
+    return arcs
+
+
+def build(cell, spec, cond, netlist, run, loads, arcs):
+    vdd = cond["vdd"]
     ins, out = spec["inputs"], spec["output"]
     ports = spicebind.subckt_ports(netlist, "minirail__" + cell)
     wrap_ports = ins + [out, "VPWR", "VGND", "VPB", "VNB"]
     with open(os.path.join(run, "dut.spice"), "w") as f:
         f.write(spicebind.wrapper(netlist, "minirail__" + cell, "dut", wrap_ports))
-    card, ctl, meas = [], [], []
+    t2 = T1 + WINDOW
+    tend = t2 + WINDOW
+    card, meas = [], []
     card += [f"* characterization of minirail__{cell} ({netlist})",
              ".include models.spice", ".include dut.spice",
-             f".temp {TEMP}", ".option gmin=1e-18",
+             f".temp {cond['temp']}", ".option gmin=1e-18",
              "Vgnd vgnd 0 0", "Vnb vnb 0 0"]
     points = []
     k = 0
-    for arc in spec["arcs"]:
+    for a, arc in enumerate(arcs):
+        p = arc["pin"]
+        neg = arc["sense"] == "negative_unate"
+        e1, e2 = ("fall", "rise") if neg else ("rise", "fall")  # output edge at T1, T2
         for i, s in enumerate(SLEWS):
-            for j, c in enumerate(LOADS):
+            for j, c in enumerate(loads):
                 tr = s / 0.6  # 0-100 % ramp
-                p = arc["pin"]
                 nets = {}
                 for q in ins:
                     n = f"i{k}_{q.lower()}"
                     nets[q] = n
                     if q == p:
                         # in rises at T1, falls at T2
-                        card.append(f"Vin{k} {n} 0 PWL(0 0 {T1}n 0 {T1 + tr:.6g}n {VDD} "
-                                    f"{T2}n {VDD} {T2 + tr:.6g}n 0)")
+                        card.append(f"Vin{k} {n} 0 PWL(0 0 {T1}n 0 {T1 + tr:.6g}n {vdd} "
+                                    f"{t2}n {vdd} {t2 + tr:.6g}n 0)")
                     else:
-                        card.append(f"Vs{k}_{q} {n} 0 {VDD if arc['side'][q] else 0}")
-                card += [f"Vpwr{k} p{k} 0 {VDD}", f"Vpb{k} b{k} 0 {VDD}",
+                        card.append(f"Vs{k}_{q} {n} 0 {vdd if arc['side'][q] else 0}")
+                card += [f"Vpwr{k} p{k} 0 {vdd}", f"Vpb{k} b{k} 0 {vdd}",
                          f"X{k} {' '.join(nets[q] for q in ins)} o{k} p{k} vgnd b{k} vnb dut",
-                         f"Cl{k} o{k} 0 {c}p"]
-                neg = arc["sense"] == "negative_unate"
-                e1, e2 = ("fall", "rise") if neg else ("rise", "fall")  # output edge at T1, T2
+                         f"Cl{k} o{k} 0 {c:.6g}p"]
                 vi, vo = f"v({nets[p]})", f"v(o{k})"
-                w1 = (T1 - 0.1, T2 - 0.1)
-                w2 = (T2 - 0.1, TEND - 0.1)
-                lo, hi = 0.2 * VDD, 0.8 * VDD
+                w1 = (T1 - 0.1, t2 - 0.1)
+                w2 = (t2 - 0.1, tend - 0.1)
+                lo, hi = 0.2 * vdd, 0.8 * vdd
                 m = {}
                 for tag, edge_in, edge_out, w in (("1", "rise", e1, w1), ("2", "fall", e2, w2)):
-                    d = f"d{tag}_{k}"
-                    t = f"t{tag}_{k}"
-                    meas.append(f"meas tran {d} trig {vi} val={VDD / 2} {edge_in}=1 "
-                                f"targ {vo} val={VDD / 2} {edge_out}=1")
-                    a, b = (lo, hi) if edge_out == "rise" else (hi, lo)
-                    meas.append(f"meas tran {t} trig {vo} val={a} {edge_out}=1 targ {vo} val={b} {edge_out}=1")
+                    meas.append(f"meas tran d{tag}_{k} trig {vi} val={vdd / 2} {edge_in}=1 "
+                                f"targ {vo} val={vdd / 2} {edge_out}=1")
+                    x, y = (lo, hi) if edge_out == "rise" else (hi, lo)
+                    meas.append(f"meas tran t{tag}_{k} trig {vo} val={x} {edge_out}=1 "
+                                f"targ {vo} val={y} {edge_out}=1")
                     meas.append(f"meas tran qp{tag}_{k} integ i(vpwr{k}) from={w[0]}n to={w[1]}n")
                     meas.append(f"meas tran qb{tag}_{k} integ i(vpb{k}) from={w[0]}n to={w[1]}n")
                     meas.append(f"meas tran qi{tag}_{k} integ i(vin{k}) from={w[0]}n to={w[1]}n")
                     meas.append(f"meas tran v{tag}_{k} find {vo} at={w[1]}n")
                     m[edge_out] = tag
-                points.append({"k": k, "pin": p, "sense": arc["sense"], "i": i, "j": j,
-                               "slew": s, "load": c, "side": arc["side"], "tag": m})
+                points.append({"k": k, "arc": a, "i": i, "j": j, "slew": s, "load": c, "tag": m})
                 k += 1
     # leakage: one static instance per input state
     states = []
     for n, vals in enumerate(itertools.product([0, 1], repeat=len(ins))):
         st = dict(zip(ins, vals))
         for q in ins:
-            card.append(f"Vl{n}_{q} l{n}_{q.lower()} 0 {VDD if st[q] else 0}")
-        card += [f"Vlp{n} lp{n} 0 {VDD}", f"Vlb{n} lb{n} 0 {VDD}",
+            card.append(f"Vl{n}_{q} l{n}_{q.lower()} 0 {vdd if st[q] else 0}")
+        card += [f"Vlp{n} lp{n} 0 {vdd}", f"Vlb{n} lb{n} 0 {vdd}",
                  f"XL{n} {' '.join(f'l{n}_{q.lower()}' for q in ins)} lo{n} lp{n} vgnd lb{n} vnb dut"]
         states.append({"n": n, "state": st})
-    ctl += [".control", "set num_threads=1", f"tran 1p {TEND}n"]
+    ctl = [".control", "set num_threads=1", f"tran 1p {tend}n"]
     ctl += meas
     names = [ln.split()[2] for ln in meas]
     ctl += [f'echo "R {x} $&{x}"' for x in names]
@@ -133,14 +174,31 @@ def parse(log):
     return r
 
 
+def max_load(row, loads, limit):
+    """The load at which a transition row (over loads) reaches limit; (load, capped)."""
+    for j in range(1, len(loads)):
+        if row[j] >= limit:
+            if row[j - 1] >= limit:
+                return loads[j - 1], False  # already past it at the previous point
+            f = (limit - row[j - 1]) / (row[j] - row[j - 1])
+            return loads[j - 1] + f * (loads[j] - loads[j - 1]), False
+    return loads[-1], True
+
+
 def main():
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
     cell, netlist, run = sys.argv[1], os.path.abspath(sys.argv[2]), os.path.abspath(sys.argv[3])
-    spec = json.load(open(os.path.join(HERE, "cells.json")))[cell]
+    specs = json.load(open(os.path.join(HERE, "cells.json")))
+    if cell not in specs:
+        raise SystemExit(f"characterize: {cell} has no entry in {os.path.join(HERE, 'cells.json')}")
+    spec, cond = specs[cell], specs["_conditions"]
+    vdd = cond["vdd"]
+    loads = [round(x * spec.get("drive", 1), 9) for x in BASE_LOADS]
+    arcs = arcs_of(spec["inputs"], spec["function"])
     os.makedirs(run, exist_ok=True)
-    subprocess.run([os.path.join(HERE, "models.sh"), run], check=True)
-    points, states, ports = build(cell, spec, netlist, run)
+    subprocess.run([os.path.join(HERE, "models.sh"), run, cond["corner"]], check=True)
+    points, states, ports = build(cell, spec, cond, netlist, run, loads, arcs)
     t0 = time.time()
     p = subprocess.run(["ngspice", "-b", "char.spice"], cwd=run, capture_output=True, text=True)
     wall = time.time() - t0
@@ -151,8 +209,10 @@ def main():
     if p.returncode:
         errors.append(f"ngspice exit {p.returncode}")
     out, func = spec["output"], spec["function"]
-    res = {"cell": cell, "netlist": netlist, "ports": ports, "vdd": VDD, "temp": TEMP,
-           "slews": SLEWS, "loads": LOADS, "sim_wall_s": round(wall, 2), "arcs": [],
+    max_tran = max(SLEWS)
+    res = {"cell": cell, "netlist": netlist, "ports": ports, "corner": cond["corner"], "vdd": vdd,
+           "temp": cond["temp"], "slews": SLEWS, "loads": loads, "drive": spec.get("drive", 1),
+           "max_transition": max_tran, "sim_wall_s": round(wall, 2), "arcs": [],
            "leakage": [], "pins": {}}
 
     def get(name):
@@ -161,47 +221,66 @@ def main():
             return float("nan")
         return r[name]
 
-    cap = {}
-    for arc in spec["arcs"]:
-        tab = {x: [[None] * len(LOADS) for _ in SLEWS] for x in
+    mid = (len(SLEWS) // 2, len(loads) // 2)   # the point arc_check also measures pin cap at
+    caps = {q: [] for q in spec["inputs"]}
+    mcap = []
+    for a, arc in enumerate(arcs):
+        tab = {x: [[None] * len(loads) for _ in SLEWS] for x in
                ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        for pt in (q for q in points if q["pin"] == arc["pin"]):
+        for pt in (q for q in points if q["arc"] == a):
             k, i, j = pt["k"], pt["i"], pt["j"]
             for edge, tag in pt["tag"].items():
                 d = get(f"d{tag}_{k}") * 1e9
                 t = get(f"t{tag}_{k}") * 1e9
-                e = -(get(f"qp{tag}_{k}") + get(f"qb{tag}_{k}")) * VDD * 1e12  # pJ
+                e = -(get(f"qp{tag}_{k}") + get(f"qb{tag}_{k}")) * vdd * 1e12  # pJ
                 if edge == "rise":
-                    e -= pt["load"] * VDD * VDD  # pF * V^2 = pJ
+                    e -= pt["load"] * vdd * vdd  # pF * V^2 = pJ
                 tab["cell_" + edge][i][j] = d
                 tab[edge + "_transition"][i][j] = t
                 tab[edge + "_power"][i][j] = e
-                # function check: settled output after each edge
+                # function and settling: the output sits at its rail at the end of each window
                 v = get(f"v{tag}_{k}")
-                if (edge == "rise") != (v > 0.9 * VDD) or (edge == "fall") != (v < 0.1 * VDD):
-                    errors.append(f"point {k}: output {v:.3g} V after {edge} edge")
-            if (i, j) == CAP_POINT:
+                rail = vdd if edge == "rise" else 0.0
+                if not abs(v - rail) <= SETTLE * vdd:
+                    errors.append(f"point {k} ({arc['pin']} slew {pt['slew']} load {pt['load']}): output "
+                                  f"{v:.4g} V at the end of the {edge} window, not within {SETTLE * vdd * 1e3:.2g} mV "
+                                  f"of {rail:g} V")
+            if (i, j) == mid:
                 # qi1: input rising (source delivers +charge -> i(vin) < 0)
-                cap[arc["pin"]] = {"rise": -get(f"qi1_{k}") / VDD * 1e12,
-                                   "fall": get(f"qi2_{k}") / VDD * 1e12}
+                caps[arc["pin"]].append((-get(f"qi1_{k}") / vdd * 1e12, get(f"qi2_{k}") / vdd * 1e12))
+        for edge in ("rise", "fall"):
+            c, capped = max_load(tab[edge + "_transition"][-1], loads, max_tran)
+            mcap.append({"value": c, "capped": capped, "pin": arc["pin"], "edge": edge})
         res["arcs"].append({"pin": arc["pin"], "sense": arc["sense"], "side": arc["side"],
-                            "tables": tab})
-    for q, c in cap.items():
-        res["pins"][q] = {"rise_capacitance": c["rise"], "fall_capacitance": c["fall"],
-                          "capacitance": (c["rise"] + c["fall"]) / 2}
+                            "when": arc["when"], "tables": tab})
+    for q, cs in caps.items():
+        if not cs:
+            errors.append(f"no capacitance point for input {q}")
+            continue
+        rise = sum(c[0] for c in cs) / len(cs)
+        fall = sum(c[1] for c in cs) / len(cs)
+        res["pins"][q] = {"rise_capacitance": rise, "fall_capacitance": fall,
+                          "capacitance": (rise + fall) / 2}
+    lim = min(mcap, key=lambda x: x["value"])
+    res["max_capacitance"] = {out: {"value": lim["value"], "capped": lim["capped"],
+                                    "limited_by": f"{lim['pin']} -> {out} {lim['edge']}",
+                                    "per_arc": mcap}}
     for s in states:
         n = s["n"]
-        w = -(get(f"lp{n}") + get(f"lb{n}")) * VDD * 1e6  # uW
+        w = -(get(f"lp{n}") + get(f"lb{n}")) * vdd * 1e6  # uW
         vo = get(f"lo{n}")
         want = logic(func, s["state"])
-        if want != (vo > 0.9 * VDD) or (not want) != (vo < 0.1 * VDD):
+        if want != (vo > 0.9 * vdd) or (not want) != (vo < 0.1 * vdd):
             errors.append(f"leak state {s['state']}: output {vo:.3g} V, expected {int(want)}")
         res["leakage"].append({"when": s["state"], "power_uW": w,
                                "i_vpwr_A": -get(f"lp{n}"), "i_vpb_A": -get(f"lb{n}")})
     res["errors"] = errors
     path = os.path.join(run, cell + ".json")
     json.dump(res, open(path, "w"), indent=1)
-    print(f"{cell}: {len(points)} points + {len(states)} leakage states, ngspice {wall:.1f} s -> {path}")
+    mc = res["max_capacitance"][out]
+    print(f"{cell}: {len(points)} points + {len(states)} leakage states, ngspice {wall:.1f} s; "
+          f"max_capacitance {out} {mc['value'] * 1e3:.2f} fF ({mc['limited_by']}"
+          f"{', capped at the table end' if mc['capped'] else ''}) -> {path}")
     if errors:
         for e in errors[:20]:
             print("ERROR", e, file=sys.stderr)

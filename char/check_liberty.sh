@@ -42,6 +42,51 @@ EOT
 sta -no_init -exit "$tmp/sta.tcl" > "$tmp/sta.log" 2>&1; step "sta read_liberty + 3-inverter chain" "$tmp/sta.log" $?
 grep -E 'data arrival time|^Total' "$tmp/sta.log" | sed -n '1p;$p' | sed 's/^/     /'
 
+# OpenSTA: a chain through every logic cell of the library (first input in the chain, the other
+# inputs from ports), so every cell's arcs and max_capacitance are read and used
+python3 - "$lib" "$here" > "$tmp/cells.v" <<'EOT' || { echo "FAIL cell chain netlist"; fail=1; }
+import sys
+sys.path.insert(0, sys.argv[2]); sys.dont_write_bytecode = True
+import libparse as L
+lib = L.parse(open(sys.argv[1]).read())
+ports, body, prev, n = ["a"], [], "a", 0
+for c in lib.find("cell"):
+    pins = c.find("pin")
+    ins = [p.args[0] for p in pins if p.attrs.get("direction") == "input"]
+    outs = [p.args[0] for p in pins if p.attrs.get("direction") == "output" and p.find("timing")]
+    if not ins or not outs:
+        continue
+    conn = [f".{ins[0]}({prev})"]
+    for q in ins[1:]:
+        ports.append(f"s{n}_{q.lower()}")
+        conn.append(f".{q}(s{n}_{q.lower()})")
+    conn.append(f".{outs[0]}(n{n})")
+    body.append(f"  {c.args[0]} u{n} ({', '.join(conn)});")
+    prev, n = f"n{n}", n + 1
+print(f"module cells ({', '.join(ports)}, y);")
+print(f"  input {', '.join(ports)}; output y;")
+print("  wire " + ", ".join(f"n{k}" for k in range(n)) + ";")
+print("\n".join(body))
+print(f"  assign y = {prev};")
+print("endmodule")
+EOT
+cat > "$tmp/sta2.tcl" <<EOT
+read_liberty $lib
+read_verilog $tmp/cells.v
+link_design cells
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [get_ports y]
+set_input_transition 0.04 [all_inputs]
+set_load 0.005 [get_ports y]
+report_checks -path_delay max -fields {slew cap} -digits 4
+report_check_types -max_capacitance -max_slew
+report_power
+exit
+EOT
+sta -no_init -exit "$tmp/sta2.tcl" > "$tmp/sta2.log" 2>&1; step "sta chain through every logic cell ($(grep -c ' u[0-9]* (' "$tmp/cells.v") cells)" "$tmp/sta2.log" $?
+grep -E 'data arrival time|^Total' "$tmp/sta2.log" | sed -n '1p;$p' | sed 's/^/     /'
+
 yosys -p "read_liberty -lib $lib" > "$tmp/y1.log" 2>&1; step "yosys read_liberty -lib" "$tmp/y1.log" $?
 yosys -p "read_liberty $lib" > "$tmp/y2.log" 2>&1; step "yosys read_liberty (cell models)" "$tmp/y2.log" $?
 for opt in "" "-specify" "-DUSE_POWER_PINS"; do
@@ -51,5 +96,5 @@ done
 if command -v iverilog > /dev/null; then
     iverilog -o "$tmp/a.out" "$v" > "$tmp/iv.log" 2>&1; step "iverilog minirail.v" "$tmp/iv.log" $?
 fi
-[ -n "${KEEP:-}" ] && cp "$tmp/sta.log" "$KEEP"
+[ -n "${KEEP:-}" ] && cp "$tmp/sta.log" "$KEEP" && cp "$tmp/sta2.log" "$KEEP.cells"
 exit $fail

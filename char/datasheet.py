@@ -51,10 +51,15 @@ def main():
             s.append(f"- leakage when `{lp.attrs['when']}`: {float(lp.attrs['value']) * 1e6:.3g} pW")
         s.append("")
         for p in outs:
+            if "max_capacitance" in p.attrs:
+                s += [f"Output {p.args[0]}: max_capacitance {float(p.attrs['max_capacitance']) * 1e3:.2f} fF "
+                      f"(output transition reaches {float(p.attrs['max_transition']) * 1e3:g} ps at the largest "
+                      "input slew).", ""]
             for t in p.find("timing"):
                 tm = lib.one("lu_table_template", t.one("cell_rise").args[0])
                 i1, i2 = L.floats(tm.attrs["index_1"][0]), L.floats(tm.attrs["index_2"][0])
-                s.append(f"### {t.attrs['related_pin']} -> {p.args[0]} ({t.attrs['timing_sense']})")
+                w = f", when {t.attrs['when']}" if "when" in t.attrs else ""
+                s.append(f"### {t.attrs['related_pin']} -> {p.args[0]} ({t.attrs['timing_sense']}{w})")
                 s.append("")
                 for k, title in (("cell_rise", "delay, output rising"), ("cell_fall", "delay, output falling"),
                                  ("rise_transition", "transition, output rising"),

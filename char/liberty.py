@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
 """Write the minirail Liberty from characterization results.
 
-  liberty.py OUT.lib RESULT.json...
+  liberty.py [--lef LEF]... OUT.lib RESULT.json...
 
 Logic cells come from the JSON files of characterize.py; every cells.json
 entry with kind tap/fill becomes a physical-only cell (area + pg_pins).
+Corner, temperature and supply (library name, operating_conditions, voltage_map)
+come from the results, which must agree.  Area: the cell's SIZE in a LEF given
+with --lef (the generated library LEF), else cells.json sites x site x row.
+Each distinct load index (characterize.py: BASE_LOADS x drive) gets its own
+lu_table_template / power_lut_template pair, named after its largest load.
 Units: ns, pF, V, mA, kohm; internal power tables in pJ; leakage in uW.
 """
 import json
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-LIB = "minirail_tt_025C_1v80"
 SITE_W, ROW_H = 0.46, 2.38   # tech/sky130/template.txt
 PG = {  # kit (sky130_fd_sc_hd) style pg_pin groups
     "VPWR": ('primary_power', 'related_bias_pin : "VPB";'),
@@ -20,6 +25,45 @@ PG = {  # kit (sky130_fd_sc_hd) style pg_pin groups
     "VPB": ('nwell', 'physical_connection : "device_layer";'),
     "VNB": ('pwell', 'physical_connection : "device_layer";'),
 }
+
+
+def lib_name(corner, temp, vdd):
+    """minirail_tt_025C_1v80 (kit style: n40C below zero, volts with 'v' for the point)."""
+    t = f"n{-temp:02g}" if temp < 0 else f"{temp:03g}"
+    return f"minirail_{corner}_{t}C_{vdd:.2f}".replace(".", "v")
+
+
+def lef_sizes(paths):
+    """{macro: (w, h)} from the SIZE lines of LEF files."""
+    size = {}
+    for p in paths:
+        macro = None
+        for ln in open(p):
+            m = re.match(r"\s*MACRO\s+(\S+)", ln)
+            if m:
+                macro = m.group(1)
+            m = re.match(r"\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", ln)
+            if m and macro:
+                size[macro] = (float(m.group(1)), float(m.group(2)))
+            m = re.match(r"\s*END\s+(\S+)", ln)
+            if m and m.group(1) == macro:
+                macro = None
+    return size
+
+
+def area_of(cell, spec, sizes):
+    name = "minirail__" + cell
+    if name in sizes:
+        w, h = sizes[name]
+        if abs(w * h - spec["sites"] * SITE_W * ROW_H) > 1e-6:
+            print(f"liberty.py: {cell}: area from the LEF ({w:g} x {h:g}), cells.json says "
+                  f"{spec['sites']} sites", file=sys.stderr)
+        return w * h
+    if sizes and spec.get("kind") not in ("tap", "fill"):
+        print(f"liberty.py: {cell}: not in the LEF, area from cells.json ({spec['sites']} sites)", file=sys.stderr)
+    if spec.get("sites_placeholder"):
+        print(f"liberty.py: {cell}: area from a placeholder site count ({spec['sites']})", file=sys.stderr)
+    return spec["sites"] * SITE_W * ROW_H
 
 
 def num(x):
@@ -50,11 +94,19 @@ def when(st):
     return " & ".join(q if v else "!" + q for q, v in st.items())
 
 
-def logic_cell(r, spec):
+def tmpl_name(kind, r):
+    """Template of a cell's tables: del_5x6_30ff (slews x loads, the largest load in fF)."""
+    return f"{kind}_{len(r['slews'])}x{len(r['loads'])}_{max(r['loads']) * 1e3:g}ff"
+
+
+def logic_cell(r, spec, area):
     name = "minirail__" + r["cell"]
-    area = spec["sites"] * SITE_W * ROW_H
     ins, out = spec["inputs"], spec["output"]
     leak = r["leakage"]
+    mc = r["max_capacitance"][out]
+    if mc["capped"]:
+        print(f"liberty.py: {r['cell']}: max_capacitance capped at the table end ({mc['value'] * 1e3:g} fF): "
+              "the output never reaches max_transition in the table; widen the load index", file=sys.stderr)
     s = f"  cell ({name}) {{\n    area : {area:.4f};\n"
     s += f'    cell_footprint : "{name[:-2] if name[-2] == "_" else name}";\n'
     s += f"    cell_leakage_power : {num(sum(x['power_uW'] for x in leak) / len(leak))};\n"
@@ -67,59 +119,98 @@ def logic_cell(r, spec):
               f"      capacitance : {num(c['capacitance'])};\n"
               f"      rise_capacitance : {num(c['rise_capacitance'])};\n"
               f"      fall_capacitance : {num(c['fall_capacitance'])};\n"
-              f"      max_transition : {num(max(r['slews']))};\n"
+              f"      max_transition : {num(r['max_transition'])};\n"
               f'      related_power_pin : "VPWR";\n      related_ground_pin : "VGND";\n    }}\n')
+    # max_capacitance: the load at which the output transition at the largest input slew reaches
+    # max_transition (characterize.py); the table reaches past it, so no legal load extrapolates
     s += (f"    pin ({out}) {{\n      direction : output;\n"
           f'      function : "{spec["function"]}";\n'
-          f"      max_capacitance : {num(max(r['loads']))};\n"
-          f"      max_transition : {num(max(max(max(row) for row in a['tables'][t]) for a in r['arcs'] for t in ('rise_transition', 'fall_transition')))};\n"
+          f"      max_capacitance : {num(mc['value'])};\n"
+          f"      max_transition : {num(r['max_transition'])};\n"
           f'      power_down_function : "!VPWR + VGND";\n'
           f'      related_power_pin : "VPWR";\n      related_ground_pin : "VGND";\n')
+    dt, pt = tmpl_name("del", r), tmpl_name("pwr", r)
     for a in r["arcs"]:
         t = a["tables"]
-        cond = when(a["side"]) if a["side"] else ""
+        # a `when` only where the pin has several sensitizing side states (one arc each);
+        # with one (inv, buf, nand2, nor2) the arc needs none (kit style)
+        cond = when(a["side"]) if a.get("when") else ""
         s += f'      timing () {{\n        related_pin : "{a["pin"]}";\n'
         s += f"        timing_sense : {a['sense']};\n        timing_type : combinational;\n"
         if cond:
             s += f'        when : "{cond}";\n        sdf_cond : "{cond}";\n'
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            s += table(k, "del_5x5", t[k], "        ")
+            s += table(k, dt, t[k], "        ")
         s += "      }\n"
         s += f'      internal_power () {{\n        related_pin : "{a["pin"]}";\n'
         if cond:
             s += f'        when : "{cond}";\n'
         for k in ("rise_power", "fall_power"):
-            s += table(k, "pwr_5x5", t[k], "        ")
+            s += table(k, pt, t[k], "        ")
         s += "      }\n"
     s += "    }\n  }\n"
     return s
 
 
-def phys_cell(cell, spec):
+def phys_cell(cell, spec, area):
     name = "minirail__" + cell
     # pg pins = ports of the cell's CDL subckt (tap: VPWR VGND; fill: + VPB VNB)
     ports = ["VPWR", "VGND"] if spec["kind"] == "tap" else ["VPWR", "VGND", "VPB", "VNB"]
-    return (f"  cell ({name}) {{\n    area : {spec['sites'] * SITE_W * ROW_H:.4f};\n"
+    return (f"  cell ({name}) {{\n    area : {area:.4f};\n"
             f"    dont_touch : true;\n    dont_use : true;\n"
             f"    cell_leakage_power : 0;\n"
             + pg_pins(ports, "    ", tap=spec["kind"] == "tap") + "  }\n")
 
 
+def templates(r):
+    """lu_table_template and power_lut_template of one load index."""
+    s = ""
+    for kind, group, var in (("del", "lu_table_template", "input_net_transition"),
+                             ("pwr", "power_lut_template", "input_transition_time")):
+        s += (f"  {group} ({tmpl_name(kind, r)}) {{\n"
+              f"    variable_1 : {var};\n"
+              f"    variable_2 : total_output_net_capacitance;\n"
+              f"    index_1 ({idx(r['slews'])});\n"
+              f"    index_2 ({idx(r['loads'])});\n  }}\n")
+    return s
+
+
 def main():
-    if len(sys.argv) < 2:
+    args = sys.argv[1:]
+    lefs = []
+    while len(args) >= 2 and args[0] == "--lef":
+        lefs.append(args[1])
+        args = args[2:]
+    if not args:
         raise SystemExit(__doc__)
-    out = sys.argv[1]
+    out = args[0]
     specs = json.load(open(os.path.join(HERE, "cells.json")))
-    res = [json.load(open(p)) for p in sys.argv[2:]]
+    sizes = lef_sizes(lefs)
+    res = [json.load(open(p)) for p in args[1:]]
     for r in res:
         if r.get("errors"):
             raise SystemExit(f"{r['cell']}: characterization has errors, not writing Liberty")
-    r0 = res[0] if res else {"slews": [0.01], "loads": [0.001]}
-    s = f"""/* {LIB}: minirail 7-track (2.38 um) low-energy cells, sky130A.
-   Characterized with ngspice (char/characterize.py), tt, 25 C, 1.8 V.
+    cond = specs["_conditions"]
+    r0 = res[0] if res else {"slews": [0.01], "max_transition": 0.01, **cond}
+    for r in res:
+        if (r["corner"], r["temp"], r["vdd"], r["slews"], r["max_transition"]) != \
+                (r0["corner"], r0["temp"], r0["vdd"], r0["slews"], r0["max_transition"]):
+            raise SystemExit(f"{r['cell']}: corner, supply or slew index differs from {r0['cell']}")
+    vdd, temp, corner = r0["vdd"], r0["temp"], r0["corner"]
+    name = lib_name(corner, temp, vdd)
+    tmpls, seen = "", set()
+    for r in sorted(res, key=lambda x: max(x["loads"])):
+        if tmpl_name("del", r) in seen:
+            continue
+        seen.add(tmpl_name("del", r))
+        tmpls += templates(r)
+    s = f"""/* {name}: minirail 7-track (2.38 um) low-energy cells, sky130A.
+   Characterized with ngspice (char/characterize.py), {corner}, {temp:g} C, {vdd:g} V.
    Netlists: {", ".join(os.path.relpath(r["netlist"], os.path.dirname(os.path.abspath(out))) for r in res)}
-   Slew 20-80 %, delay 50 %, internal power in pJ (load C*V^2 excluded). */
-library ({LIB}) {{
+   Slew 20-80 %, delay 50 %, internal power in pJ (load C*V^2 excluded).
+   Output max_capacitance: the load at which the output transition at the largest input slew
+   reaches max_transition; each cell's load index reaches past it. */
+library ({name}) {{
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -138,49 +229,36 @@ library ({LIB}) {{
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   nom_process : 1;
-  nom_temperature : 25;
-  nom_voltage : 1.8;
+  nom_temperature : {temp:g};
+  nom_voltage : {vdd:g};
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_leakage_power_density : 0;
-  default_max_transition : {num(max(r0["slews"]))};
-  voltage_map (VPWR, 1.8);
+  default_max_transition : {num(r0["max_transition"])};
+  voltage_map (VPWR, {vdd:g});
   voltage_map (VGND, 0);
-  voltage_map (VPB, 1.8);
+  voltage_map (VPB, {vdd:g});
   voltage_map (VNB, 0);
-  operating_conditions (tt_025C_1v80) {{
+  operating_conditions ({name[len("minirail_"):]}) {{
     process : 1;
-    temperature : 25;
-    voltage : 1.8;
+    temperature : {temp:g};
+    voltage : {vdd:g};
     tree_type : balanced_tree;
   }}
-  default_operating_conditions : tt_025C_1v80;
-  lu_table_template (del_5x5) {{
-    variable_1 : input_net_transition;
-    variable_2 : total_output_net_capacitance;
-    index_1 ({idx(r0["slews"])});
-    index_2 ({idx(r0["loads"])});
-  }}
-  power_lut_template (pwr_5x5) {{
-    variable_1 : input_transition_time;
-    variable_2 : total_output_net_capacitance;
-    index_1 ({idx(r0["slews"])});
-    index_2 ({idx(r0["loads"])});
-  }}
-"""
+  default_operating_conditions : {name[len("minirail_"):]};
+{tmpls}"""
     for r in res:
-        if (r["slews"], r["loads"]) != (r0["slews"], r0["loads"]):
-            raise SystemExit(f"{r['cell']}: table indices differ from the template")
-        s += logic_cell(r, specs[r["cell"]])
+        s += logic_cell(r, specs[r["cell"]], area_of(r["cell"], specs[r["cell"]], sizes))
     for cell, spec in specs.items():
         if not cell.startswith("_") and spec.get("kind") in ("tap", "fill"):
-            s += phys_cell(cell, spec)
+            s += phys_cell(cell, spec, area_of(cell, spec, sizes))
     s += "}\n"
     open(out, "w").write(s)
-    print(f"wrote {out}: {len(res)} characterized + physical cells")
+    print(f"wrote {out}: {len(res)} characterized + physical cells"
+          + (f", areas from {', '.join(lefs)}" if lefs else ""))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,135 @@ module minirail__inv_1 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (106, 49);
+    (A => Y) = (105, 49);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__inv_2 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  Y, A);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (68, 35);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__inv_4 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  Y, A);
+  output Y;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~A;
+  specify
+    (A => Y) = (50, 27);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__buf_1 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  X, A);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (127, 128);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__buf_2 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  X, A);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (101, 124);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__buf_4 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  X, A);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (107, 144);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__nand2_1 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  Y, A, B);
+  output Y;
+  input A, B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A&B);
+  specify
+    (A => Y) = (101, 64);
+    (B => Y) = (112, 68);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module minirail__nor2_1 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  Y, A, B);
+  output Y;
+  input A, B;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+  assign Y = ~(A|B);
+  specify
+    (A => Y) = (191, 55);
+    (B => Y) = (177, 51);
   endspecify
 endmodule
 `endcelldefine

@@ -5,25 +5,37 @@
 # schematic, pre-layout); for the final library pass the extracted netlists,
 # e.g. 'layout/{cell}/{cell}.pex.spice'. Ports are bound by name.
 # One ngspice run per cell (one thread), all of it in RUN_DIR/<cell>/.
+# JOBS=n runs n cells at a time (default 1; each ngspice run uses one core).
 # Writes OUT_DIR (default char/) minirail_tt_025C_1v80.lib, minirail.v and
-# datasheet.md, then runs char/check_liberty.sh on them.
+# datasheet.md, then runs char/check_liberty.sh on them. Cell areas come from
+# the LEF SIZE of $LEF, default OUT_DIR/minirail.lef when it exists (make cells
+# writes it there), else from char/cells.json.
 set -eu
-[ $# -ge 1 ] || { echo "usage: $0 RUN_DIR [NETLIST_PATTERN]" >&2; exit 2; }
+[ $# -ge 1 ] || { echo "usage: $0 RUN_DIR [NETLIST_PATTERN [OUT_DIR]]" >&2; exit 2; }
 here=$(cd "$(dirname "$0")" && pwd); root=$(dirname "$here")
 run=$1; pat="$root/cells/{cell}/{cell}.cdl"; [ $# -ge 2 ] && pat=$2
 out=$here; [ $# -ge 3 ] && out=$3
 mkdir -p "$out"; out=$(cd "$out" && pwd)
-mkdir -p "$run"
-jsons=""
+mkdir -p "$run"; run=$(cd "$run" && pwd)
+jobs=${JOBS:-1}
+lef=${LEF:-$out/minirail.lef}
+t0=$(date +%s)
+list=""
 for d in "$root"/cells/*/; do
     cell=$(basename "$d")
     kind=$(python3 -c "import json,sys; print(json.load(open('$here/cells.json')).get('$cell', {}).get('kind', 'logic'))")
     [ "$kind" = logic ] || { echo "$cell: $kind cell, Liberty area + pg_pins only"; continue; }
-    net=$(echo "$pat" | sed "s#{cell}#$cell#g")
-    python3 "$here/characterize.py" "$cell" "$net" "$run/$cell"
-    jsons="$jsons $run/$cell/$cell.json"
+    list="$list $cell"
 done
-python3 "$here/liberty.py" "$out/minirail_tt_025C_1v80.lib" $jsons
+# each cell's job: characterize.py CELL NETLIST RUN_DIR/CELL; a failure fails the whole run
+for cell in $list; do echo "$cell"; done | xargs -P "$jobs" -I{} sh -c \
+    'net=$(echo "$2" | sed "s#{cell}#$3#g"); python3 "$1/characterize.py" "$3" "$net" "$4/$3"' \
+    sh "$here" "$pat" {} "$run"
+echo "characterization: $(echo $list | wc -w) cells in $(( $(date +%s) - t0 )) s wall, $jobs at a time"
+jsons=""
+for cell in $list; do jsons="$jsons $run/$cell/$cell.json"; done
+lefopt=""; [ -f "$lef" ] && lefopt="--lef $lef"
+python3 "$here/liberty.py" $lefopt "$out/minirail_tt_025C_1v80.lib" $jsons
 python3 "$here/verilog.py" "$out/minirail_tt_025C_1v80.lib" "$out/minirail.v"
 python3 "$here/datasheet.py" "$out/minirail_tt_025C_1v80.lib" "$out/datasheet.md"
 "$here/check_liberty.sh" "$out/minirail_tt_025C_1v80.lib" "$out/minirail.v"

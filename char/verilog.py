@@ -4,7 +4,9 @@
   verilog.py minirail_tt_025C_1v80.lib minirail.v
 
 Path delays are the Liberty values at 40 ps input slew and 5 fF load
-(rise, fall), in integer ps (Yosys keeps only integer specify delays).  Tap/fill cells are empty blackbox modules.
+(rise, fall), in integer ps (Yosys keeps only integer specify delays); bilinear
+between table points as STA does (5 fF lies between points of an x2/x4 cell's
+load index).  An arc with a `when` becomes `if (when) (pin => out)`.  Tap/fill cells are empty blackbox modules.
 Power pins are on the port list when USE_POWER_PINS is defined (kit style).
 """
 import json
@@ -20,12 +22,20 @@ SLEW, LOAD = 0.04, 0.005
 OPS = {"!": "~", "&": "&", "*": "&", "|": "|", "+": "|", "^": "^"}
 
 
+def span(idx, v):
+    """Segment of an index holding v (the end segments extrapolate) and the fraction along it."""
+    k = max(0, min(len(idx) - 2, next((n for n in range(len(idx) - 1) if v <= idx[n + 1]), len(idx) - 2)))
+    return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+
+
 def lookup(lib, tab):
+    """Bilinear in the table's template indices (exact on grid points)."""
     tmpl = lib.one("lu_table_template", tab.args[0])
-    i1 = L.floats(tmpl.attrs["index_1"][0])
-    i2 = L.floats(tmpl.attrs["index_2"][0])
-    i, j = i1.index(SLEW), i2.index(LOAD)  # exact grid points
-    return L.table(tab)[i][j]
+    i, fi = span(L.floats(tmpl.attrs["index_1"][0]), SLEW)
+    j, fj = span(L.floats(tmpl.attrs["index_2"][0]), LOAD)
+    t = L.table(tab)
+    return ((1 - fi) * (1 - fj) * t[i][j] + fi * (1 - fj) * t[i + 1][j] +
+            (1 - fi) * fj * t[i][j + 1] + fi * fj * t[i + 1][j + 1])
 
 
 def main():
@@ -43,6 +53,8 @@ def main():
                   f"  inout {pg};", "endmodule", ""]
             continue
         c = lib.one("cell", name)
+        if c is None:
+            raise SystemExit(f"verilog.py: {name} (cells.json) is not in {libf}")
         ins, out_pin = spec["inputs"], spec["output"]
         f = spec["function"]
         for k, v in OPS.items():
@@ -56,7 +68,8 @@ def main():
         for t in c.one("pin", out_pin).find("timing"):
             rp = t.attrs["related_pin"]
             r, fl = lookup(lib, t.one("cell_rise")), lookup(lib, t.one("cell_fall"))
-            s.append(f"    ({rp} => {out_pin}) = ({round(r * 1e3)}, {round(fl * 1e3)});")
+            cond = f"if ({t.attrs['when']}) " if "when" in t.attrs else ""
+            s.append(f"    {cond}({rp} => {out_pin}) = ({round(r * 1e3)}, {round(fl * 1e3)});")
         s += ["  endspecify", "endmodule", "`endcelldefine", ""]
     open(out, "w").write("\n".join(s))
     print(f"wrote {out}")

@@ -2,7 +2,7 @@
 # Sign-off of a routed block from flow/run_block.sh:
 #   route DRC = 0, tap spacing, Magic drc(full) = 0, KLayout kit deck (feol/beol/offgrid) = 0,
 #   Netgen LVS (Magic extraction vs. write_verilog -include_pwr_gnd + cells/<cell>/<cell>.cdl).
-# Usage: flow/signoff_block.sh <build-dir>   (BLOCK=<name>, default inv_chain)
+# Usage: flow/signoff_block.sh <build-dir>   (BLOCK=<name>, default alu8)
 # Reports in <build-dir>/signoff/. Exit 0 only if every check passes.
 set -u
 [ $# -eq 1 ] || { sed -n '2,6p' "$0"; exit 2; }
@@ -16,6 +16,6 @@ for chk in route_drc check_taps magic_drc_block klayout_drc_block lvs_block; do
   [ $RC -eq 0 ] && R=PASS || { R="FAIL(rc=$RC)"; FAIL=1; }
   SUMMARY="$SUMMARY$(printf '%-18s %-10s %3ss' "$chk" "$R" "$T")\n"
 done
-printf "\n== signoff summary (%s)\n$SUMMARY" "${BLOCK:-inv_chain}"
+printf "\n== signoff summary (%s)\n$SUMMARY" "${BLOCK:-alu8}"
 [ $FAIL -eq 0 ] && echo "SIGNOFF PASS" || echo "SIGNOFF FAIL"
 exit $FAIL

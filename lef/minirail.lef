@@ -11,6 +11,256 @@ SITE minirail_dbl_site
     SYMMETRY Y ;
     SIZE 0.46 BY 4.76 ;
 END minirail_dbl_site
+MACRO minirail__buf_1
+    CLASS CORE  ;
+    FOREIGN minirail__buf_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.84 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 1.84 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 1.84 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 2.03 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.84 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.915 1.105 1.245 1.275 ;
+        END
+    END A
+    PIN X
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.095 0.33 0.425 0.5 ;
+                RECT 0.175 1.705 0.345 2.035 ;
+                RECT 0.175 0.415 0.345 0.595 ;
+                RECT 0.175 0.425 0.345 1.87 ;
+                RECT 0.085 0.425 0.415 0.595 ;
+        END
+    END X
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.84 0.085 ;
+            RECT 0 2.295 1.84 2.465 ;
+            RECT 0.515 1.025 0.685 1.355 ;
+            RECT 0.515 1.105 0.685 1.615 ;
+            RECT 0.515 1.445 1.585 1.615 ;
+            RECT 0.525 1.85 0.855 2.02 ;
+            RECT 0.605 0 0.775 0.415 ;
+            RECT 0.605 0.25 0.775 0.58 ;
+            RECT 0.605 1.935 0.775 2.38 ;
+            RECT 1.335 0.33 1.665 0.5 ;
+            RECT 1.335 1.85 1.665 2.02 ;
+            RECT 1.415 0.415 1.585 1.615 ;
+            RECT 1.415 1.445 1.585 1.935 ;
+    END
+END minirail__buf_1
+MACRO minirail__buf_2
+    CLASS CORE  ;
+    FOREIGN minirail__buf_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.3 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 2.3 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 2.3 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 2.49 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 2.3 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.455 1.105 1.785 1.275 ;
+        END
+    END A
+    PIN X
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.715 0.28 0.885 0.61 ;
+                RECT 0.715 1.705 0.885 2.035 ;
+                RECT 0.715 0.445 0.885 1.275 ;
+                RECT 0.715 1.105 0.885 1.87 ;
+                RECT 0.555 1.105 0.885 1.275 ;
+        END
+    END X
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 2.3 0.085 ;
+            RECT 0 2.295 2.3 2.465 ;
+            RECT 0.095 1.785 0.425 1.955 ;
+            RECT 0.175 0 0.345 0.445 ;
+            RECT 0.175 0.28 0.345 0.61 ;
+            RECT 0.175 1.87 0.345 2.38 ;
+            RECT 1.055 1.025 1.225 1.355 ;
+            RECT 1.055 1.105 1.225 1.615 ;
+            RECT 1.055 1.445 2.125 1.615 ;
+            RECT 1.065 1.785 1.395 1.955 ;
+            RECT 1.145 1.87 1.315 2.38 ;
+            RECT 1.525 0 1.695 0.415 ;
+            RECT 1.525 0.25 1.695 0.58 ;
+            RECT 1.875 0.33 2.205 0.5 ;
+            RECT 1.875 1.785 2.205 1.955 ;
+            RECT 1.955 0.415 2.125 1.615 ;
+            RECT 1.955 1.445 2.125 1.87 ;
+    END
+END minirail__buf_2
+MACRO minirail__buf_4
+    CLASS CORE  ;
+    FOREIGN minirail__buf_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 3.22 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 3.22 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 3.22 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 3.41 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 3.22 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 2.815 1.025 3.075 1.355 ;
+        END
+    END A
+    PIN X
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.64 0.28 0.81 0.61 ;
+                RECT 1.5 0.28 1.67 0.61 ;
+                RECT 0.64 1.705 0.81 2.035 ;
+                RECT 1.5 1.705 1.67 2.035 ;
+                RECT 0.64 0.445 0.81 1.275 ;
+                RECT 1.5 0.445 1.67 1.275 ;
+                RECT 0.64 1.105 0.81 1.87 ;
+                RECT 1.5 1.105 1.67 1.87 ;
+                RECT 0.64 1.105 1.67 1.275 ;
+        END
+    END X
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 3.22 0.085 ;
+            RECT 0 2.295 3.22 2.465 ;
+            RECT 0.21 0 0.38 0.445 ;
+            RECT 0.21 0.28 0.38 0.61 ;
+            RECT 0.21 1.705 0.38 2.035 ;
+            RECT 0.21 1.87 0.38 2.38 ;
+            RECT 1.07 0 1.24 0.445 ;
+            RECT 1.07 0.28 1.24 0.61 ;
+            RECT 1.07 1.705 1.24 2.035 ;
+            RECT 1.07 1.87 1.24 2.38 ;
+            RECT 1.84 1.025 2.01 1.355 ;
+            RECT 1.84 1.105 2.01 1.275 ;
+            RECT 1.84 1.105 2.645 1.275 ;
+            RECT 1.93 0 2.1 0.445 ;
+            RECT 1.93 0.28 2.1 0.61 ;
+            RECT 1.93 1.705 2.1 2.035 ;
+            RECT 1.93 1.87 2.1 2.38 ;
+            RECT 2.395 0.36 2.725 0.53 ;
+            RECT 2.395 1.745 2.725 1.915 ;
+            RECT 2.475 0.445 2.645 1.275 ;
+            RECT 2.475 1.105 2.645 1.83 ;
+    END
+END minirail__buf_4
 MACRO minirail__fill_1
     CLASS CORE SPACER ;
     FOREIGN minirail__fill_1 0 0 ;
@@ -104,7 +354,7 @@ MACRO minirail__inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.605 1.025 0.85 1.355 ;
+                RECT 0.605 1.025 0.775 1.355 ;
         END
     END A
     PIN Y
@@ -112,23 +362,343 @@ MACRO minirail__inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.815 0.33 1.145 0.5 ;
-                RECT 1.02 1.705 1.19 2.035 ;
-                RECT 0.895 0.415 1.065 0.595 ;
-                RECT 1.02 0.425 1.19 1.87 ;
-                RECT 0.895 0.425 1.235 0.595 ;
+                RECT 0.865 0.33 1.195 0.5 ;
+                RECT 0.865 1.785 1.195 1.955 ;
+                RECT 0.945 0.415 1.115 1.615 ;
+                RECT 0.945 1.445 1.115 1.87 ;
+                RECT 0.945 1.445 1.275 1.615 ;
         END
     END Y
     OBS
         LAYER li1 ;
             RECT 0 -0.085 1.38 0.085 ;
             RECT 0 2.295 1.38 2.465 ;
-            RECT 0.095 1.785 0.425 1.955 ;
+            RECT 0.095 0.33 0.425 0.5 ;
             RECT 0.175 0 0.345 0.415 ;
-            RECT 0.175 0.25 0.345 0.58 ;
+            RECT 0.175 1.705 0.345 2.035 ;
             RECT 0.175 1.87 0.345 2.38 ;
     END
 END minirail__inv_1
+MACRO minirail__inv_2
+    CLASS CORE  ;
+    FOREIGN minirail__inv_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.38 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 1.38 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 1.38 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 1.57 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.38 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.145 1.025 0.435 1.355 ;
+        END
+    END A
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.605 0.28 0.775 0.61 ;
+                RECT 0.605 1.705 0.775 2.035 ;
+                RECT 0.605 0.445 0.775 1.275 ;
+                RECT 0.605 1.105 0.775 1.87 ;
+                RECT 0.605 1.105 0.935 1.275 ;
+        END
+    END Y
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.38 0.085 ;
+            RECT 0 2.295 1.38 2.465 ;
+            RECT 0.175 0 0.345 0.445 ;
+            RECT 0.175 0.28 0.345 0.61 ;
+            RECT 0.175 1.705 0.345 2.035 ;
+            RECT 0.175 1.87 0.345 2.38 ;
+            RECT 1.035 0 1.205 0.445 ;
+            RECT 1.035 0.28 1.205 0.61 ;
+            RECT 1.035 1.705 1.205 2.035 ;
+            RECT 1.035 1.87 1.205 2.38 ;
+    END
+END minirail__inv_2
+MACRO minirail__inv_4
+    CLASS CORE  ;
+    FOREIGN minirail__inv_4 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 2.3 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 2.3 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 2.3 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 2.49 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 2.3 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.025 1.105 1.355 1.275 ;
+        END
+    END A
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.585 0.36 0.915 0.53 ;
+                RECT 1.525 0.28 1.695 0.61 ;
+                RECT 0.665 1.615 0.835 2.035 ;
+                RECT 1.525 1.615 1.695 2.035 ;
+                RECT 0.665 0.445 0.835 1.615 ;
+                RECT 1.525 0.445 1.695 1.615 ;
+                RECT 0.665 1.445 0.835 1.87 ;
+                RECT 1.525 1.445 1.695 1.87 ;
+                RECT 0.665 1.445 1.695 1.615 ;
+        END
+    END Y
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 2.3 0.085 ;
+            RECT 0 2.295 2.3 2.465 ;
+            RECT 0.175 1.705 0.345 2.035 ;
+            RECT 0.175 1.87 0.345 2.38 ;
+            RECT 0.235 0 0.405 0.445 ;
+            RECT 0.235 0.28 0.405 0.61 ;
+            RECT 1.015 1.785 1.345 1.955 ;
+            RECT 1.095 0 1.265 0.445 ;
+            RECT 1.095 0.28 1.265 0.61 ;
+            RECT 1.095 1.87 1.265 2.38 ;
+            RECT 1.875 1.785 2.205 1.955 ;
+            RECT 1.955 0 2.125 0.445 ;
+            RECT 1.955 0.28 2.125 0.61 ;
+            RECT 1.955 1.87 2.125 2.38 ;
+    END
+END minirail__inv_4
+MACRO minirail__nand2_1
+    CLASS CORE  ;
+    FOREIGN minirail__nand2_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.84 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 1.84 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 1.84 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 2.03 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.84 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.145 1.105 0.485 1.275 ;
+        END
+    END A
+    PIN B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.995 1.025 1.235 1.355 ;
+        END
+    END B
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.225 0.33 0.395 0.66 ;
+                RECT 0.655 1.665 0.825 1.995 ;
+                RECT 0.225 0.495 0.395 0.935 ;
+                RECT 0.655 0.765 0.825 1.83 ;
+                RECT 0.225 0.765 0.825 0.935 ;
+        END
+    END Y
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.84 0.085 ;
+            RECT 0 2.295 1.84 2.465 ;
+            RECT 0.175 1.665 0.345 1.995 ;
+            RECT 0.175 1.83 0.345 2.38 ;
+            RECT 1.085 0 1.255 0.495 ;
+            RECT 1.085 0.33 1.255 0.66 ;
+            RECT 1.085 1.665 1.255 1.995 ;
+            RECT 1.085 1.83 1.255 2.38 ;
+    END
+END minirail__nand2_1
+MACRO minirail__nor2_1
+    CLASS CORE  ;
+    FOREIGN minirail__nor2_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 1.84 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 1.84 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 1.84 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 2.03 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 1.84 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.605 1.025 0.775 1.355 ;
+        END
+    END A
+    PIN B
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 1.285 1.105 1.695 1.275 ;
+        END
+    END B
+    PIN Y
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 0.865 0.33 1.195 0.5 ;
+                RECT 1.375 1.665 1.545 1.995 ;
+                RECT 0.945 0.415 1.115 1.615 ;
+                RECT 1.375 1.445 1.545 1.83 ;
+                RECT 0.945 1.445 1.545 1.615 ;
+        END
+    END Y
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 1.84 0.085 ;
+            RECT 0 2.295 1.84 2.465 ;
+            RECT 0.175 0 0.345 0.415 ;
+            RECT 0.175 0.25 0.345 0.58 ;
+            RECT 0.515 1.665 0.685 1.995 ;
+            RECT 0.515 1.83 0.685 2.38 ;
+            RECT 1.375 0 1.545 0.415 ;
+            RECT 1.375 0.25 1.545 0.58 ;
+    END
+END minirail__nor2_1
 MACRO minirail__tap_1
     CLASS CORE WELLTAP ;
     FOREIGN minirail__tap_1 0 0 ;

@@ -1,6 +1,6 @@
 //! Turns a solved (or greedy) model into drawn rectangles on the kit's layers,
 //! on top of the template's background: rails, wells, implants, markers.
-use crate::model::{GeometryVars, LiRole, Topology, Column};
+use crate::model::{GeometryVars, LiRole, Topology};
 use crate::netlist::{Dir, Kind, Netlist};
 use crate::rules::{Rules, Template, GRID_NM};
 use crate::error::Result;
@@ -192,7 +192,6 @@ fn nm(v: i64) -> i64 {
 /// A logic cell from its topology and solved geometry (`values` in model units).
 pub fn logic_cell(
     net: &Netlist,
-    cols: &[Column],
     topo: &Topology,
     gv: &GeometryVars,
     values: &[i64],
@@ -202,24 +201,28 @@ pub fn logic_cell(
     let v = |x: usize| nm(values[x]);
     let width = v(gv.width);
     let mut c = background(&net.name, CellClass::Core, width, t, r)?;
-    let n = topo.slots.len();
+    let n = topo.cols.len();
     let hl = t.gate_l / 2;
     let half = r.nm("licon.1")? / 2;
-    let dev = |k: usize, row: usize| &net.devices[if row == 0 { cols[topo.slots[k]].n } else { cols[topo.slots[k]].p }];
-    // gates and their poly pads, licons and npc
+    let dev = |k: usize, row: usize| &net.devices[topo.cols[k].dev(row)];
+    // gates
     let poly_lo = t.ndiff_bottom - r.nm("poly.8")?;
     let poly_hi = t.pdiff_top + r.nm("poly.8")?;
-    let mut npcs: Vec<Rect> = Vec::new();
     for k in 0..n {
         let gx = v(gv.gate_x[k]);
-        let gnet = cols[topo.slots[k]].gate.as_str();
-        c.add(Layer::Poly, Rect::new(gx - hl, poly_lo, gx + hl, poly_hi), Some(gnet));
-        let py = t.li_y_offset + values[gv.poly_track[k]] * t.li_y_pitch;
-        let wide = values[gv.poly_pad_wide[k].var] != 0;
+        c.add(Layer::Poly, Rect::new(gx - hl, poly_lo, gx + hl, poly_hi), Some(topo.cols[k].gate.as_str()));
+    }
+    // each run of gates: a strap at the height of its contact's pad, the licon and its npc
+    let mut npcs: Vec<Rect> = Vec::new();
+    for run in &gv.runs {
+        let (px, py) = (v(run.x), v(run.y));
+        let wide = values[run.wide.var] != 0;
         let (ex, ey) = if wide { (r.nm("licon.8a")?, r.nm("licon.8")?) } else { (r.nm("licon.8")?, r.nm("licon.8a")?) };
-        c.add(Layer::Poly, Rect::new(gx - half - ex, py - half - ey, gx + half + ex, py + half + ey), Some(gnet));
-        c.add(Layer::Licon, Rect::square(gx, py, half), Some(gnet));
-        npcs.push(Rect::square(gx, py, half + r.nm("licon.15")?));
+        let x0 = (px - half - ex).min(v(gv.gate_x[run.first]) - hl);
+        let x1 = (px + half + ex).max(v(gv.gate_x[run.last]) + hl);
+        c.add(Layer::Poly, Rect::new(x0, py - half - ey, x1, py + half + ey), Some(run.net.as_str()));
+        c.add(Layer::Licon, Rect::square(px, py, half), Some(run.net.as_str()));
+        npcs.push(Rect::square(px, py, half + r.nm("licon.15")?));
     }
     // npc of neighbouring contacts on one track is drawn as one piece (npc.2)
     npcs.sort();
@@ -253,7 +256,12 @@ pub fn logic_cell(
                 let mid = (v(gv.gate_x[k]) + v(gv.gate_x[k + 1])) / 2;
                 gv.contacts.iter().find(|ct| ct.row == row && ct.boundary == k + 1 && ct.side == 0).map(|ct| v(ct.x)).unwrap_or(mid)
             };
-            let w = dev(k, row).w_nm;
+            let w = topo.cols[k].w(row);
+            // where the row narrows, the wider finger's diffusion still runs poly.7 past its gate
+            let reach = t.gate_l / 2 + r.nm("poly.7")?;
+            let gx = v(gv.gate_x[k]);
+            let x0 = if k > p.first && w > topo.cols[k - 1].w(row) { x0.min(gx - reach) } else { x0 };
+            let x1 = if k < p.last && w > topo.cols[k + 1].w(row) { x1.max(gx + reach) } else { x1 };
             let (y0, y1) = if row == 0 { (t.ndiff_bottom, t.ndiff_bottom + w) } else { (t.pdiff_top - w, t.pdiff_top) };
             c.add_p(Layer::Diff, Rect::new(x0 / GRID_NM * GRID_NM, y0, x1 / GRID_NM * GRID_NM, y1), None, dev(k, row).kind == Kind::P);
         }
@@ -264,13 +272,23 @@ pub fn logic_cell(
     // li1 (rails come with the background)
     let mut pin_rects: std::collections::BTreeMap<String, Vec<Rect>> = Default::default();
     for s in &gv.li {
-        if s.role == LiRole::Rail {
+        if s.role == LiRole::Rail || s.exists.map(|l| !l.holds(values)).unwrap_or(false) {
             continue;
         }
         let rect = Rect::new(v(s.rect.l), v(s.rect.b), v(s.rect.r), v(s.rect.t));
         c.add(Layer::Li1, rect, Some(&s.net));
         if net.pin(&s.net).map(|p| matches!(p.dir, Dir::Input | Dir::Output)).unwrap_or(false) {
             pin_rects.entry(s.net.clone()).or_default().push(rect);
+        }
+    }
+    // met1 trunks where li1 could not cross, with an mcon on each terminal
+    for t in gv.met1.iter().filter(|t| t.on.holds(values)) {
+        c.add(Layer::Met1, Rect::new(v(t.rect.l), v(t.rect.b), v(t.rect.r), v(t.rect.t)), Some(&t.net));
+        let mut xs: Vec<i64> = t.xs.iter().map(|&x| v(x)).collect();
+        xs.sort();
+        xs.dedup();
+        for x in xs {
+            c.add(Layer::Mcon, Rect::square(x, v(t.y), r.nm("ct.1")? / 2), Some(&t.net));
         }
     }
     for p in &net.pins {
@@ -315,11 +333,12 @@ pub fn net_cap_af(c: &CellLayout, net: &str, par: &crate::rules::Parasitics) -> 
     let gates: Vec<Rect> = c.shapes.iter().filter(|s| s.layer == Layer::Poly && s.rect.h() > 1000).map(|s| s.rect).collect();
     for d in c.shapes.iter().filter(|s| s.layer == Layer::Diff) {
         for ct in &contacts {
-            if !d.rect.contains(&ct.rect) {
+            // a shared contact sits on the seam of its two fingers' rectangles: each counts its side
+            let (cx, cy) = ((ct.rect.x0 + ct.rect.x1) / 2, (ct.rect.y0 + ct.rect.y1) / 2);
+            if !(d.rect.x0 <= cx && cx <= d.rect.x1 && d.rect.y0 <= cy && cy <= d.rect.y1) {
                 continue;
             }
             // the region runs from the nearest gate (or diff end) on each side of the contact
-            let cx = (ct.rect.x0 + ct.rect.x1) / 2;
             let left = gates.iter().filter(|g| g.x1 <= cx && g.x1 > d.rect.x0).map(|g| g.x1).max().unwrap_or(d.rect.x0);
             let right = gates.iter().filter(|g| g.x0 >= cx && g.x0 < d.rect.x1).map(|g| g.x0).min().unwrap_or(d.rect.x1);
             let cj = if d.ptype { par.cj_p_area } else { par.cj_n_area };

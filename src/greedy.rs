@@ -1,7 +1,8 @@
-//! The baseline: a greedy placer on a coarse grid. Columns in netlist order, flips chosen to
-//! share diffusion with the left neighbour, then every gate and contact put left to right at
-//! the first grid point the rules allow, tracks taken bottom-up. No search, no backtracking.
-use crate::model::{self, Column, Dist, GeometryVars, LiRole, Model, Topology, Var};
+//! The baseline: a greedy placer on a coarse grid. Fewest fingers that fit, columns in netlist
+//! order, flips chosen to share diffusion with the left neighbour, then every gate and contact
+//! put left to right at the first grid point the rules allow, tracks and poly-contact positions
+//! taken first-fit. No search beyond first fit, no backtracking. The model judges the result.
+use crate::model::{self, Column, Dist, GeometryVars, Group, LiRole, Model, Topology, Var};
 use crate::netlist::Netlist;
 
 /// The greedy grid: 0.05 um, the manual-layout grid.
@@ -11,30 +12,56 @@ fn snap(v: i64) -> i64 {
     (v + GRID_UNITS - 1).div_euclid(GRID_UNITS) * GRID_UNITS
 }
 
-pub fn topology(net: &Netlist, cols: &[Column]) -> Topology {
+/// The fewest fingers per group that leave one poly-contact track free for all of them.
+pub fn topology(net: &Netlist, groups: &[Group], d: &Dist) -> Option<Topology> {
+    let pick = (0..d.ntracks()).find_map(|t| {
+        let (bn, bp) = d.channel_bounds(t);
+        groups
+            .iter()
+            .map(|g| g.options.iter().position(|o| o.widest().0 <= bn && o.widest().1 <= bp))
+            .collect::<Option<Vec<usize>>>()
+    })?;
+    let mut cols = Vec::new();
+    for (gi, g) in groups.iter().enumerate() {
+        let o = &g.options[pick[gi]];
+        for i in 0..o.count() {
+            cols.push(Column { gate: g.gate.clone(), n: g.n, p: g.p, wn: o.wn[i], wp: o.wp[i], group: gi });
+        }
+    }
     let n = cols.len();
-    let slots: Vec<usize> = (0..n).collect();
-    let mut flips = vec![[false; 2]; n];
-    let mut share = vec![[false; 2]; n.saturating_sub(1)];
-    for k in 1..n {
-        for r in 0..2 {
-            let dev = |c: usize| if r == 0 { cols[c].n } else { cols[c].p };
-            let (_, right) = model::terminals(net, dev(k - 1), flips[k - 1][r]);
-            for f in [false, true] {
-                if model::terminals(net, dev(k), f).0 == right {
-                    flips[k][r] = f;
-                    share[k - 1][r] = true;
-                    break;
+    // left to right; the first column's flip is the one that lets more neighbours share
+    let chain = |first: [bool; 2]| {
+        let mut flips = vec![[false; 2]; n];
+        let mut share = vec![[false; 2]; n.saturating_sub(1)];
+        flips[0] = first;
+        for k in 1..n {
+            for r in 0..2 {
+                let (_, right) = model::terminals(net, cols[k - 1].dev(r), flips[k - 1][r]);
+                for f in [false, true] {
+                    if model::terminals(net, cols[k].dev(r), f).0 == right {
+                        flips[k][r] = f;
+                        share[k - 1][r] = true;
+                        break;
+                    }
                 }
             }
         }
+        (flips, share)
+    };
+    let shared = |s: &Vec<[bool; 2]>| s.iter().flatten().filter(|&&x| x).count();
+    let mut best = chain([false, false]);
+    for first in [[true, false], [false, true], [true, true]] {
+        let c = chain(first);
+        if shared(&c.1) > shared(&best.1) {
+            best = c;
+        }
     }
-    Topology { slots, flips, share }
+    let (flips, share) = best;
+    Some(Topology { cols, flips, share })
 }
 
 /// Places a fixed topology greedily and returns values for every model variable.
-pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64> {
-    let gate_net = |k: usize| cols[topo.slots[k]].gate.clone();
+pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64> {
     let mut v: Vec<Option<i64>> = vec![None; m.var_names.len()];
     let n = gv.gate_x.len();
     let hl = d.gate_l / 2;
@@ -47,7 +74,12 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
     for k in 0..n {
         let mut gx = snap(x_floor.max(hl + d.poly2_half).max(d.difftap3_half + d.end_reach()));
         if k > 0 {
-            gx = gx.max(snap(v[gv.gate_x[k - 1]].unwrap() + d.pitch_plain()));
+            let prev = v[gv.gate_x[k - 1]].unwrap();
+            gx = gx.max(snap(prev + d.pitch_plain()));
+            // a row that narrows between shared neighbours needs poly.7 + poly.4 (model: diffusion.rs)
+            if (0..2).any(|r| topo.share[k - 1][r] && topo.cols[k - 1].w(r) != topo.cols[k].w(r)) {
+                gx = gx.max(snap(prev + d.gate_l + d.poly7 + d.poly4));
+            }
         }
         // contacts on the left of this gate fix how far right it must go
         for c in gv.contacts.iter().filter(|c| c.boundary == k && c.side != -1) {
@@ -85,40 +117,58 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
             v[p.right] = Some(v[gv.gate_x[p.last]].unwrap() + hl + d.poly7);
         }
     }
-    // ---- y: poly contacts on the lowest legal track, trunks on the next free ones
-    let ntracks = d.row / d.li_y_pitch;
-    let track_ok = |m: &Model, name: &str, y: i64| {
-        // the bounds the model puts on this track's y (licon.14, licon.9+psd.5a)
-        m.linear.iter().filter(|c| c.terms.len() == 1 && m.var_names[c.terms[0].0] == format!("{name}.y")).all(|c| y >= c.lb && y <= c.ub)
+    // ---- poly contacts on the lowest legal track, over the run's first gate to begin with
+    let track_ok = |name: &str, y: i64| {
+        // the bounds the model puts on this y (licon.14, licon.9+psd.5a)
+        m.linear.iter().filter(|c| c.terms.len() == 1 && m.var_names[c.terms[0].0] == name).all(|c| y >= c.lb && y <= c.ub)
     };
-    let y_of = |t: i64| d.li_y_off + t * d.li_y_pitch;
-    let mut used = Vec::new();
-    for k in 0..n {
-        let t = (0..ntracks).find(|&t| track_ok(m, &format!("polycontact[{k}]"), y_of(t))).unwrap_or(0);
-        v[gv.poly_track[k]] = Some(t);
-        v[gv.poly_pad_wide[k].var] = Some(0);
-        used.push(t);
+    for (ri, run) in gv.runs.iter().enumerate() {
+        let t = (0..d.ntracks()).find(|&t| track_ok(&format!("polycontact[{ri}].y"), d.track_y(t))).unwrap_or(0);
+        v[run.track] = Some(t);
+        v[run.wide.var] = Some(0);
+        v[run.x] = Some(v[gv.gate_x[run.first]].unwrap());
     }
-    // first fit: diffusion pads with li.5 on their y sides, else on their x sides; each trunk
-    // on the lowest track that leaves the layout legal so far, judged by the model
+    // first fit, judged by the model: pad styles; each poly contact at the first of its gates and
+    // contacts that leaves the layout legal so far; each trunk on the lowest such track
     let mut best: Option<(usize, Vec<i64>)> = None;
-    for pads_on_x in [false, true] {
+    for style in 0..4 {
+        let pads_on_x = style & 1 == 1;
+        let gate_pads_on_x = style & 2 == 2;
+        let mut v = v.clone();
+        let judge = |v: &Vec<Option<i64>>, tracks: &[(Var, i64)]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
         let mut tracks: Vec<(Var, i64)> = Vec::new();
+        for (ri, run) in gv.runs.iter().enumerate() {
+            // grid points between the neighbouring runs' gates, nearest the run's first gate first
+            let pad_half = d.licon / 2 + d.licon8;
+            let lo = if run.first > 0 { v[gv.gate_x[run.first - 1]].unwrap() + hl + d.poly2 + pad_half } else { pad_half + d.poly2_half };
+            let hi = if run.last + 1 < n { v[gv.gate_x[run.last + 1]].unwrap() - hl - d.poly2 - pad_half } else { i64::MAX };
+            let g0 = v[gv.gate_x[run.first]].unwrap();
+            let mut xs: Vec<i64> = (0..).map(|i| snap(lo) + i * GRID_UNITS).take_while(|&x| x <= hi.min(g0 + 4 * d.site)).collect();
+            xs.sort_by_key(|&x| ((x - g0).abs(), x));
+            let mut pick = (usize::MAX, xs[0]);
+            for x in xs {
+                v[run.x] = Some(x);
+                let bad = judge(&v, &tracks);
+                if bad < pick.0 {
+                    pick = (bad, x);
+                }
+            }
+            v[gv.runs[ri].x] = Some(pick.1);
+        }
         for (name, &tv) in &gv.trunk_track {
-            let on_gate: Vec<i64> = (0..n).filter(|&k| &gate_net(k) == name).map(|k| v[gv.poly_track[k]].unwrap()).collect();
-            let candidates: Vec<i64> = if on_gate.is_empty() { (0..ntracks).collect() } else { on_gate[..1].to_vec() };
-            let mut pick = (usize::MAX, candidates[0]);
-            for t in candidates {
+            let _ = name;
+            let mut pick = (usize::MAX, 0);
+            for t in 0..d.ntracks() {
                 let mut trial = tracks.clone();
                 trial.push((tv, t));
-                let bad = m.violations(&finish(m, gv, d, &gate_net, v.clone(), pads_on_x, &trial)).len();
+                let bad = judge(&v, &trial);
                 if bad < pick.0 {
                     pick = (bad, t);
                 }
             }
             tracks.push((tv, pick.1));
         }
-        let values = finish(m, gv, d, &gate_net, v.clone(), pads_on_x, &tracks);
+        let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
         let bad = m.violations(&values).len();
         if best.as_ref().map(|b| bad < b.0).unwrap_or(true) {
             best = Some((bad, values));
@@ -127,12 +177,12 @@ pub fn place(cols: &[Column], topo: &Topology, m: &Model, gv: &GeometryVars, d: 
     best.unwrap().1
 }
 
-/// Draws li1 and sizes the cell for one choice of pad sides and trunk tracks.
-fn finish(m: &Model, gv: &GeometryVars, d: &Dist, gate_net: &dyn Fn(usize) -> String, mut v: Vec<Option<i64>>, pads_on_x: bool, tracks: &[(Var, i64)]) -> Vec<i64> {
+/// Draws li1 and sizes the cell for one choice of pad sides, poly contacts and trunk tracks.
+fn finish(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, pads_on_x: bool, gate_pads_on_x: bool, tracks: &[(Var, i64)]) -> Vec<i64> {
     let n = gv.gate_x.len();
     let hl = d.gate_l / 2;
+    let half = d.licon / 2;
     let u = |nm: i64| nm / crate::rules::GRID_NM;
-    let y_of = |t: i64| d.li_y_off + t * d.li_y_pitch;
     for &(tv, t) in tracks {
         v[tv] = Some(t);
     }
@@ -141,48 +191,60 @@ fn finish(m: &Model, gv: &GeometryVars, d: &Dist, gate_net: &dyn Fn(usize) -> St
             v[tv] = Some(0);
         }
     }
-    // ---- li1 shapes: pads extend on the y sides (li.5), straps and risers 0.17 wide
+    let run_y = |v: &Vec<Option<i64>>, ri: usize| d.track_y(v[gv.runs[ri].track].unwrap());
+    let trunk_y = |v: &Vec<Option<i64>>, net: &str| d.track_y(v[gv.trunk_track[net]].unwrap());
+    // ---- li1 shapes: pads with li.5 on one pair of sides, straps, risers and drops 0.17 wide
     let xmid = |x: i64| (x - d.li1 / 2, x + d.li1 / 2);
     for s in &gv.li {
-        if s.role == LiRole::Rail {
-            continue;
-        }
-        let name = &m.var_names[s.rect.l];
         let (l, r, b, t);
-        if let Some(c) = gv.contacts.iter().find(|c| c.pad == gv.li.iter().position(|x| std::ptr::eq(x, s)).unwrap()) {
-            let cx = v[c.x].unwrap();
-            let (ex, ey) = if pads_on_x { (d.li5, 0) } else { (0, d.li5) };
-            (l, r) = (cx - d.licon / 2 - ex, cx + d.licon / 2 + ex);
-            b = u(c.y_nm) - d.licon / 2 - ey;
-            t = u(c.y_nm) + d.licon / 2 + ey;
-        } else if let Some(k) = name.strip_prefix("gatepad[").and_then(|x| x.split(']').next()).and_then(|x| x.parse::<usize>().ok()) {
-            let gx = v[gv.gate_x[k]].unwrap();
-            let py = y_of(v[gv.poly_track[k]].unwrap());
-            (l, r) = xmid(gx);
-            b = py - d.licon / 2 - d.li5;
-            t = py + d.licon / 2 + d.li5;
-        } else if name.starts_with("strap[") || name.starts_with("riser[") {
-            let idx: Vec<usize> = name.split(|c| c == '[' || c == ']').filter_map(|x| x.parse().ok()).collect();
-            let c = gv.contacts.iter().find(|c| c.row == idx[0] && c.boundary == idx[1] && c.net == s.net).unwrap();
-            (l, r) = xmid(v[c.x].unwrap());
-            let cy = u(c.y_nm);
-            let end = if s.role == LiRole::Strap {
-                if c.row == 0 { 0 } else { d.row }
-            } else {
-                y_of(v[gv.trunk_track[&s.net]].unwrap()) + if c.row == 0 { d.li1 / 2 } else { -d.li1 / 2 }
-            };
-            b = cy.min(end);
-            t = cy.max(end);
-        } else {
-            // a trunk: spans its terminals
-            let xs: Vec<i64> = gv.contacts.iter().filter(|c| c.net == s.net).map(|c| v[c.x].unwrap())
-                .chain((0..n).filter(|&k| gate_net(k) == s.net).map(|k| v[gv.gate_x[k]].unwrap()))
-                .collect();
-            let y = y_of(v[gv.trunk_track[&s.net]].unwrap());
-            l = xs.iter().min().unwrap() - d.li1 / 2;
-            r = (xs.iter().max().unwrap() + d.li1 / 2).max(l + d.li6_len);
-            b = y - d.li1 / 2;
-            t = y + d.li1 / 2;
+        match s.role {
+            LiRole::Rail => continue,
+            LiRole::DiffPad => {
+                let c = &gv.contacts[s.owner.unwrap()];
+                let cx = v[c.x].unwrap();
+                let (ex, ey) = if pads_on_x { (d.li5, 0) } else { (0, d.li5) };
+                (l, r) = (cx - half - ex, cx + half + ex);
+                b = u(c.y_nm) - half - ey;
+                t = u(c.y_nm) + half + ey;
+            }
+            LiRole::GatePad => {
+                let ri = s.owner.unwrap();
+                let (x, y) = (v[gv.runs[ri].x].unwrap(), run_y(&v, ri));
+                let (ex, ey) = if gate_pads_on_x { (d.li5, 0) } else { (0, d.li5) };
+                (l, r) = (x - half - ex, x + half + ex);
+                b = y - half - ey;
+                t = y + half + ey;
+            }
+            LiRole::Strap | LiRole::Riser => {
+                let c = &gv.contacts[s.owner.unwrap()];
+                (l, r) = xmid(v[c.x].unwrap());
+                let cy = u(c.y_nm);
+                let end = if s.role == LiRole::Strap {
+                    if c.row == 0 { 0 } else { d.row }
+                } else {
+                    trunk_y(&v, &s.net) + if c.row == 0 { d.li1 / 2 } else { -d.li1 / 2 }
+                };
+                b = cy.min(end);
+                t = cy.max(end);
+            }
+            LiRole::Drop => {
+                let ri = s.owner.unwrap();
+                (l, r) = xmid(v[gv.runs[ri].x].unwrap());
+                let (py, ty) = (run_y(&v, ri), trunk_y(&v, &s.net));
+                b = py.min(ty) - d.li1 / 2;
+                t = py.max(ty) + d.li1 / 2;
+            }
+            LiRole::Trunk => {
+                // spans its terminals
+                let xs: Vec<i64> = gv.contacts.iter().filter(|c| c.net == s.net).map(|c| v[c.x].unwrap())
+                    .chain(gv.runs.iter().filter(|r| r.net == s.net).map(|r| v[r.x].unwrap()))
+                    .collect();
+                let y = trunk_y(&v, &s.net);
+                l = xs.iter().min().unwrap() - d.li1 / 2;
+                r = (xs.iter().max().unwrap() + d.li1 / 2).max(l + d.li6_len);
+                b = y - d.li1 / 2;
+                t = y + d.li1 / 2;
+            }
         }
         v[s.rect.l] = Some(l);
         v[s.rect.r] = Some(r);
@@ -191,7 +253,10 @@ fn finish(m: &Model, gv: &GeometryVars, d: &Dist, gate_net: &dyn Fn(usize) -> St
     }
     // ---- pins: stretch the pin's shape to the nearest li1 x track
     for (pin, &a) in &gv.pin_track {
-        let s = gv.li.iter().find(|s| &s.net == pin && matches!(s.role, LiRole::Trunk)).or_else(|| gv.li.iter().find(|s| &s.net == pin && s.role == LiRole::GatePad)).unwrap();
+        let s = gv.li.iter().find(|s| &s.net == pin && s.role == LiRole::Trunk)
+            .or_else(|| gv.li.iter().find(|s| &s.net == pin && s.role == LiRole::GatePad))
+            .or_else(|| gv.li.iter().find(|s| &s.net == pin && s.role == LiRole::DiffPad))
+            .unwrap();
         let (l, r) = (v[s.rect.l].unwrap(), v[s.rect.r].unwrap());
         let mid = (l + r) / 2;
         let idx = ((mid - d.li_x_off) as f64 / d.li_x_pitch as f64).round().max(0.0) as i64;
@@ -200,16 +265,28 @@ fn finish(m: &Model, gv: &GeometryVars, d: &Dist, gate_net: &dyn Fn(usize) -> St
         v[s.rect.r] = Some(r.max(xt + d.li1 / 2));
         v[a] = Some(idx);
     }
+    // the baseline routes on li1 alone
+    for t in &gv.met1 {
+        v[t.on.var] = Some(0);
+    }
     for (i, name) in m.var_names.iter().enumerate() {
         if name.ends_with(".li5x") {
-            v[i] = Some((pads_on_x && name.starts_with("pad[")) as i64);
+            let on_x = if name.starts_with("gatepad[") { gate_pads_on_x } else { pads_on_x };
+            v[i] = Some(on_x as i64);
         }
     }
     // ---- width: the rightmost requirement, rounded up to whole sites
     let mut right = 0;
     for k in 0..n {
         right = right.max(v[gv.gate_x[k]].unwrap() + hl + d.poly2_half);
-        right = right.max(v[gv.gate_x[k]].unwrap() + d.licon / 2 + d.licon15 + d.npc2_half);
+    }
+    for run in &gv.runs {
+        let x = v[run.x].unwrap();
+        let pad_half = half + d.licon8;
+        v[run.strap.0] = Some((x - pad_half).min(v[gv.gate_x[run.first]].unwrap() - hl));
+        v[run.strap.1] = Some((x + pad_half).max(v[gv.gate_x[run.last]].unwrap() + hl));
+        right = right.max(x + half + d.licon8 + d.poly2_half);
+        right = right.max(x + half + d.licon15 + d.npc2_half);
     }
     for p in &gv.pieces {
         right = right.max(v[p.right].unwrap() + d.difftap3_half);

@@ -80,6 +80,14 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
     if !obs.is_empty() {
         m.obs.push(geometries("li1", &obs));
     }
+    // met1 inside the cell (trunks where li1 could not cross) blocks the router too
+    let rails: Vec<Rect> = c.pins.iter().filter(|p| p.layer == Layer::Met1).flat_map(|p| p.rects.iter().copied()).collect();
+    let mut m1: Vec<Rect> = c.rects(Layer::Met1).map(|s| s.rect).filter(|r| !rails.contains(r)).collect();
+    m1.sort();
+    m1.dedup();
+    if !m1.is_empty() {
+        m.obs.push(geometries("met1", &m1));
+    }
     m
 }
 

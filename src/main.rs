@@ -22,6 +22,8 @@ const USAGE: &str = "usage: minirail [--tech DIR] [--drop-rule ID] [--lib DIR] -
   --tech DIR     rule table, template and capacitance weights (default tech/sky130)
   --rules FILE   another rule table than DIR/rules.csv
   --drop-rule ID removes every constraint of rule ID from the model (planted faults only)
+  --met1 NET     routes inner net NET's trunk on met1 (otherwise met1 is used only where li1
+                 cannot route the cell)
   --placer greedy writes the greedy baseline's layout instead of the CP-SAT one";
 
 struct Args {
@@ -30,12 +32,13 @@ struct Args {
     out: PathBuf,
     lib: Option<PathBuf>,
     drop_rule: Option<String>,
+    met1: Vec<String>,
     greedy: bool,
     cells: Vec<PathBuf>,
 }
 
 fn parse_args() -> std::result::Result<Args, String> {
-    let mut a = Args { tech: PathBuf::from("tech/sky130"), rules: None, out: PathBuf::new(), lib: None, drop_rule: None, greedy: false, cells: vec![] };
+    let mut a = Args { tech: PathBuf::from("tech/sky130"), rules: None, out: PathBuf::new(), lib: None, drop_rule: None, met1: vec![], greedy: false, cells: vec![] };
     let mut it = std::env::args().skip(1);
     let mut out = None;
     while let Some(x) = it.next() {
@@ -46,6 +49,7 @@ fn parse_args() -> std::result::Result<Args, String> {
             "--out" => out = Some(PathBuf::from(val("--out")?)),
             "--lib" => a.lib = Some(PathBuf::from(val("--lib")?)),
             "--drop-rule" => a.drop_rule = Some(val("--drop-rule")?),
+            "--met1" => a.met1.push(val("--met1")?),
             "--placer" => match val("--placer")?.as_str() {
                 "greedy" => a.greedy = true,
                 "cpsat" => a.greedy = false,
@@ -79,7 +83,7 @@ fn um(nm: i64) -> String {
     format!("{:.3}", nm as f64 / 1000.0)
 }
 
-fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, greedy_view: bool, scratch: &Path) -> Result<Generated> {
+fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, met1: &[String], greedy_view: bool, scratch: &Path) -> Result<Generated> {
     let stem = dir.file_name().and_then(|s| s.to_str()).unwrap_or("").to_string();
     let cdl = dir.join(format!("{stem}.cdl"));
     let net = netlist::read(&cdl)?;
@@ -102,43 +106,107 @@ fn generate(dir: &Path, tech: &Tech, drop_rule: Option<&str>, greedy_view: bool,
         let _ = writeln!(report, "width {} um ({} sites)", um(layout.width), layout.width / tech.tpl.site_w);
         return Ok(Generated { layout, report });
     }
-    let cols = model::columns(&net)?;
     let d = model::Dist::new(&tech.rules, &tech.tpl)?;
-    // stage 1: order, flips, sharing
-    let (topo_model, tv) = model::topology_model(&net, &cols, &d);
-    let topo_sol = solve::solve(&topo_model, scratch, &format!("{stem}-topology"))?;
-    let topo_values = topo_sol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!("no topology found: {:?}", topo_sol.status)))?;
-    let topo = model::Topology::decode(&tv, &topo_values);
-    // stage 2: geometry
-    let max_sites = (cols.len() as i64 * 4 + 4).min(64);
-    let input = model::GeometryInput { net: &net, cols: &cols, topo: &topo, tpl: &tech.tpl, rules: &tech.rules, par: &tech.par, max_sites };
-    let (mut geo_model, gv) = model::geometry_model(&input)?;
-    if let Some(rule) = drop_rule {
-        let n = geo_model.drop_rule(rule);
-        if n == 0 {
-            return Err(Error::at(&tech.rules.file, 0, format!("--drop-rule {rule}: the model has no constraint of that rule")));
+    let groups = model::groups(&net, &tech.tpl, &tech.rules, &d)?;
+    let status = |s: &solve::Solution| format!("{} (conflicts {}, deterministic time {:.3})", s.status.join(","), s.conflicts, s.deterministic_time);
+    // one geometry solve for a fixed topology (planted faults drop a rule from it)
+    let geometry = |topo: &model::Topology, stem: &str| -> Result<(model::Model, model::GeometryVars, solve::Solution)> {
+        let max_sites = (topo.cols.len() as i64 * 4 + 4).min(64);
+        let input = model::GeometryInput { net: &net, topo, tpl: &tech.tpl, rules: &tech.rules, par: &tech.par, max_sites };
+        let (mut m, gv) = model::geometry_model(&input)?;
+        for name in met1 {
+            let t = gv.met1.iter().find(|t| &t.net == name).ok_or_else(|| Error::at(&cdl, net.subckt_line,
+                format!("--met1 {name}: not an inner net with a trunk in this cell")))?;
+            m.add("met1 asked for", vec![(t.on.var, 1)], 1, 1, vec![]);
         }
-        let _ = writeln!(report, "planted fault: dropped {n} constraints of {rule}");
+        if let Some(rule) = drop_rule {
+            if m.drop_rule(rule) == 0 {
+                return Err(Error::at(&tech.rules.file, 0, format!("--drop-rule {rule}: the model has no constraint of that rule")));
+            }
+        }
+        let sol = solve::solve(&m, scratch, stem)?;
+        Ok((m, gv, sol))
+    };
+    // stage 1: fingers, order, flips, sharing; a topology whose geometry cannot fit is
+    // forbidden and the next best one is taken
+    const TOPOLOGY_TRIES: usize = 4;
+    let mut nogoods = Vec::new();
+    let mut found = None;
+    let mut topo_status = Vec::new();
+    let mut rejected = Vec::new(); // geometries that did not fit: each must be a proof (INFEASIBLE)
+    for attempt in 0..TOPOLOGY_TRIES {
+        let (tm, tv) = model::topology_model(&net, &groups, &d, &nogoods);
+        let tsol = solve::solve(&tm, scratch, &format!("{stem}-topology{attempt}"))?;
+        let tvalues = tsol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!("no topology found: {:?}", tsol.status)))?;
+        let topo = model::Topology::decode(&tv, &groups, &tvalues);
+        let (gm, gv, gsol) = geometry(&topo, &format!("{stem}-geometry{attempt}"))?;
+        topo_status.push(tsol);
+        match gsol.values.clone() {
+            Some(values) => {
+                found = Some((topo, gm, gv, gsol, values));
+                break;
+            }
+            None => {
+                nogoods.push(model::Topology::nogood(&tv, &groups, &tvalues));
+                rejected.push(gsol);
+            }
+        }
     }
-    let sol = solve::solve(&geo_model, scratch, &format!("{stem}-geometry"))?;
-    let values = sol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!(
-        "the cell cannot fit the template ({} sites at most): solver says {:?}", max_sites, sol.status)))?;
+    let tsol = topo_status.iter().max_by_key(|s| s.conflicts).unwrap();
+    let _ = writeln!(report, "solver topology {}", status(tsol));
+    if topo_status.len() > 1 {
+        let _ = writeln!(report, "topology retries {} (a geometry was infeasible)", topo_status.len() - 1);
+    }
+    // the baseline's topology, placed greedily and also solved by CP-SAT
+    let gtopo = greedy::topology(&net, &groups, &d)
+        .ok_or_else(|| Error::at(&cdl, net.subckt_line, "the greedy baseline finds no finger counts that fit one poly-contact track"))?;
+    let (gcm, gcv, gcsol) = geometry(&gtopo, &format!("{stem}-geometry-greedytopo"))?;
+    // met1 trunks, sites, then switched capacitance decide between the two topologies
+    let better = |a: &solve::Solution, b: &solve::Solution| a.objectives.iter().take(3).lt(b.objectives.iter().take(3));
+    // an own topology whose geometry never fit counts as an empty (infeasible) alternative
+    let own_sol = found.as_ref().map(|f| f.3.clone()).unwrap_or_else(|| rejected.last().cloned().unwrap());
+    let (topo, geo_model, gv, sol, values, from) = match found {
+        Some((t, m, gv, s, v)) if gcsol.values.is_none() || !better(&gcsol, &s) => (t, m, gv, s, v, "its own"),
+        _ => {
+            let v = gcsol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!(
+                "the cell cannot fit the template: no geometry for {TOPOLOGY_TRIES} topologies nor the greedy one ({:?})", gcsol.status)))?;
+            (gtopo.clone(), gcm, gcv, gcsol.clone(), v, "the greedy baseline's")
+        }
+    };
+    if let Some(rule) = drop_rule {
+        let _ = writeln!(report, "planted fault: dropped the constraints of {rule}");
+    }
     let broken = geo_model.violations(&values);
     if !broken.is_empty() {
         return Err(Error::at(&cdl, net.subckt_line, format!("solver result breaks the model: {}", broken.join("; "))));
     }
-    let layout = geometry::logic_cell(&net, &cols, &topo, &gv, &values, &tech.tpl, &tech.rules)?;
+    let layout = geometry::logic_cell(&net, &topo, &gv, &values, &tech.tpl, &tech.rules)?;
     // the baseline, judged by the same model
-    let gtopo = greedy::topology(&net, &cols);
-    let ginput = model::GeometryInput { topo: &gtopo, ..input };
+    let ginput = model::GeometryInput { net: &net, topo: &gtopo, tpl: &tech.tpl, rules: &tech.rules, par: &tech.par, max_sites: 64 };
     let (gmodel, ggv) = model::geometry_model(&ginput)?;
-    let gvalues = greedy::place(&cols, &gtopo, &gmodel, &ggv, &d);
+    let gvalues = greedy::place(&gtopo, &gmodel, &ggv, &d);
     let gbroken = gmodel.violations(&gvalues);
-    let glayout = geometry::logic_cell(&net, &cols, &gtopo, &ggv, &gvalues, &tech.tpl, &tech.rules)?;
-    let status = |s: &solve::Solution| format!("{} (conflicts {}, deterministic time {:.3})", s.status.join(","), s.conflicts, s.deterministic_time);
-    let _ = writeln!(report, "solver topology {}", status(&topo_sol));
+    let glayout = geometry::logic_cell(&net, &gtopo, &ggv, &gvalues, &tech.tpl, &tech.rules)?;
     let _ = writeln!(report, "solver geometry {}", status(&sol));
-    let _ = writeln!(report, "solver status {}", if topo_sol.optimal() && sol.optimal() { "OPTIMAL" } else { "NOT_OPTIMAL" });
+    let _ = writeln!(report, "geometry on {from} topology");
+    // the other topology's geometry decided the choice too; a rejected one must be proven empty
+    let other = if from == "its own" { &gcsol } else { &own_sol };
+    let _ = writeln!(report, "solver alternative {}", status(other));
+    let proven = |s: &solve::Solution| s.optimal() || s.status.first().map(|x| x == "INFEASIBLE").unwrap_or(false);
+    let all_proven = topo_status.iter().all(|s| s.optimal()) && sol.optimal() && proven(other) && rejected.iter().all(proven);
+    let _ = writeln!(report, "solver status {}", if all_proven { "OPTIMAL" } else { "NOT_OPTIMAL" });
+    let fingers = |t: &model::Topology| {
+        let mut out = Vec::new();
+        for (gi, g) in groups.iter().enumerate() {
+            let k = t.cols.iter().filter(|c| c.group == gi).count();
+            let opts: Vec<String> = g.options.iter().map(|o| o.count().to_string()).collect();
+            out.push(format!("{}:{k} of {{{}}}", g.gate, opts.join(",")));
+        }
+        out.join(" ")
+    };
+    let _ = writeln!(report, "fingers cpsat {} greedy {}", fingers(&topo), fingers(&gtopo));
+    let order = |t: &model::Topology| t.cols.iter().map(|c| c.gate.as_str()).collect::<Vec<_>>().join(" ");
+    let _ = writeln!(report, "columns cpsat {} | greedy {}", order(&topo), order(&gtopo));
     let _ = writeln!(report, "width cpsat {} um ({} sites) greedy {} um ({} sites)",
         um(layout.width), layout.width / tech.tpl.site_w, um(glayout.width), glayout.width / tech.tpl.site_w);
     let _ = writeln!(report, "area cpsat {:.4} um2", layout.width as f64 * layout.height as f64 / 1e6);
@@ -168,7 +236,7 @@ fn run(a: &Args) -> Result<()> {
     let mut done = Vec::new();
     let result = (|| {
         for dir in &a.cells {
-            done.push(generate(dir, &tech, a.drop_rule.as_deref(), a.greedy, &scratch)?);
+            done.push(generate(dir, &tech, a.drop_rule.as_deref(), &a.met1, a.greedy, &scratch)?);
         }
         Ok::<(), Error>(())
     })();

@@ -238,6 +238,8 @@ pub struct Parasitics {
     pub cj_perim: f64,
     pub c_li_area: f64,
     pub c_li_perim: f64,
+    pub c_poly_area: f64,
+    pub c_poly_perim: f64,
 }
 
 impl Parasitics {
@@ -249,6 +251,8 @@ impl Parasitics {
             cj_perim: k.number("cj_diff_perim")?,
             c_li_area: k.number("c_li1_area")?,
             c_li_perim: k.number("c_li1_perim")?,
+            c_poly_area: k.number("c_poly_area")?,
+            c_poly_perim: k.number("c_poly_perim")?,
         })
     }
 }

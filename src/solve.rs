@@ -10,10 +10,12 @@ pub const SEED: i64 = 4;
 pub const MAX_CONFLICTS: i64 = 2_000_000;
 pub const MAX_DETERMINISTIC_TIME: f64 = 60.0;
 
-#[derive(Deserialize, Debug)]
+#[derive(Deserialize, Debug, Clone)]
 pub struct Solution {
     pub status: Vec<String>,
     pub values: Option<Vec<i64>>,
+    #[serde(default)]
+    pub objectives: Vec<i64>,
     pub conflicts: i64,
     pub deterministic_time: f64,
 }

@@ -7,10 +7,14 @@ usage: plant.py FAULT IN OUT
   swap-labels[:L1,L2]  GDS: the texts L1 and L2 (default A and Y) trade strings; both must exist
   move-label:L,DX,DY   GDS: every text L moved by DX, DY um
   drop-contact   GDS: the first licon on diffusion is deleted
+  drop-finger-source  GDS: a licon on diffusion strapped to a rail, between two gates of one poly
+                 (two fingers of one device): deleted
+  cut-stack      GDS: the diffusion between two gates of a series stack (no licon there) loses a
+                 0.05 um slice across its middle, so the inner node splits in two
   pin-off-track  LEF: pin A's shapes shifted 0.23 um (half a track) in x
   open-pfet      SPICE: the pfet's drain leaves the output net
   liberty        Liberty: the first delay table loses a value
-  rewire         Verilog: the first two .A() connections trade nets
+  rewire         Verilog: the first two inverters (minirail__inv_*) with different A nets trade them
 """
 import re
 import sys
@@ -81,6 +85,62 @@ def drop_contact(ly, top):
     sys.exit("plant.py: no contact on diffusion")
 
 
+def gate_boxes(ly, top):
+    """Gates (poly over diffusion) with the merged poly polygon each belongs to."""
+    import klayout.db as db
+    diff = db.Region(top.begin_shapes_rec(ly.layer(65, 20))).merged()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(66, 20))).merged()
+    gates = []
+    for i, pp in enumerate(poly.each()):
+        for g in (db.Region(pp) & diff).each():
+            gates.append((g.bbox(), i))
+    return sorted(gates, key=lambda g: (g[0].bottom, g[0].left)), diff
+
+
+def drop_finger_source(ly, top):
+    import klayout.db as db
+    gates, diff = gate_boxes(ly, top)
+    li1 = db.Region(top.begin_shapes_rec(ly.layer(67, 20))).merged()
+    cell = db.Region(top.begin_shapes_rec(ly.layer(235, 4))).bbox()
+    rails = [r for r in li1.each() if r.bbox().left <= cell.left and r.bbox().right >= cell.right]
+    rail_li = db.Region()
+    for r in rails:
+        rail_li.insert(r)
+    licon = top.shapes(ly.layer(66, 44))
+    for s in sorted(licon.each(), key=lambda s: (s.box.left, s.box.bottom)):
+        b = s.box
+        if (db.Region(b) & diff).is_empty() or (db.Region(b) & rail_li.interacting(db.Region(b))).is_empty():
+            continue
+        row = [g for g in gates if g[0].bottom <= b.center().y <= g[0].top]
+        left = [g for g in row if g[0].right <= b.left]
+        right = [g for g in row if g[0].left >= b.right]
+        if left and right and max(left, key=lambda g: g[0].right)[1] == min(right, key=lambda g: g[0].left)[1]:
+            licon.erase(s)
+            return
+    sys.exit("plant.py: no rail contact between two fingers of one device")
+
+
+def cut_stack(ly, top):
+    import klayout.db as db
+    gates, diff = gate_boxes(ly, top)
+    licon = db.Region(top.begin_shapes_rec(ly.layer(66, 44)))
+    for a, b in zip(gates, gates[1:]):
+        ga, gb = a[0], b[0]
+        if ga.bottom != gb.bottom or gb.left <= ga.right:
+            continue
+        between = db.Box(ga.right, ga.bottom, gb.left, ga.top)
+        if (db.Region(between) & diff).is_empty() or not (db.Region(between) & licon).is_empty():
+            continue
+        mid = (ga.right + gb.left) // 2
+        cut = db.Region(db.Box(mid - 25, ga.bottom - 1000, mid + 25, ga.top + 1000))
+        layer = ly.layer(65, 20)
+        kept = db.Region(top.shapes(layer)) - cut
+        top.shapes(layer).clear()
+        top.shapes(layer).insert(kept)
+        return
+    sys.exit("plant.py: no series stack (two gates with uncontacted diffusion between)")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
@@ -93,8 +153,9 @@ def main():
         make = swap_labels if kind == "swap-labels" else move_label
         gds(src, dst, make(*args.split(",")) if args else make())
         return
-    if fault in ("speck", "drop-contact"):
-        gds(src, dst, {"speck": speck, "drop-contact": drop_contact}[fault])
+    edits = {"speck": speck, "drop-contact": drop_contact, "drop-finger-source": drop_finger_source, "cut-stack": cut_stack}
+    if fault in edits:
+        gds(src, dst, edits[fault])
         return
     text = open(src).read()
     if fault == "pin-off-track":
@@ -110,8 +171,17 @@ def main():
         lines[i] = " ".join(f)
         text = "\n".join(lines) + "\n"
     elif fault == "rewire":
-        a, b = list(re.finditer(r"\.A\(([^)]*)\)", text))[:2]
-        text = text[:a.start(1)] + b[1] + text[a.end(1):b.start(1)] + a[1] + text[b.end(1):]
+        # the A nets of the first two inverters (any drive) whose A nets differ trade places
+        pins = []
+        for inst in re.finditer(r"\bminirail__inv_\w+\s+\S+\s*\([^;]*;", text):
+            a = re.search(r"\.A\(([^)]*)\)", inst[0])   # whole text: an escaped name ends in a space
+            if a:
+                pins.append((inst.start() + a.start(1), inst.start() + a.end(1), a[1]))
+        two = next(((p, q) for i, p in enumerate(pins) for q in pins[i + 1:] if q[2].strip() != p[2].strip()), None)
+        if two is None:
+            sys.exit(f"plant.py: no two inverters with different A nets in {src}")
+        (a0, a1, an), (b0, b1, bn) = two
+        text = text[:a0] + bn + text[a1:b0] + an + text[b1:]
     elif fault == "liberty":
         text = re.sub(r'(values\s*\(\s*\\?\s*"[^"]*?),\s*[-\d.eE+]+"', r'\1"', text, count=1)
     else:

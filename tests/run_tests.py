@@ -16,7 +16,7 @@ import time
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from harness import sh, record, results, fresh, cells, gds_of, TEST  # noqa: E402
-from checks import arcs, block, cell, faults, function, layout, library  # noqa: E402
+from checks import arcs, block, cell, faults, function, generator, kit_table, layout, library  # noqa: E402
 from checks.common import GEN, MAGVIEW  # noqa: E402
 
 WORKERS = int(os.environ.get("MINIRAIL_TEST_WORKERS", "2"))
@@ -61,6 +61,10 @@ def plan():
         ("arc gates", arcs.check_arc_gates),
         ("function faults", function.check_function_faults),
         ("layout faults", layout.check_layout_faults),
+        ("generator faults", generator.check_generator_faults),
+        ("finger choice", generator.check_finger_choice),
+        ("met1 path", generator.check_met1_path),
+        ("cells against the kit", lambda: kit_table.check_kit_table(None)),
         ("bad input", library.check_bad_inputs),
     ]
     return [

@@ -1,10 +1,10 @@
 # Sourced by the flow/signoff/*.sh scripts. Sets BLOCK, WORK, RES (ORFS results dir), OUT.
-# Usage of the callers: <script> <build-dir>   (BLOCK=<name>, default inv_chain)
-[ $# -ge 1 ] || { echo "usage: $0 <build-dir>  (env BLOCK, default inv_chain)" >&2; exit 2; }
+# Usage of the callers: <script> <build-dir>   (BLOCK=<name>, default alu8)
+[ $# -ge 1 ] || { echo "usage: $0 <build-dir>  (env BLOCK, default alu8)" >&2; exit 2; }
 SIGNOFF_DIR=$(cd "$(dirname "$0")" && pwd)
 FLOW_DIR=$(dirname "$SIGNOFF_DIR")
 ROOT=$(dirname "$FLOW_DIR")
-BLOCK=${BLOCK:-inv_chain}
+BLOCK=${BLOCK:-alu8}
 PLATFORM=${PLATFORM:-minirail}
 FLOW_VARIANT=${FLOW_VARIANT:-base}
 [ -d "$1" ] || { echo "no build dir $1" >&2; exit 2; }

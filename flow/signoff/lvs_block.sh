@@ -1,9 +1,10 @@
 #!/bin/bash
 # LVS of the block: Magic extraction of 6_final.gds vs. write_verilog -include_pwr_gnd of
-# 6_final.odb, with the cell schematics from cells/<cell>/<cell>.cdl (CELLS, default
-# "inv_1 tap_1 fill_1"). Netgen exits 0 even on a mismatch, so the report text decides:
-# the last "Final result" line must be "Final result: Circuits match uniquely." and there
-# must be no property errors and no "Netlists do not match".
+# 6_final.odb, with the cell schematics from cells/<cell>/<cell>.cdl (CELLS, default: every
+# cell folder under CDL_DIR that holds one, so a new cell needs no edit here). Netgen exits 0
+# even on a mismatch, so the report text decides: the last "Final result" line must be
+# "Final result: Circuits match uniquely." and there must be no property errors and no
+# "Netlists do not match".
 # Usage: flow/signoff/lvs_block.sh <build-dir>   -> <build-dir>/signoff/lvs.rpt
 # Env overrides: GDS, ODB, CELLS, CDL_DIR, LVS_VERILOG (use this netlist, skip write_verilog).
 # Exit 0 on a clean match, 1 on a mismatch, 2 on a tool error.
@@ -11,8 +12,11 @@ set -u
 . "$(dirname "$0")/common.sh"
 GDS=${GDS:-$RES/6_final.gds}; ODB=${ODB:-$RES/6_final.odb}
 need "$GDS"; need "$ODB"
-CELLS=${CELLS:-inv_1 tap_1 fill_1}
 CDL_DIR=${CDL_DIR:-$ROOT/cells}
+if [ -z "${CELLS:-}" ]; then
+  CELLS=$(for d in "$CDL_DIR"/*/; do c=$(basename "$d"); [ -f "$d$c.cdl" ] && echo "$c"; done)
+  [ -n "$CELLS" ] || { echo "LVS ERROR: no cells/<cell>/<cell>.cdl under $CDL_DIR"; exit 2; }
+fi
 LVS=$OUT/lvs; mkdir -p "$LVS"; cd "$LVS" || exit 2
 : >cells.cdl
 for c in $CELLS; do need "$CDL_DIR/$c/$c.cdl"; cat "$CDL_DIR/$c/$c.cdl" >>cells.cdl; echo >>cells.cdl; done

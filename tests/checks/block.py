@@ -1,10 +1,12 @@
 """The routed block: the OpenROAD flow on the library, its sign-off, and each sign-off on a planted fault."""
+import collections
 import os
+import re
 import time
 
-from harness import sh, record, fresh, last, TEST, BUILD, ENV, PY, LIB
+from harness import sh, record, fresh, last, cells, TEST, BUILD, ENV, PY, LIB
 
-BLOCK = "inv_chain"
+BLOCK = "alu8"   # flow/blocks/alu8: must use every logic cell of the library
 RUN = os.path.join(BUILD, "flow", BLOCK)
 RES = os.path.join(RUN, "results", "minirail", BLOCK, "base")
 TAP_LIMIT = 13.8   # um, flow/signoff/check_taps.sh: half the template's tap_pitch_max
@@ -26,6 +28,11 @@ def check_block():
     if rc != 0:
         print(out[-3000:])
         return
+    netlist = os.path.join(RES, "6_final.v")
+    logic = [c for c, is_logic in cells() if is_logic]
+    missing, used = cells_missing(netlist, logic)
+    record(f"block {BLOCK}: every logic cell in the routed netlist ({len(logic)} cells)", not missing,
+           (f"missing {' '.join(missing)}; " if missing else "") + " ".join(f"{c} {used[c]}" for c in logic))
     for script, want in [("route_drc.sh", "ROUTE_DRC"), ("check_taps.sh", "TAP_"), ("magic_drc_block.sh", "DRC_COUNT"),
                          ("klayout_drc_block.sh", "KLAYOUT_DRC_COUNT"), ("lvs_block.sh", "LVS")]:
         rc, out = sh([f"flow/signoff/{script}", RUN], env=env)
@@ -34,9 +41,35 @@ def check_block():
     tap_gate(env)
 
 
+def masters(netlist):
+    """Instances per minirail cell (without the minirail__ prefix) in a structural Verilog netlist."""
+    text = open(netlist).read()
+    return collections.Counter(re.findall(r"^\s*minirail__(\w+)\s+\S+\s*\(", text, re.M))
+
+
+def cells_missing(netlist, want):
+    """The cells of want that the netlist does not instantiate, and the instance counts."""
+    used = masters(netlist)
+    return [c for c in want if used[c] == 0], used
+
+
 def block_faults(env):
     """Each block check on a planted fault must fail."""
     bad = fresh(os.path.join(TEST, "fault_block"))
+    # the cell-use check: a cell the routed netlist does not instantiate must be reported
+    netlist = os.path.join(RES, "6_final.v")
+    logic = [c for c, is_logic in cells() if is_logic]
+    missing, _ = cells_missing(netlist, logic + ["absent_1"])
+    record("fault caught: a logic cell absent from the block (cell list + absent_1)", "absent_1" in missing,
+           f"missing {' '.join(missing) or 'nothing'}")
+    # ... and a netlist in which one cell's instances became another cell
+    gone = logic[-1]
+    swapped = os.path.join(bad, "cell_swapped.v")
+    with open(swapped, "w") as f:
+        f.write(re.sub(rf"\bminirail__{gone}\b", f"minirail__{logic[0]}", open(netlist).read()))
+    missing, _ = cells_missing(swapped, logic)
+    record(f"fault caught: every {gone} of the block became {logic[0]}", gone in missing,
+           f"missing {' '.join(missing) or 'nothing'}")
     env = dict(env, SIGNOFF_OUT=bad)
     # a met1 speck in the final GDS: both DRC decks must flag it
     speck = os.path.join(bad, "speck.gds")

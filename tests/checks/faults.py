@@ -66,16 +66,32 @@ def check_drc_gate():
 
 
 def check_solver_gate():
-    """Solver status: a conflict limit one short of what the proof needs is refused; exactly enough is OPTIMAL."""
+    """Solver status: at the smallest conflict limit where every solve is proven (found by bisection; CP-SAT may
+    pass its limit by a few conflicts, so the reported count is only a start) the status check accepts, one below it
+    refuses, and a limit of 0 is refused."""
     run = fresh(os.path.join(TEST, "gate_solver"))
-    report = open(os.path.join(GEN, "inv_1", "report.txt")).read()
-    needed = max(int(n) for n in re.findall(r"^solver \w+ .*\(conflicts (\d+),", report, re.M)) + 1
-    for limit, want in ((needed, True), (needed - 1, False), (0, False)):
+
+    def attempt(limit):
         out_dir = os.path.join(run, str(limit))
         rc, out = sh([BIN, "--out", out_dir, "cells/inv_1"], env=dict(ENV, MINIRAIL_MAX_CONFLICTS=str(limit)))
         rep = os.path.join(out_dir, "inv_1", "report.txt")
         text = open(rep).read() if os.path.isfile(rep) else out
-        optimal = solver_optimal(text)
-        record(f"gate: CP-SAT with a conflict limit of {limit} (the proof needs {needed}) is "
-               f"{'accepted' if want else 'refused'} by the status check", optimal == want,
-               last(text, r"solver status|error"))
+        solves = re.findall(r"^solver (?:topology|geometry|alternative) (\S+) ", text, re.M)
+        proven = bool(solves) and all(set(s.split(",")) <= {"OPTIMAL", "INFEASIBLE"} for s in solves)
+        return proven, solver_optimal(text), last(text, r"solver status|error")
+
+    report = open(os.path.join(GEN, "inv_1", "report.txt")).read()
+    hi = max(int(n) for n in re.findall(r"^solver \w+ .*\(conflicts (\d+),", report, re.M)) + 1
+    while not attempt(hi)[0]:
+        hi *= 2
+    lo = 0  # a limit of 0 proves nothing
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if attempt(mid)[0]:
+            hi = mid
+        else:
+            lo = mid
+    for limit, want in ((hi, True), (hi - 1, False), (0, False)):
+        _, optimal, line = attempt(limit)
+        record(f"gate: CP-SAT with a conflict limit of {limit} (every solve is proven from {hi}) is "
+               f"{'accepted' if want else 'refused'} by the status check", optimal == want, line)

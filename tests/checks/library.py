@@ -40,14 +40,19 @@ def check_committed_views():
            line + ("; " + "; ".join(out.splitlines()[:3]) if rc else ""))
 
 
-def scale_figure(text, group, last=False, factor=None, add=None):
-    """The Liberty text with the first (or last) number of the first `group` table scaled by factor or moved by add."""
-    table = re.search(rf'\b{group}\s*\([^)]*\)\s*\{{\s*values\s*\(([^;]*)\);', text)
-    nums = list(re.finditer(r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?", table[1]))
-    m = nums[-1 if last else 0]
+def scale_figure(text, group, last=False, factor=None, add=None, smallest=False):
+    """The Liberty text with one number of a `group` table scaled by factor or moved by add: the first (or last)
+    of the first such table, or the smallest positive one of them all."""
+    found = []
+    for table in re.finditer(rf'\b{group}\s*\([^)]*\)\s*\{{\s*values\s*\(([^;]*)\);', text):
+        nums = list(re.finditer(r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?", table[1]))
+        found += [(table.start(1), m) for m in nums]
+        if not smallest:
+            break
+    at, m = min(((a, x) for a, x in found if float(x[0]) > 0), key=lambda p: float(p[1][0])) if smallest else \
+        (found[-1] if last else found[0])
     v = float(m[0])
     new = v * factor if factor is not None else v + add
-    at = table.start(1)
     return text[:at + m.start()] + f"{new:.6g}" + text[at + m.end():], v, new
 
 
@@ -60,7 +65,8 @@ def check_view_gates():
     cases = [(group, {"factor": f, "last": True}, f"{(f - 1) * 100:+.1f} %", abs(f - 1) > 0.01)
              for group in ("cell_fall", "rise_power") for f in (1.015, 0.985, 1.005, 0.995)]
     # the smallest delay, where 1 % is under 0.5 ps: the floor decides
-    cases += [("cell_rise", {"add": d}, f"{d * 1e3:+.2f} ps", abs(d) > 0.0005) for d in (0.00051, -0.00051, 0.00049, -0.00049)]
+    cases += [("cell_rise", {"add": d, "smallest": True}, f"{d * 1e3:+.2f} ps", abs(d) > 0.0005)
+              for d in (0.00051, -0.00051, 0.00049, -0.00049)]
     for group, how, what, want_fail in cases:
         text, old, new = scale_figure(built, group, **how)
         path = os.path.join(run, f"{group}_{what.replace(' ', '')}.lib")
@@ -84,6 +90,7 @@ def check_bad_inputs():
         ("unknown device", "tests/cases/bad/unknown_device/inv_1", [], r"unknown_device/inv_1/inv_1\.cdl:5: unknown device"),
         ("rule missing from the table", "cells/inv_1", ["--rules", "tests/cases/bad/missing_rule.csv"], r"missing_rule\.csv:\d+: rule 'licon.11'"),
         ("cell that cannot fit the template", "tests/cases/bad/too_wide/inv_1", [], r"too_wide/inv_1/inv_1\.cdl:5: .*does not fit the template"),
+        ("device that cannot be folded", "tests/cases/bad/no_fold/inv_1", [], r"no_fold/inv_1/inv_1\.cdl:5: XMP .*does not fit the template"),
     ]
     for name, cell, opts, pattern in cases:
         out_dir = os.path.join(TEST, "bad", name.replace(" ", "_"))

@@ -24,7 +24,8 @@ export SC_LEF = $(MINIRAIL_LEF)
 export LIB_FILES = $(MINIRAIL_LIB) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(MINIRAIL_GDS) $(ADDITIONAL_GDS)
 
-# Only physical cells besides the inverter; keep the tools from using them as logic.
+# Physical-only cells: the tools must never use them as logic (Yosys/ABC, the resizer, CTS).
+# Every logic cell (inv_1/2/4, buf_1/2/4, nand2_1, nor2_1) is usable.
 export DONT_USE_CELLS += minirail__tap_1 minirail__fill_1
 
 export FILL_CELLS ?= minirail__fill_1
@@ -32,40 +33,39 @@ export FILL_CELLS ?= minirail__fill_1
 #-----------------------------------------------------
 # Synthesis (Yosys)
 #-----------------------------------------------------
-# The library has no tie cells and no buffers.
-# hilomap is always run by ORFS synth.tcl and needs a cell/port pair; it only instantiates
-# the cell if the netlist contains a constant 1/0 after synthesis. Point it at the inverter
-# output so the command parses; designs must not drive constants. post_synth.tcl stops the
-# flow if such a "tie" inverter (input A unconnected) or any other floating input appears.
+# Smallest buffer: Yosys insbuf (pass-through port-to-port wires, SYNTH_INSBUF defaults to 1).
+export MIN_BUF_CELL_AND_PORTS ?= minirail__buf_1 A X
+# ABC's driver cell for its input-drive model.
+export ABC_DRIVER_CELL ?= minirail__buf_1
+export ABC_LOAD_IN_FF ?= 5
+# No tie cells yet (next issue). hilomap is always run by ORFS synth.tcl and needs a
+# cell/port pair; it only instantiates the cell if a constant 1/0 survives synthesis.
+# Point it at the inverter output so the command parses; designs must not drive constants
+# (a constant folded into the logic, e.g. {1'b0, a} + ..., is fine). post_synth.tcl stops
+# the flow (FLW-0900) if such a "tie" inverter (input A unconnected) or any other floating
+# input appears.
 export TIEHI_CELL_AND_PORT ?= minirail__inv_1 Y
 export TIELO_CELL_AND_PORT ?= minirail__inv_1 Y
 # repair_tie_fanout at floorplan would treat those "tie cells" as real; skip it.
 export SKIP_REPAIR_TIE_FANOUT ?= 1
 export POST_SYNTH_TCL ?= $(PLATFORM_DIR)/post_synth.tcl
-# insbuf (buffers for pass-through port-to-port wires) needs a buffer; there is none.
-export SYNTH_INSBUF ?= 0
-# MIN_BUF_CELL_AND_PORTS is left unset (no buffer cell).
-# ABC needs a driver cell for its constraint file; the inverter is the only candidate.
-export ABC_DRIVER_CELL ?= minirail__inv_1
-export ABC_LOAD_IN_FF ?= 5
-# No latch/clock-gate/adder cells: LATCH_MAP_FILE, CLKGATE_MAP_FILE, ADDER_MAP_FILE unset.
-# No flops either: dfflibmap finds nothing to map, which is fine for flop-less netlists.
+# No latch/clock-gate/adder/flop cells: LATCH_MAP_FILE, CLKGATE_MAP_FILE, ADDER_MAP_FILE
+# unset; dfflibmap finds nothing to map, which is fine for flop-less netlists.
 
 #-----------------------------------------------------
-# Sizing / buffering (no buffer cell in the library)
+# Sizing / buffering
 #-----------------------------------------------------
+# The ORFS defaults run: repair_timing at floorplan, buffer_ports and timing-driven global
+# placement (3_3), repair_design (3_4), repair_timing after CTS (4_1) and after global
+# route (5_1). The two variables below are the ORFS defaults, stated here because this
+# platform used to switch them off.
+export DONT_BUFFER_PORTS ?= 0
+export GPL_TIMING_DRIVEN ?= 1
+# Resize only within a Liberty cell_footprint (minirail__inv, minirail__buf, ...).
 export MATCH_CELL_FOOTPRINT ?= 1
-# The resizer needs a buffer cell for every command below ([ERROR RSZ-0022] no buffers found):
-#  - 3_3_place_gp, global_place.tcl: buffer_ports (input/output port buffers) -> DONT_BUFFER_PORTS=1
-#  - 3_3_place_gp, global_placement -timing_driven calls the resizer          -> GPL_TIMING_DRIVEN=0
-#  - 2_1_floorplan repair_timing, 3_4_place_resized repair_design (no variable skips it),
-#    4_1_cts repair_timing and 5_1_grt repair_design/repair_timing go through ORFS's
-#    repair_*_helper procs, and 4_1_cts clock_tree_synthesis fails even with no clock
-#    (RSZ-0110); platform.tcl (PLATFORM_TCL) turns these into logged no-ops while the
-#    library has no buffer. Set the two variables back to 0/1 once a buffer cell exists.
-export DONT_BUFFER_PORTS ?= 1
-export GPL_TIMING_DRIVEN ?= 0
-export PLATFORM_TCL ?= $(PLATFORM_DIR)/platform.tcl
+# Clock tree buffers for designs with registers. A flop-less block (virtual clock) has no
+# clock net: clock_tree_synthesis then only reports that and inserts nothing.
+export CTS_BUF_LIST ?= minirail__buf_1 minirail__buf_2 minirail__buf_4
 
 #-----------------------------------------------------
 # Floorplan

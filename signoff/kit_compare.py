@@ -1,0 +1,632 @@
+#!/usr/bin/env python3
+"""The README's table of our logic cells against the kit's same-named cells (sky130_fd_sc_hd__<cell>).
+
+  kit_compare.py [--run DIR] [--build DIR] [--cells a,b] [--jobs N] [--readme FILE | --no-readme]
+      Measures and writes the table.  Cells: the logic cells (a CDL with devices) that have a
+      <build>/cells/<c>/report.txt, or those named.  Per cell:
+        - from report.txt: width and output capacitance for CP-SAT and for the greedy baseline, the
+          solver status and the most conflicts of any solver line;
+        - area from the LEF SIZE of ours (<build>/cells/<c>/minirail__<c>.lef) and of the kit's
+          (libs.ref/sky130_fd_sc_hd/lef, read in place), and their ratio;
+        - tpd and energy per output transition at 5 fF from ONE bench (signoff/kit_compare.spice)
+          run on our Magic-extracted netlist (<build>/pex/<c>/minirail__<c>.pex.spice, make pex)
+          and on the kit cell extracted from the kit's GDS (read in place) by the same recipe
+          (signoff/pex.sh) into <run>/kit/<c>/.  Ports are bound by name (char/spicebind.py).
+          Every input is toggled with the other inputs at values that make the output follow it
+          (their non-controlling values; taken from the function in the kit's tt Liberty); tpd is
+          the mean of the 50 % delays of the output's rise and fall over every input, the energy
+          the mean over the same edges of the energy drawn from VPWR + VPB, the load's C.V^2 included.
+      Writes <run>/figures.json and <run>/table.md (the block between the markers), then rewrites
+      the block between the markers of README.md (or --readme FILE) and nothing else.
+      --run defaults to $BUILD/kit ($BUILD defaults to build), --build (where our views are) to $BUILD.
+      At most --jobs (2) Magic / ngspice processes at a time.
+  kit_compare.py --render [--run DIR] [--readme FILE]
+      Writes the block from <run>/figures.json without measuring.
+  kit_compare.py --compare README FRESH [--cells a,b]
+      Compares the table between the markers of README with that of FRESH (a README or table.md):
+      the same caption and header, a row for every cell of FRESH, each word equal and each number
+      within 1 % of README's figure or one unit of its last printed digit.  With --cells, README rows
+      of other cells are ignored; without, a README row that FRESH lacks fails.
+      Prints one line per miss and KIT_TABLE PASS|FAIL; exit 0 / 1, 2 on unreadable input.
+Exit 0 on success, 2 on a tool error or missing data (the README is then left as it was).
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+sys.dont_write_bytecode = True  # no __pycache__ in the repo
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+BENCH = os.path.join(HERE, "kit_compare.spice")
+PREFIX = "minirail__"
+KIT_LIB = "sky130_fd_sc_hd"
+KIT = f"{KIT_LIB}__"
+SUPPLIES = ["VPWR", "VGND", "VPB", "VNB"]
+VDD = 1.8
+BEGIN = "<!-- kit-table: begin; written by signoff/kit_compare.py, do not edit by hand -->"
+END = "<!-- kit-table: end -->"
+CAPTION = ("tt, 25 °C, 1.8 V, 20 ps input edges (0-100 %), 5 fF load; tpd = mean 50 % delay of the "
+           "output's rise and fall over every input; E = energy per output transition drawn from "
+           "VPWR + VPB, mean of rise and fall over every input, the load's C·V² included; kit = "
+           "sky130_fd_sc_hd cell of the same name; both Magic-extracted (C) by signoff/pex.sh.")
+# (key, header, format); ratios are ours / kit
+COLUMNS = [
+    ("cell", "cell", "{}"),
+    ("width_cpsat", "width CP-SAT (µm)", "{:.3f}"),
+    ("width_greedy", "width greedy (µm)", "{:.3f}"),
+    ("cout_cpsat", "C out CP-SAT (fF)", "{:.2f}"),
+    ("cout_greedy", "C out greedy (fF)", "{:.2f}"),
+    ("status", "solver", "{}"),
+    ("conflicts", "conflicts", "{:d}"),
+    ("area_ours", "area ours (µm²)", "{:.3f}"),
+    ("area_kit", "area kit (µm²)", "{:.3f}"),
+    ("area_ratio", "area ours/kit", "{:.3f}"),
+    ("tpd_ours", "tpd ours (ps)", "{:.1f}"),
+    ("tpd_kit", "tpd kit (ps)", "{:.1f}"),
+    ("tpd_ratio", "tpd ours/kit", "{:.3f}"),
+    ("e_ours", "E ours (fJ, incl. load C·V²)", "{:.2f}"),
+    ("e_kit", "E kit (fJ, incl. load C·V²)", "{:.2f}"),
+    ("e_ratio", "E ours/kit", "{:.3f}"),
+]
+MISSING = "–"
+
+
+class ToolError(Exception):
+    pass
+
+
+def kit_ref():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.ref", KIT_LIB)
+
+
+def kit_files():
+    k = kit_ref()
+    return {"gds": os.path.join(k, "gds", f"{KIT_LIB}.gds"), "lef": os.path.join(k, "lef", f"{KIT_LIB}.lef"),
+            "cdl": os.path.join(k, "cdl", f"{KIT_LIB}.cdl"), "lib": os.path.join(k, "lib", f"{KIT_LIB}__tt_025C_1v80.lib")}
+
+
+# ------------------------------------------------------------------------------------------------
+# our cells
+
+def is_logic(cell):
+    cdl = os.path.join(ROOT, "cells", cell, f"{cell}.cdl")
+    return os.path.isfile(cdl) and any(re.match(r"^[xXmM]", l) for l in open(cdl))
+
+
+def built_logic_cells(build):
+    """Logic cells under cells/ with a <build>/cells/<c>/report.txt."""
+    return [c for c in sorted(os.listdir(os.path.join(ROOT, "cells")))
+            if is_logic(c) and os.path.isfile(os.path.join(build, "cells", c, "report.txt"))]
+
+
+def parse_report(path):
+    text = open(path).read()
+    out = {}
+    m = re.search(r"^width cpsat (\S+) um .*greedy (\S+) um", text, re.M)
+    if m:
+        out["width_cpsat"], out["width_greedy"] = float(m[1]), float(m[2])
+    m = re.search(r"^output (\S+) capacitance cpsat (\S+) fF greedy (\S+) fF", text, re.M)
+    if m:
+        out["cout_pin"], out["cout_cpsat"], out["cout_greedy"] = m[1], float(m[2]), float(m[3])
+    m = re.search(r"^solver status (\S+)", text, re.M)
+    if m:
+        out["status"] = m[1]
+    conflicts = [int(n) for n in re.findall(r"^solver \w+ .*\(conflicts (\d+)", text, re.M)]
+    if conflicts:
+        out["conflicts"] = max(conflicts)
+    missing = [k for k in ("width_cpsat", "cout_cpsat", "status", "conflicts") if k not in out]
+    if missing:
+        raise ToolError(f"{path}: no {', '.join(missing)} line")
+    return out
+
+
+def lef_size(path, macro):
+    """(width, height) of MACRO's SIZE in a LEF, or None."""
+    on = False
+    with open(path) as f:
+        for line in f:
+            t = line.split()
+            if len(t) >= 2 and t[0] == "MACRO":
+                on = t[1] == macro
+            elif on and t and t[0] == "SIZE":
+                return float(t[1]), float(t[3])
+    return None
+
+
+def subckt_ports(netlist, name):
+    """Port names of .subckt NAME in a netlist (char/spicebind.py's reader)."""
+    sys.path.insert(0, os.path.join(ROOT, "char"))
+    import spicebind
+    try:
+        return spicebind.subckt_ports(netlist, name)
+    except SystemExit as e:
+        raise ToolError(str(e))
+
+
+# ------------------------------------------------------------------------------------------------
+# the function, from the kit's Liberty: which inputs, which output, and how to sensitize each input
+
+def kit_functions(lib, cells):
+    """{cell: (inputs, output, function)} for the kit cells KIT<cell> in the Liberty (one pass)."""
+    want = {KIT + c: c for c in cells}
+    found, cur, pin = {}, None, None
+    with open(lib) as f:
+        for line in f:
+            m = re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', line)
+            if m:
+                cur = want.get(m[1])
+                pin = None
+                if cur:
+                    found[cur] = {"inputs": [], "outputs": []}
+                continue
+            if not cur:
+                continue
+            if re.match(r'\s*(ff|latch|ff_bank|latch_bank|statetable)\s*\(', line):
+                found[cur]["sequential"] = True
+            m = re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line)
+            if m:
+                pin = m[1]
+                continue
+            m = re.match(r'\s*direction\s*:\s*"?(\w+)"?', line)
+            if m and pin:
+                if m[1] == "input" and pin not in found[cur]["inputs"]:
+                    found[cur]["inputs"].append(pin)
+                continue
+            m = re.match(r'\s*function\s*:\s*"([^"]*)"', line)
+            if m and pin:
+                found[cur]["outputs"].append((pin, m[1]))
+    out = {}
+    for c, d in found.items():
+        if len(d["outputs"]) == 1 and not d.get("sequential"):
+            out[c] = (d["inputs"], d["outputs"][0][0], d["outputs"][0][1])
+    return out
+
+
+def evaluate(expr, env):
+    """A Liberty function (! ' & * | + ^, juxtaposition = and, 0/1) at the values in env (0/1)."""
+    toks = re.findall(r"[A-Za-z_]\w*|[01]|[!'&*|+^()]", expr)
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1] if pos[0] <= len(toks) else None
+
+    def primary():
+        t = take()
+        if t == "!":
+            v = 1 - primary()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise ToolError(f"bad function {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t and re.match(r"[A-Za-z_]", t):
+            if t not in env:
+                raise ToolError(f"function {expr!r}: {t} is not an input")
+            v = env[t]
+        else:
+            raise ToolError(f"bad function {expr!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def xorx():     # Liberty: inversion first, then XOR, then AND, then OR
+        v = primary()
+        while peek() == "^":
+            take()
+            v ^= primary()
+        return v
+
+    def andx():
+        v = xorx()
+        while peek() in ("&", "*") or (peek() is not None and (peek() in ("!", "(") or re.match(r"[A-Za-z_01]", peek()))):
+            if peek() in ("&", "*"):
+                take()
+            v &= xorx()
+        return v
+
+    def orx():
+        v = andx()
+        while peek() in ("|", "+"):
+            take()
+            v |= andx()
+        return v
+
+    v = orx()
+    if pos[0] != len(toks):
+        raise ToolError(f"bad function {expr!r}")
+    return v
+
+
+def stimuli(inputs, function):
+    """Per input: (pin, {other: held value}, inverting) with the others at the first (lowest) vector
+    under which the output follows the input; raises if an input never reaches the output."""
+    out = []
+    for i, pin in enumerate(inputs):
+        others = [p for p in inputs if p != pin]
+        for v in range(1 << len(others)):
+            held = {p: (v >> k) & 1 for k, p in enumerate(others)}
+            lo, hi = evaluate(function, dict(held, **{pin: 0})), evaluate(function, dict(held, **{pin: 1}))
+            if lo != hi:
+                out.append((pin, held, hi == 0))
+                break
+        else:
+            raise ToolError(f"input {pin} never changes {function!r}")
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# the runs (each a Magic or ngspice process; the pool keeps at most --jobs of them at a time)
+
+def run(cmd, cwd, log):
+    p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as f:
+        f.write(p.stdout)
+    return p.returncode, p.stdout
+
+
+def extract_kit(cell, folder):
+    """The kit cell extracted from the kit's GDS (read in place) by signoff/pex.sh: the netlist's path."""
+    k = kit_files()
+    name = KIT + cell
+    os.makedirs(folder, exist_ok=True)
+    rc, out = run([os.path.join(HERE, "pex.sh"), k["gds"], name, folder, k["cdl"]], ROOT, os.path.join(folder, "pex_sh.log"))
+    netlist = os.path.join(folder, f"{name}.pex.spice")
+    if rc != 0 or not os.path.isfile(netlist):
+        raise ToolError(f"extraction of {name} failed: {out.strip()[-300:]}")
+    return netlist
+
+
+def simulate(netlist, subckt, inputs, output, stim, folder):
+    """One bench run: {'tp_rise', 'tp_fall', 'e_rise', 'e_fall'} of the output for the toggled input."""
+    pin, held, inverting = stim
+    os.makedirs(folder, exist_ok=True)
+    ports = inputs + [output] + SUPPLIES
+    rc, out = run(["sh", os.path.join(ROOT, "char", "models.sh"), folder, "tt"], folder, os.path.join(folder, "models.log"))
+    if rc:
+        raise ToolError(f"char/models.sh: {out.strip()}")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "char", "spicebind.py"), netlist, subckt, "dut", *ports],
+                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, env=dict(os.environ, PYTHONDONTWRITEBYTECODE="1"))
+    if p.returncode:
+        raise ToolError(f"spicebind {subckt}: {(p.stdout + p.stderr).strip()}")
+    open(os.path.join(folder, "dut.spice"), "w").write(p.stdout)
+    src = []
+    for q in inputs:
+        if q == pin:
+            src.append(f"Vin_{q.lower()} {q.lower()} 0 PULSE(0 {VDD} 1n 20p 20p 1.98n 4n)")
+        else:
+            src.append(f"Vin_{q.lower()} {q.lower()} 0 {VDD * held[q]:g}")
+    fields = {"TITLE": f"{subckt} {pin}", "PORTS": " ".join(ports), "SOURCES": "\n".join(src),
+              "NODES": " ".join(p_.lower() for p_ in ports), "OUT": output.lower(), "IN": pin.lower(),
+              "EDGE1": "fall" if inverting else "rise", "EDGE2": "rise" if inverting else "fall"}
+    deck = open(BENCH).read()
+    for k, v in fields.items():
+        deck = deck.replace(f"@{k}@", v)
+    if "@" in re.sub(r"^\*.*$", "", deck, flags=re.M):
+        raise ToolError(f"unfilled field in {BENCH}")
+    open(os.path.join(folder, "tb.spice"), "w").write(deck)
+    rc, out = run(["ngspice", "-b", "tb.spice"], folder, os.path.join(folder, "sim.log"))
+    vals = {}
+    for k, v in re.findall(r"^RESULT (\S+) (\S+)\s*$", out, re.M):
+        try:
+            vals[k] = float(v)
+        except ValueError:
+            pass
+    need = ["v_pre_V", "v_mid_V", "v_end_V", "tp1_s", "tp2_s", "e1_J", "e2_J"]
+    if rc or any(k not in vals for k in need):
+        raise ToolError(f"ngspice on {subckt} ({pin}): exit {rc}, missing {[k for k in need if k not in vals]}; "
+                        f"see {os.path.join(folder, 'sim.log')}")
+    # the output must follow the input as the function says (settled to 90 % / 10 %)
+    low_first = not inverting     # output with the input low: low for a buffer, high for an inverter
+    ok_pre = vals["v_pre_V"] < 0.1 * VDD if low_first else vals["v_pre_V"] > 0.9 * VDD
+    ok_mid = vals["v_mid_V"] > 0.9 * VDD if low_first else vals["v_mid_V"] < 0.1 * VDD
+    ok_end = vals["v_end_V"] < 0.1 * VDD if low_first else vals["v_end_V"] > 0.9 * VDD
+    if not (ok_pre and ok_mid and ok_end):
+        raise ToolError(f"{subckt}: {output} does not follow {pin} as the function says "
+                        f"({vals['v_pre_V']:.2f} / {vals['v_mid_V']:.2f} / {vals['v_end_V']:.2f} V); see {folder}")
+    if inverting:
+        return {"tp_fall": vals["tp1_s"], "tp_rise": vals["tp2_s"], "e_fall": vals["e1_J"], "e_rise": vals["e2_J"]}
+    return {"tp_rise": vals["tp1_s"], "tp_fall": vals["tp2_s"], "e_rise": vals["e1_J"], "e_fall": vals["e2_J"]}
+
+
+def mean(xs):
+    return sum(xs) / len(xs)
+
+
+def summarize(per_input):
+    tpd = mean([r[k] for r in per_input.values() for k in ("tp_rise", "tp_fall")])
+    e = mean([r[k] for r in per_input.values() for k in ("e_rise", "e_fall")])
+    return {"tpd_s": tpd, "e_J": e, "per_input": per_input}
+
+
+def measure(cells, build, rundir, jobs, kit_only=False):
+    """{cell: figures}: ours and the kit cell's, or (kit_only) the kit cell's alone."""
+    k = kit_files()
+    for what, path in k.items():
+        if not os.path.isfile(path):
+            raise ToolError(f"no kit {what} at {path}")
+    funcs = kit_functions(k["lib"], cells)
+    figs, tasks = {}, []
+    for c in cells:
+        rep = os.path.join(build, "cells", c, "report.txt")
+        pex = os.path.join(build, "pex", c, f"{PREFIX}{c}.pex.spice")
+        lef = os.path.join(build, "cells", c, f"{PREFIX}{c}.lef")
+        f = {"cell": c}
+        if kit_only:
+            ksize = lef_size(k["lef"], KIT + c)
+            if not ksize or c not in funcs:
+                raise ToolError(f"no kit cell {KIT}{c} with a single-output function")
+            inputs, output, function = funcs[c]
+            stim = stimuli(inputs, function)
+            f.update(kit=KIT + c, area_kit=ksize[0] * ksize[1], inputs=inputs, output=output, function=function,
+                     stimuli=[{"pin": p, "held": h, "inverting": inv} for p, h, inv in stim])
+            figs[c] = f
+            tasks.append((c, "kit", None, KIT + c, inputs, output, stim))
+            continue
+        if not os.path.isfile(rep):
+            raise ToolError(f"{c}: no {rep} (make cells)")
+        f.update(parse_report(rep))
+        size = lef_size(lef, PREFIX + c) if os.path.isfile(lef) else None
+        if not size:
+            raise ToolError(f"{c}: no SIZE of {PREFIX}{c} in {lef}")
+        f["area_ours"] = size[0] * size[1]
+        if not os.path.isfile(pex):
+            raise ToolError(f"{c}: no extracted netlist {pex} (make pex)")
+        gds = os.path.join(build, "cells", c, f"{PREFIX}{c}.gds")
+        if os.path.isfile(gds) and os.path.getmtime(pex) < os.path.getmtime(gds):
+            print(f"KIT_COMPARE warning: {pex} is older than {gds} (make pex)", flush=True)
+        ksize = lef_size(k["lef"], KIT + c)
+        f["area_kit"] = ksize[0] * ksize[1] if ksize else None
+        f["kit"] = KIT + c if ksize else None
+        figs[c] = f
+        # the bench needs the kit cell, a combinational single-output function and the same ports;
+        # without them the row keeps the report's and the LEFs' figures and says why in a note
+        if not ksize:
+            f["no_bench"] = f"no kit cell {KIT}{c}"
+            continue
+        if c not in funcs:
+            f["no_bench"] = f"{KIT}{c} has no single combinational output in the kit's tt Liberty"
+            continue
+        inputs, output, function = funcs[c]
+        ours_ports = subckt_ports(pex, PREFIX + c)
+        if sorted(p.upper() for p in ours_ports) != sorted(p.upper() for p in inputs + [output] + SUPPLIES):
+            f["no_bench"] = f"our ports {' '.join(ours_ports)} are not the kit's {' '.join(inputs + [output] + SUPPLIES)}"
+            continue
+        f.update(inputs=inputs, output=output, function=function)
+        try:
+            stim = stimuli(inputs, function)
+        except ToolError as e:
+            f["no_bench"] = str(e)
+            continue
+        f["stimuli"] = [{"pin": p, "held": h, "inverting": inv} for p, h, inv in stim]
+        tasks.append((c, "ours", pex, PREFIX + c, inputs, output, stim))
+        tasks.append((c, "kit", None, KIT + c, inputs, output, stim))
+
+    def job(c, side, netlist, subckt, inputs, output, stim):
+        t0 = time.time()
+        if netlist is None:
+            netlist = extract_kit(c, os.path.join(rundir, "kit", c))
+        per = {}
+        for s in stim:
+            per[s[0]] = simulate(netlist, subckt, inputs, output, s, os.path.join(rundir, "sim", side, c, s[0]))
+        print(f"KIT_COMPARE {c} {side}: {len(stim)} bench run(s), {time.time() - t0:.1f} s", flush=True)
+        return c, side, netlist, summarize(per)
+
+    with cf.ThreadPoolExecutor(max_workers=jobs) as pool:
+        for fut in [pool.submit(job, *t) for t in tasks]:
+            c, side, netlist, res = fut.result()
+            figs[c][f"netlist_{side}"] = os.path.relpath(netlist, ROOT) if netlist.startswith(ROOT) else netlist
+            figs[c][f"{side}_res"] = res
+    for f in figs.values():
+        for side in ("ours", "kit"):
+            res = f.get(f"{side}_res")
+            f[f"tpd_{side}"] = res["tpd_s"] * 1e12 if res else None
+            f[f"e_{side}"] = res["e_J"] * 1e15 if res else None
+    return figs
+
+
+# ------------------------------------------------------------------------------------------------
+# the table
+
+def figures_of(f):
+    """The printed row of one cell."""
+    vals = dict(f)
+    for key, a, b in (("area_ratio", "area_ours", "area_kit"), ("tpd_ratio", "tpd_ours", "tpd_kit"), ("e_ratio", "e_ours", "e_kit")):
+        vals[key] = vals[a] / vals[b] if vals.get(b) else None
+    row = []
+    for key, _, fmt in COLUMNS:
+        v = vals.get(key)
+        row.append(MISSING if v is None else fmt.format(v))
+    return row
+
+
+def render_kit(figs):
+    """The kit cells' figures alone (--kit-only; never written into the README)."""
+    lines = ["| kit cell | inputs held | area (µm²) | tpd (ps) | tpd rise / fall (ps) | E (fJ, incl. load C·V²) | E rise / fall (fJ) |",
+             "|---|---|---:|---:|---:|---:|---:|"]
+    for c in sorted(figs):
+        f = figs[c]
+        r = f["kit_res"]["per_input"]
+        held = "; ".join(f"{s['pin']}: " + (", ".join(f"{q}={v}" for q, v in s["held"].items()) or "-") for s in f["stimuli"])
+        rf = lambda a, b, k: " / ".join(f"{mean([x[y] for x in r.values()]) * k:.{2 if k > 1e13 else 1}f}" for y in (a, b))  # noqa: E731
+        lines.append(f"| {f['kit']} | {held} | {f['area_kit']:.3f} | {f['tpd_kit']:.1f} | {rf('tp_rise', 'tp_fall', 1e12)} | "
+                     f"{f['e_kit']:.2f} | {rf('e_rise', 'e_fall', 1e15)} |")
+    return "\n".join(lines) + "\n"
+
+
+def render(figs):
+    lines = [BEGIN, "", CAPTION, "", "| " + " | ".join(h for _, h, _ in COLUMNS) + " |",
+             "|" + "|".join("---" if k in ("cell", "status") else "---:" for k, _, _ in COLUMNS) + "|"]
+    for c in sorted(figs):
+        lines.append("| " + " | ".join(figures_of(figs[c])) + " |")
+    notes = [f"{c}: no bench ({figs[c]['no_bench']})." for c in sorted(figs) if figs[c].get("no_bench")]
+    if notes:
+        lines += [""] + notes
+    if not figs:
+        lines.append("| " + " | ".join(["(no logic cell built yet)"] + [MISSING] * (len(COLUMNS) - 1)) + " |")
+    lines += ["", END]
+    return "\n".join(lines) + "\n"
+
+
+def split_block(text, path="README"):
+    """(before, block, after): the block runs from the BEGIN marker line to the END marker line included."""
+    b = [m.start() for m in re.finditer(re.escape(BEGIN), text)]
+    e = [m.start() for m in re.finditer(re.escape(END), text)]
+    if len(b) != 1 or len(e) != 1 or e[0] < b[0]:
+        raise ToolError(f"{path}: needs the markers {BEGIN!r} and {END!r} once each, in that order")
+    stop = e[0] + len(END)
+    if text[stop:stop + 1] == "\n":
+        stop += 1
+    return text[:b[0]], text[b[0]:stop], text[stop:]
+
+
+def write_readme(path, block):
+    text = open(path).read()
+    before, old, after = split_block(text, path)
+    new = before + block + after
+    if new != text:
+        tmp = path + ".kit_compare.tmp"
+        with open(tmp, "w") as f:
+            f.write(new)
+        os.replace(tmp, path)
+    return old != block
+
+
+# ------------------------------------------------------------------------------------------------
+# the comparison (README against a fresh table)
+
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)$")
+
+
+def last_digit(text):
+    return 10.0 ** -(len(text.split(".")[1]) if "." in text else 0)
+
+
+def agree(readme, fresh):
+    """Words equal; numbers within 1 % of README's figure or one unit of its last printed digit."""
+    if NUMBER.match(readme) and NUMBER.match(fresh):
+        r, f = float(readme), float(fresh)
+        return abs(f - r) <= max(0.01 * abs(r), last_digit(readme)) * (1 + 1e-9)
+    return readme == fresh
+
+
+def parse_block(block):
+    """(other lines, header, {cell: row}) of a block; rows are lists of stripped cells."""
+    other, header, rows = [], None, {}
+    for line in block.splitlines():
+        s = line.strip()
+        if s.startswith("|"):
+            cells = [x.strip() for x in s.strip("|").split("|")]
+            if header is None:
+                header = cells
+            elif all(re.match(r"^:?-+:?$", x) for x in cells):
+                continue
+            else:
+                rows[cells[0]] = cells
+        elif s:
+            other.append(s)
+    return other, header or [], rows
+
+
+def compare(readme_text, fresh_text, names=None):
+    """(misses, figures compared)."""
+    _, rblock, _ = split_block(readme_text, "README")
+    _, fblock, _ = split_block(fresh_text, "fresh table")
+    ro, rh, rr = parse_block(rblock)
+    fo, fh, fr = parse_block(fblock)
+    misses, n = [], 0
+    if ro != fo:
+        misses.append(f"caption differs: {' '.join(ro)[:120]!r} vs fresh {' '.join(fo)[:120]!r}")
+    if rh != fh:
+        misses.append(f"header differs: {rh} vs fresh {fh}")
+        return misses, n
+    for cell, frow in fr.items():
+        rrow = rr.get(cell)
+        if rrow is None:
+            misses.append(f"{cell}: no row in README")
+            continue
+        if len(rrow) != len(frow):
+            misses.append(f"{cell}: {len(rrow)} columns in README, {len(frow)} fresh")
+            continue
+        for h, rv, fv in zip(fh[1:], rrow[1:], frow[1:]):
+            n += 1
+            if not agree(rv, fv):
+                misses.append(f"{cell}: {h}: README {rv}, fresh {fv}")
+    for cell in rr:
+        if cell not in fr and (names is None or cell in names):
+            misses.append(f"{cell}: README row not in the fresh table")
+    return misses, n
+
+
+# ------------------------------------------------------------------------------------------------
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--build", default=None, help="where our views are (default $BUILD, else build)")
+    ap.add_argument("--run", default=None, help="run folder (default <$BUILD>/kit)")
+    ap.add_argument("--cells", default=None, help="comma-separated cells (default: built logic cells)")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
+    ap.add_argument("--no-readme", action="store_true")
+    ap.add_argument("--render", action="store_true", help="write the block from <run>/figures.json")
+    ap.add_argument("--kit-only", action="store_true", help="measure the kit cells of --cells alone; print, write no README")
+    ap.add_argument("--compare", nargs=2, metavar=("README", "FRESH"))
+    a = ap.parse_args()
+    names = [c for c in a.cells.split(",") if c] if a.cells else None
+    try:
+        if a.compare:
+            misses, n = compare(open(a.compare[0]).read(), open(a.compare[1]).read(), names)
+            for m in misses:
+                print("KIT_TABLE MISS", m)
+            print(f"KIT_TABLE {'FAIL' if misses else 'PASS'}: {n} figures compared, {len(misses)} misses "
+                  f"({a.compare[0]} against {a.compare[1]})")
+            return 1 if misses else 0
+        build = os.path.join(ROOT, a.build or os.environ.get("BUILD", "build"))
+        rundir = os.path.abspath(a.run or os.path.join(build, "kit"))
+        os.makedirs(rundir, exist_ok=True)
+        t0 = time.time()
+        if a.kit_only:
+            if not names:
+                raise ToolError("--kit-only needs --cells")
+            figs = measure(names, build, rundir, max(1, a.jobs), kit_only=True)
+            with open(os.path.join(rundir, "kit_figures.json"), "w") as f:
+                json.dump(figs, f, indent=1, sort_keys=True)
+            table = render_kit(figs)
+            with open(os.path.join(rundir, "kit_table.md"), "w") as f:
+                f.write(table)
+            print(table, end="")
+            print(f"KIT_COMPARE done: {len(figs)} kit cells in {time.time() - t0:.0f} s; run folder {rundir}")
+            return 0
+        if a.render:
+            figs = json.load(open(os.path.join(rundir, "figures.json")))
+        else:
+            cells = names if names is not None else built_logic_cells(build)
+            figs = measure(cells, build, rundir, max(1, a.jobs))
+            with open(os.path.join(rundir, "figures.json"), "w") as f:
+                json.dump(figs, f, indent=1, sort_keys=True)
+        block = render(figs)
+        with open(os.path.join(rundir, "table.md"), "w") as f:
+            f.write(block)
+        print(block, end="")
+        if not a.no_readme:
+            changed = write_readme(a.readme, block)
+            print(f"KIT_COMPARE {a.readme}: table {'rewritten' if changed else 'unchanged'}")
+        print(f"KIT_COMPARE done: {len(figs)} cells in {time.time() - t0:.0f} s; run folder {rundir}")
+        return 0
+    except (ToolError, OSError, ValueError, KeyError) as e:
+        print(f"KIT_COMPARE ERROR: {e}")
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

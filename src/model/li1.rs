@@ -1,0 +1,175 @@
+//! li1: the routes of every net and the spacing between them.
+//! A supply contact gets a strap to its rail. A net with two or more terminals gets a trunk on
+//! an li1 y track, a riser from each of its diffusion contacts and a drop from each of its poly
+//! contacts. li.1 (width), li.3 (spacing, half of it from the cell sides), li.6 (area).
+use super::cell::{Builder, Contact, LiRole, LiShape, PolyRun};
+use super::INF;
+use crate::netlist::{Dir, Netlist};
+
+impl<'a> Builder<'a> {
+    pub(super) fn routes(&mut self) {
+        let d = self.d.clone();
+        let lpu = self.li_per_unit();
+        let h = d.li1 / 2;
+        // supply contacts: a strap of li1 straight to the rail
+        let supplies: Vec<Contact> = self.contacts.iter().filter(|c| Netlist::is_supply(&c.net)).cloned().collect();
+        for c in supplies {
+            let s = self.rect(&format!("strap[{}][{}]", c.row, c.boundary));
+            self.m.ge("li.1", c.x, s.l, h, vec![]);
+            self.m.ge("li.1", s.r, c.x, h, vec![]);
+            let cy = c.y_nm / crate::rules::GRID_NM;
+            let (b, t) = if c.row == 0 { (0, cy) } else { (cy, d.row) };
+            self.m.add("strap", vec![(s.b, 1)], b, b, vec![]);
+            self.m.add("strap", vec![(s.t, 1)], t, t, vec![]);
+            let ci = self.contacts.iter().position(|x| x.x == c.x).unwrap();
+            self.li.push(LiShape { net: c.net.clone(), role: LiRole::Strap, rect: s, owner: Some(ci), exists: None });
+        }
+        let mut nets: Vec<String> = Vec::new();
+        for name in self.contacts.iter().map(|c| c.net.clone()).chain(self.runs.iter().map(|r| r.net.clone())) {
+            if !Netlist::is_supply(&name) && !nets.contains(&name) {
+                nets.push(name);
+            }
+        }
+        for name in &nets {
+            let cs: Vec<Contact> = self.contacts.iter().filter(|c| &c.net == name).cloned().collect();
+            let rs: Vec<PolyRun> = self.runs.iter().filter(|r| &r.net == name).cloned().collect();
+            let is_pin = self.g.net.pin(name).map(|p| matches!(p.dir, Dir::Input | Dir::Output)).unwrap_or(false);
+            if cs.len() + rs.len() < 2 {
+                // one terminal: its own pad is the pin
+                let pad = rs.first().map(|r| r.pad).or(cs.first().map(|c| c.pad));
+                if let (true, Some(pi)) = (is_pin, pad) {
+                    let rect = self.li[pi].rect;
+                    self.access(rect, name);
+                }
+                continue;
+            }
+            let (t, y) = self.on_track(&format!("trunk[{name}]"));
+            self.trunk_track.insert(name.clone(), t);
+            let tr = self.rect(&format!("trunk[{name}]"));
+            // an inner net may take its trunk to met1 where li1 cannot cross (never a pin: pins stay on li1)
+            let on_m1 = (!is_pin).then(|| self.m.boolean(format!("met1[{name}]")));
+            let li_only: Vec<_> = on_m1.iter().map(|l| l.not()).collect();
+            self.m.add("track", vec![(tr.b, 1), (y, -1)], -h, -h, li_only.clone());
+            self.m.add("track", vec![(tr.t, 1), (y, -1)], h, h, li_only.clone());
+            self.m.add("li.6", vec![(tr.r, 1), (tr.l, -1)], d.li6_len, INF, li_only.clone());
+            self.add_cap(name, &[(tr.r, lpu), (tr.l, -lpu)]);
+            let xs: Vec<usize> = cs.iter().map(|c| c.x).chain(rs.iter().map(|r| r.x)).collect();
+            for &x in &xs {
+                self.m.add("li.1", vec![(x, 1), (tr.l, -1)], h, INF, li_only.clone());
+                self.m.add("li.1", vec![(tr.r, 1), (x, -1)], h, INF, li_only.clone());
+            }
+            if let Some(on) = on_m1 {
+                self.met1_trunk(name, on, y, xs);
+            }
+            for c in &cs {
+                // a riser from the pad to the trunk, li.1 wide, over the contact
+                let rs = self.rect(&format!("riser[{}][{}]", c.row, c.boundary));
+                self.m.ge("li.1", c.x, rs.l, h, vec![]);
+                self.m.ge("li.1", rs.r, c.x, h, vec![]);
+                self.m.add("li.1", vec![(rs.r, 1), (rs.l, -1)], d.li1, d.li1, vec![]);
+                let cy = c.y_nm / crate::rules::GRID_NM;
+                if c.row == 0 {
+                    self.m.add("riser", vec![(rs.b, 1)], cy, cy, vec![]);
+                    self.m.eq("riser", rs.t, y, h);
+                    self.m.add("riser", vec![(y, 1)], cy, INF, vec![]);
+                    self.add_cap(name, &[(y, lpu)]);
+                } else {
+                    self.m.eq("riser", rs.b, y, -h);
+                    self.m.add("riser", vec![(rs.t, 1)], cy, cy, vec![]);
+                    self.m.add("riser", vec![(y, 1)], -INF, cy, vec![]);
+                    self.add_cap(name, &[(y, -lpu)]);
+                }
+                let ci = self.contacts.iter().position(|x| x.x == c.x).unwrap();
+                self.li.push(LiShape { net: name.clone(), role: LiRole::Riser, rect: rs, owner: Some(ci), exists: None });
+            }
+            for r in &rs {
+                // a drop from the poly contact's pad to the trunk, li.1 wide, under the contact
+                let dr = self.rect(&format!("drop[{}]", r.pad));
+                self.m.ge("li.1", r.x, dr.l, h, vec![]);
+                self.m.ge("li.1", dr.r, r.x, h, vec![]);
+                self.m.add("li.1", vec![(dr.r, 1), (dr.l, -1)], d.li1, d.li1, vec![]);
+                for end in [r.y, y] {
+                    self.m.ge("drop", end, dr.b, h, vec![]);
+                    self.m.ge("drop", dr.t, end, h, vec![]);
+                }
+                self.add_cap(name, &[(dr.t, lpu), (dr.b, -lpu)]);
+                let ri = self.runs.iter().position(|x| x.pad == r.pad).unwrap();
+                self.li.push(LiShape { net: name.clone(), role: LiRole::Drop, rect: dr, owner: Some(ri), exists: None });
+            }
+            if is_pin {
+                self.access(tr, name);
+            }
+            self.li.push(LiShape { net: name.clone(), role: LiRole::Trunk, rect: tr, owner: None, exists: on_m1.map(|l| l.not()) });
+        }
+    }
+
+    /// li.3 between every two li1 shapes of different nets, half li.3 from the cell sides; li.1.
+    pub(super) fn li_spacing(&mut self) {
+        let d = self.d.clone();
+        let (zero, width) = (self.zero, self.width);
+        for i in 0..self.li.len() {
+            let s = self.li[i].clone();
+            let drawn: Vec<_> = s.exists.into_iter().collect();
+            if s.role != LiRole::Rail {
+                self.m.ge("li.3", s.rect.l, zero, d.li3_half, drawn.clone());
+                self.m.ge("li.3", width, s.rect.r, d.li3_half, drawn.clone());
+                self.m.ge("li.1", s.rect.r, s.rect.l, d.li1, drawn.clone());
+                self.m.ge("li.1", s.rect.t, s.rect.b, d.li1, drawn.clone());
+            }
+            for j in 0..i {
+                let o = self.li[j].clone();
+                if o.net == s.net && (s.role == LiRole::Rail || o.role == LiRole::Rail) {
+                    continue; // a rail's own straps end on it
+                }
+                let opts = [
+                    (s.rect.l, o.rect.r, "right"),
+                    (o.rect.l, s.rect.r, "left"),
+                    (s.rect.b, o.rect.t, "above"),
+                    (o.rect.b, s.rect.t, "below"),
+                ];
+                let mut lits = Vec::new();
+                for (a, b, dir) in opts {
+                    let lit = self.m.boolean(format!("li3[{i}][{j}].{dir}"));
+                    self.m.ge("li.3", a, b, d.li3, vec![lit]);
+                    lits.push(lit);
+                }
+                if o.net == s.net {
+                    // shapes of one net either join, along at least li.1 so no neck breaks li.1,
+                    // or keep li.3 like any other pair (no notch)
+                    for (along, across) in [((s.rect.l, s.rect.r), (s.rect.b, s.rect.t)), ((s.rect.b, s.rect.t), (s.rect.l, s.rect.r))] {
+                        let (oa, oc) = if along.0 == s.rect.l { ((o.rect.l, o.rect.r), (o.rect.b, o.rect.t)) } else { ((o.rect.b, o.rect.t), (o.rect.l, o.rect.r)) };
+                        let lit = self.m.boolean(format!("li3[{i}][{j}].joined"));
+                        self.m.ge("li.1", along.1, oa.0, d.li1, vec![lit]);
+                        self.m.ge("li.1", oa.1, along.0, d.li1, vec![lit]);
+                        self.m.ge("li.3", across.1, oc.0, 0, vec![lit]);
+                        self.m.ge("li.3", oc.1, across.0, 0, vec![lit]);
+                        lits.push(lit);
+                    }
+                    // a pad and its trunk may leave a gap where the pad is exactly as wide as the
+                    // riser or drop that joins them: the connector fills the gap
+                    let pad = [(&s, &o), (&o, &s)].into_iter().find(|(p, t)| t.role == LiRole::Trunk && self.bridged(p));
+                    if let Some((p, _)) = pad {
+                        let lit = self.m.boolean(format!("li3[{i}][{j}].bridged"));
+                        self.m.add("li.3", vec![(p.rect.r, 1), (p.rect.l, -1)], -INF, d.li1, vec![lit]);
+                        lits.push(lit);
+                    }
+                }
+                // a shape that is not drawn needs no spacing
+                lits.extend(s.exists.iter().chain(o.exists.iter()).map(|l| l.not()));
+                self.m.clause("li.3", lits);
+            }
+        }
+    }
+}
+
+impl<'a> Builder<'a> {
+    /// Whether a pad has a riser (diffusion contact) or a drop (poly contact) to its net's trunk.
+    fn bridged(&self, pad: &LiShape) -> bool {
+        let connector = match pad.role {
+            LiRole::DiffPad => LiRole::Riser,
+            LiRole::GatePad => LiRole::Drop,
+            _ => return false,
+        };
+        self.li.iter().any(|c| c.role == connector && c.owner == pad.owner)
+    }
+}

@@ -1,0 +1,95 @@
+"""The generator's planted faults: each must be caught by the check named beside it.
+
+  nand2_1  inputs A and B swapped in the layout (labels traded)        LVS
+  nor2_1   the inner node of the pfet stack cut (a 0.05 um diffusion   LVS, and the function check
+           slice across the uncontacted region between the two gates)  after re-extraction
+  buf_4    one source contact between two output fingers removed       LVS
+The plantings are tests/plant.py's swap-labels:A,B, cut-stack and drop-finger-source.
+
+check_finger_choice(): tests/cases/fingers/inv_5 may fold into 4 or 5 fingers; the model must choose the
+narrower 4, and the cell must pass LVS against its CDL.
+
+check_met1_path(): no cell of the library needs met1 inside it, so the met1 family is exercised by asking
+for it: buf_2 with its inner net `an` on a met1 trunk (--met1 an) must pass Magic and KLayout DRC between
+taps and abutted, LVS, and carry the trunk as met1 OBS in its LEF; asking for a pin net is refused.
+Run folders: build/test/generator/.
+"""
+import os
+
+from harness import sh, record, fresh, last, TEST, PY, BIN, cells, gds_of
+from checks.common import GEN, lvs, magic_drc, klayout_drc, rows
+from checks.function import function_check, CORNERS, PREFIX
+
+RUN = os.path.join(TEST, "generator")
+FAULTS = [
+    ("nand2_1", "swap-labels:A,B", "nand2_1 inputs A and B swapped in the layout", ("lvs",)),
+    ("nor2_1", "cut-stack", "nor2_1's inner pfet stack node cut", ("lvs", "function")),
+    ("buf_4", "drop-finger-source", "buf_4: one source contact between two output fingers removed", ("lvs",)),
+]
+
+
+def check_generator_faults():
+    have = {c for c, _ in cells()}
+    for cell, fault, what, caught_by in FAULTS:
+        name = f"fault caught: {what} ({{}})"
+        if cell not in have:
+            record(name.format(", ".join(caught_by)), False, f"no cell folder cells/{cell}")
+            continue
+        run = fresh(os.path.join(RUN, cell))
+        planted = os.path.join(run, f"{PREFIX}{cell}.gds")
+        rc, out = sh([PY, "tests/plant.py", fault, gds_of(GEN, cell), planted])
+        if rc != 0 or not os.path.isfile(planted):
+            record(name.format(", ".join(caught_by)), False, "planting failed: " + out.strip()[-300:])
+            continue
+        if "lvs" in caught_by:
+            rc, line = lvs(planted, PREFIX + cell, f"cells/{cell}/{cell}.cdl", os.path.join(run, "lvs"))
+            record(name.format("LVS"), rc == 1, line)
+        if "function" in caught_by:
+            pex = os.path.join(run, "pex")
+            rc, out = sh(["signoff/pex.sh", planted, PREFIX + cell, pex, f"cells/{cell}/{cell}.cdl"])
+            netlist = os.path.join(pex, f"{PREFIX}{cell}.pex.spice")
+            if rc != 0 or not os.path.isfile(netlist):
+                record(name.format("function after extraction"), False, "re-extraction failed: " + last(out, "PEX"))
+                continue
+            corner, temp, vdd = CORNERS[0]
+            rc, line, out = function_check(cell, netlist, os.path.join(run, "function"), corner, temp, vdd)
+            record(name.format(f"function after extraction, {corner}"), rc == 1, line)
+
+
+def check_finger_choice():
+    run = fresh(os.path.join(RUN, "fingers"))
+    case = "tests/cases/fingers/inv_5"
+    rc, out = sh([BIN, "--out", run, case])
+    report = os.path.join(run, "inv_5", "report.txt")
+    text = open(report).read() if os.path.isfile(report) else out
+    line = last(text, r"^fingers")
+    record("fingers: a 2.10/2.10 um inverter that folds into 4 or 5 fingers takes the narrower 4",
+           rc == 0 and "fingers cpsat A:4 of {4,5}" in text, line + "; " + last(text, r"^width"))
+    if rc == 0:
+        rc, line = lvs(gds_of(run, "inv_5"), PREFIX + "inv_5", f"{case}/inv_5.cdl", os.path.join(run, "lvs"))
+        record("fingers: the 4-finger inverter passes LVS against its CDL (one device per polarity)", rc == 0, line)
+
+
+def check_met1_path():
+    run = fresh(os.path.join(RUN, "met1"))
+    rc, out = sh([BIN, "--met1", "an", "--out", run, "cells/buf_2"])
+    gds = gds_of(run, "buf_2")
+    lef = gds[:-4] + ".lef"
+    obs = open(lef).read().split("OBS", 1)[-1] if os.path.isfile(lef) else ""
+    record("met1 path: buf_2 with `an` on a met1 trunk is generated, the trunk as met1 OBS in the LEF",
+           rc == 0 and "LAYER met1" in obs, last(out, r"^width|error"))
+    if rc != 0:
+        return
+    between = rows("between_taps", gds, run, "buf_2_met1_between_taps")
+    rc, count, _ = magic_drc(between, "buf_2_met1_between_taps", os.path.join(run, "drc_between"))
+    record("met1 path: Magic DRC, cell between taps", rc == 0 and count == "DRC_COUNT 0", count)
+    abut = rows("abut_rows", gds, run, "buf_2_met1_abut_rows")
+    rc, count, _ = magic_drc(abut, "buf_2_met1_abut_rows", os.path.join(run, "drc_abut"))
+    record("met1 path: Magic DRC, abutted and flipped rows", rc == 0 and count == "DRC_COUNT 0", count)
+    rc, count, _ = klayout_drc(abut, "buf_2_met1_abut_rows", os.path.join(run, "kdrc_abut"))
+    record("met1 path: KLayout DRC, abutted and flipped rows", rc == 0 and count == "KLAYOUT_DRC 0", count)
+    rc, line = lvs(gds, PREFIX + "buf_2", "cells/buf_2/buf_2.cdl", os.path.join(run, "lvs"))
+    record("met1 path: LVS against the CDL", rc == 0, line)
+    rc, out = sh([BIN, "--met1", "X", "--out", os.path.join(run, "pin"), "cells/buf_2"])
+    record("met1 path: a pin net asked onto met1 is refused (pins stay on li1)",
+           rc != 0 and "not an inner net" in out, last(out, "error"))

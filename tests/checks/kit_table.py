@@ -1,0 +1,159 @@
+"""The README's table against the kit (signoff/kit_compare.py): the generator's width, the table's
+currency, and the comparison's 1 % gate.
+
+check_kit_table(cells)  cells: names of cell folders (None: every folder); their logic cells count.
+  (a) per logic cell: CP-SAT width <= greedy width in build/cells/<cell>/report.txt (one record each;
+      a cell without a report fails)
+  (b) the table between README.md's markers is current: kit_compare.py measures afresh into
+      build/test/kit_table/fresh/ (kit extraction, both benches) and every figure of the README must be
+      within 1 % of the fresh one or one unit of its last printed digit (kit_compare.py --compare)
+  (c) the gate: kit_compare.py --render writes the fresh table into a README copy and changes nothing
+      outside the markers; in that copy one figure moved 2 % up or down fails the comparison and
+      0.5 % up or down passes (tpd ours, E kit, area ratio of the first row: figures whose last printed
+      digit is under 0.5 % of them, so rounding cannot decide); a copy without a cell's row fails
+Run folder: build/test/kit_table/.
+"""
+import importlib.util
+import os
+import re
+import shutil
+import sys
+import time
+
+sys.dont_write_bytecode = True
+TESTS = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if TESTS not in sys.path:
+    sys.path.insert(0, TESTS)
+from harness import sh, record, fresh, last, TEST, BUILD, ROOT, cells as cell_folders  # noqa: E402
+
+SCRIPT = os.path.join(ROOT, "signoff", "kit_compare.py")
+README = os.path.join(ROOT, "README.md")
+RUN = os.path.join(TEST, "kit_table")
+PLANT_COLUMNS = ("tpd ours (ps)", "E kit (fJ, incl. load C·V²)", "area ours/kit")
+FACTORS = ((1.02, True), (0.98, True), (1.005, False), (0.995, False))   # (factor, must fail)
+
+
+def _kc():
+    """signoff/kit_compare.py as a module (its marker and table parsing)."""
+    spec = importlib.util.spec_from_file_location("kit_compare", SCRIPT)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def kit_compare(*args):
+    return sh(["python3", SCRIPT, *args], timeout=3600)
+
+
+def compare(readme, table, names):
+    rc, out = kit_compare("--compare", readme, table, *(["--cells", ",".join(names)] if names else []))
+    misses = [l[len("KIT_TABLE MISS "):] for l in out.splitlines() if l.startswith("KIT_TABLE MISS")]
+    return rc, last(out, r"^KIT_TABLE (PASS|FAIL)") or (out.strip().splitlines() or ["no output"])[-1], misses
+
+
+def plant(text, kc, cell, column, factor):
+    """text with the README block's figure (cell, column) times factor, printed with its decimals."""
+    before, block, after = kc.split_block(text)
+    lines = block.split("\n")
+    header = None
+    for i, line in enumerate(lines):
+        if not line.strip().startswith("|"):
+            continue
+        parts = [x.strip() for x in line.strip().strip("|").split("|")]
+        if header is None:
+            header = parts
+            continue
+        if parts[0] != cell:
+            continue
+        k = header.index(column)
+        old = parts[k]
+        decimals = len(old.split(".")[1]) if "." in old else 0
+        parts[k] = f"{float(old) * factor:.{decimals}f}"
+        lines[i] = "| " + " | ".join(parts) + " |"
+        return before + "\n".join(lines) + after, old, parts[k]
+    raise ValueError(f"no figure {column!r} of {cell} in the block")
+
+
+# ------------------------------------------------------------------------------------------------
+
+def check_kit_table(cells=None):
+    logic = [c for c, lg in cell_folders() if lg and (cells is None or c in cells)]
+    # (a) the generator against its greedy baseline
+    built = []
+    for c in logic:
+        rep = os.path.join(BUILD, "cells", c, "report.txt")
+        name = f"{c}: CP-SAT width <= greedy width (report.txt)"
+        if not os.path.isfile(rep):
+            record(name, False, f"no {rep} (make cells)")
+            continue
+        built.append(c)
+        line = last(open(rep).read(), r"^width cpsat")
+        m = re.match(r"width cpsat (\S+) um .*greedy (\S+) um", line)
+        record(name, bool(m) and float(m[1]) <= float(m[2]) + 1e-9, line or "no width line")
+    # (b) the README table is current
+    name_b = "README table against the kit within 1 % of a fresh kit_compare.py run"
+    if not built:
+        record(name_b, False, f"no logic cell built among {cells or 'the cell folders'}")
+        return
+    run = fresh(RUN)
+    out_dir = os.path.join(run, "fresh")
+    sel = ["--cells", ",".join(built)] if cells is not None else []
+    t0 = time.time()
+    rc, out = kit_compare("--build", BUILD, "--run", out_dir, "--no-readme", *sel)
+    took = time.time() - t0
+    open(os.path.join(run, "kit_compare.log"), "w").write(out)
+    table = os.path.join(out_dir, "table.md")
+    if rc != 0 or not os.path.isfile(table):
+        detail = last(out, r"^KIT_COMPARE ERROR") or f"exit {rc}, see {run}/kit_compare.log"
+        record(name_b, False, detail)
+        record("gate: kit table comparison (needs a fresh table)", False, detail)
+        return
+    names = built if cells is not None else None
+    rc, line, misses = compare(README, table, names)
+    record(name_b, rc == 0, f"{line}; fresh run {took:.0f} s" + ("; " + " | ".join(misses[:4]) if misses else ""))
+    # (c) the gate, on a README copy holding the fresh table
+    kc = _kc()
+    copy = os.path.join(run, "README.fresh.md")
+    shutil.copy(README, copy)
+    rc, out = kit_compare("--run", out_dir, "--render", "--readme", copy)
+    orig, new = open(README).read(), open(copy).read()
+    try:
+        same_outside = (kc.split_block(orig)[0], kc.split_block(orig)[2]) == (kc.split_block(new)[0], kc.split_block(new)[2])
+    except kc.ToolError as e:
+        same_outside = False
+        out += f"\n{e}"
+    rc0, line0, _ = compare(copy, table, names)
+    record("kit_compare.py --render rewrites only the block between README's markers (on a copy)",
+           rc == 0 and same_outside and rc0 == 0,
+           f"outside the markers {'unchanged' if same_outside else 'CHANGED'}; the copy: {line0}"
+           + ("" if rc == 0 else "; " + last(out, r"KIT_COMPARE ERROR")))
+    if rc != 0 or rc0 != 0:
+        return
+    first = sorted(built)[0]
+    _, header, rows = kc.parse_block(kc.split_block(new)[1])
+    row = dict(zip(header, rows[first]))
+    usable = [col for col in PLANT_COLUMNS if col in row and kc.NUMBER.match(row[col])
+              and kc.last_digit(row[col]) <= 0.005 * abs(float(row[col]))]
+    if not usable:
+        record("gate: a README figure 2 % off fails, 0.5 % off passes", False,
+               f"no figure of {first} printed finely enough among {PLANT_COLUMNS}: {row}")
+    for col in usable:
+        wrong, seen = [], []
+        for factor, must_fail in FACTORS:
+            text, old, moved = plant(new, kc, first, col, factor)
+            path = os.path.join(run, f"planted_{PLANT_COLUMNS.index(col)}_{factor}.md")
+            open(path, "w").write(text)
+            rc, line, _ = compare(path, table, names)
+            seen.append(f"{(factor - 1) * 100:+.1f} % ({old} -> {moved}) {'FAIL' if rc == 1 else 'PASS' if rc == 0 else f'exit {rc}'}")
+            if rc != (1 if must_fail else 0):
+                wrong.append(seen[-1])
+        record(f"gate: README figure '{col}' of {first} 2 % off either way fails the kit table comparison, "
+               "0.5 % off passes", not wrong, "; ".join(seen))
+    # a README without the row of a built cell (the table not regenerated after a cell was added)
+    before, block, after = kc.split_block(new)
+    path = os.path.join(run, f"planted_no_row_{first}.md")
+    open(path, "w").write(before + "\n".join(l for l in block.split("\n")
+                                              if not l.strip().startswith(f"| {first} |")) + after)
+    rc, line, misses = compare(path, table, names)
+    record(f"fault caught: README table without the row of {first} (kit table comparison)", rc == 1,
+           line + ("; " + misses[0] if misses else ""))

@@ -6,11 +6,26 @@ are small `nfet_01v8` (down to 0.36 um under areaid.standardc) and `pfet_01v8_hv
 cell drops into OpenROAD through the platform in `flow/`.
 
 `minirail` reads a cell's transistor netlist (`cells/<cell>/<cell>.cdl`) and the design-rule
-table (`tech/sky130/rules.csv`, keyed by the kit's rule ids), builds a CP-SAT model of column
-order, diffusion sharing, poly and li1 track choice and contact placement, minimises width and
-then switched capacitance (OR-Tools CP-SAT through `solver/cpsat_driver.py`, one worker, fixed
-seed, count limits), and writes `.mag`, GDS and LEF. A greedy grid-snapped placer is the
-baseline it reports against (`build/cells/<cell>/report.txt`).
+table (`tech/sky130/rules.csv`, keyed by the kit's rule ids) and solves two CP-SAT models
+(OR-Tools through `solver/cpsat_driver.py`, one worker, fixed seed, count limits), width first and
+then switched capacitance:
+
+1. topology: how many fingers each device folds into (a device wider than its zone of the row is
+   folded into equal fingers that share source and drain; where several counts fit, the model
+   chooses), the order of the columns, source/drain flips and diffusion sharing — series stacks
+   share diffusion without a contact, and a break costs difftap.3;
+2. geometry, one file per constraint family in `src/model/` (`diffusion.rs`, `poly.rs`,
+   `li1.rs`, `pins.rs`): gate and contact x; for each run of neighbouring gates of one net a poly
+   strap in the channel with one poly contact anywhere along it; for each net an li1 trunk on a
+   track with risers from its diffusion contacts and drops from its poly contacts; pin access
+   squares on the li1 tracks. Switched capacitance is each net's diffusion, poly and li1
+   capacitance weighted by how often the net toggles (`src/model/activity.rs`, a switch-level
+   evaluation of the netlist over all input vectors).
+
+It writes `.mag`, GDS and LEF. A greedy grid-snapped placer (fewest fingers, netlist order,
+first fit) is the baseline; CP-SAT also solves the baseline's topology and keeps the better of the
+two, so it is never wider. `build/cells/<cell>/report.txt` gives both widths and output
+capacitances, the fingers and column order, and every solve's status and conflicts.
 
 ## On a fresh machine
 
@@ -32,18 +47,57 @@ at their first failure, then sequential cells, then the rest with the library-wi
 
 | folder | what |
 |---|---|
-| `src/` | the generator, one module per stage: netlist, rules, model, solve, greedy, geometry, mag, gds, lef |
+| `src/` | the generator, one module per stage: netlist, rules, model (split by constraint family in `src/model/`), solve, greedy, geometry, mag, gds, lef |
 | `solver/` | the thin CP-SAT driver (JSON model in, JSON solution out) |
 | `tech/sky130/` | rule table, row template (`TEMPLATE.md` says why each number), capacitance weights |
 | `cells/<cell>/` | `spec.md`, the hand-drawn `<cell>.cdl`, the bench `tb_<cell>.spice` |
 | `signoff/` | Magic and KLayout DRC, Magic + Netgen LVS, Magic extraction, row assembly, LEF track check |
 | `char/` | characterization from our ngspice runs; the committed Liberty, Verilog and datasheet |
 | `lef/` | the committed library LEF |
-| `flow/` | the OpenROAD platform, the `inv_chain` block and its sign-off |
+| `flow/` | the OpenROAD platform (with buffers: repair_design, timing-driven placement, port buffering, repair_timing), the `alu8` block that uses every logic cell, and its sign-off |
 | `setup/` | `rust.sh`: a working cargo on a fresh machine |
-| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/`; the independent arc check (`arc_check.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
+| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/`; the independent arc check (`arc_check.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
 
 A new cell is a new folder under `cells/`; the tests cover it without further edits. The
 committed views (`lef/minirail.lef`, `char/*.lib`, `char/minirail.v`, `char/datasheet.md`)
 change only through `make golden`, and the tests fail while they differ from a fresh build: the LEF
 byte for byte, the others figure by figure within 1 % (0.5 ps for Liberty times).
+
+## Cells against the kit
+
+Every logic cell that is built, beside the kit's cell of the same name (`sky130_fd_sc_hd__<cell>`):
+the generator's width and output capacitance for CP-SAT and for the greedy baseline, with the
+solver's status and the most conflicts any of its solves needed (`build/cells/<cell>/report.txt`);
+the area from both LEFs' SIZE; and tpd and energy per transition from one bench
+(`signoff/kit_compare.spice`) run on both cells as extracted by Magic (C only) with one recipe,
+`signoff/pex.sh`: ours from `make pex`, the kit's from its GDS, read in place. Each input is toggled
+with the other inputs at their non-controlling values. The block between the markers is written by
+`python3 signoff/kit_compare.py --build build` (`make readme-table`; runs go under `build/kit/`, at
+most two Magic or ngspice jobs at a time), and `tests/checks/kit_table.py` fails while a figure
+differs from a fresh run by more than 1 % (or one unit of its last printed digit).
+
+<!-- kit-table: begin; written by signoff/kit_compare.py, do not edit by hand -->
+
+tt, 25 °C, 1.8 V, 20 ps input edges (0-100 %), 5 fF load; tpd = mean 50 % delay of the output's rise and fall over every input; E = energy per output transition drawn from VPWR + VPB, mean of rise and fall over every input, the load's C·V² included; kit = sky130_fd_sc_hd cell of the same name; both Magic-extracted (C) by signoff/pex.sh.
+
+| cell | width CP-SAT (µm) | width greedy (µm) | C out CP-SAT (fF) | C out greedy (fF) | solver | conflicts | area ours (µm²) | area kit (µm²) | area ours/kit | tpd ours (ps) | tpd kit (ps) | tpd ours/kit | E ours (fJ, incl. load C·V²) | E kit (fJ, incl. load C·V²) | E ours/kit |
+|---|---:|---:|---:|---:|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| buf_1 | 1.840 | 2.300 | 0.65 | 0.81 | OPTIMAL | 145 | 4.379 | 3.754 | 1.167 | 117.5 | 96.5 | 1.218 | 14.80 | 17.37 | 0.852 |
+| buf_2 | 2.300 | 3.220 | 0.68 | 1.35 | OPTIMAL | 593 | 5.474 | 5.005 | 1.094 | 102.9 | 104.7 | 0.983 | 18.47 | 22.83 | 0.809 |
+| buf_4 | 3.220 | 5.060 | 1.38 | 2.81 | OPTIMAL | 621 | 7.664 | 7.507 | 1.021 | 115.2 | 103.8 | 1.110 | 25.58 | 34.70 | 0.737 |
+| inv_1 | 1.380 | 1.380 | 0.65 | 0.84 | OPTIMAL | 28 | 3.284 | 3.754 | 0.875 | 66.1 | 44.9 | 1.470 | 10.17 | 11.49 | 0.885 |
+| inv_2 | 1.380 | 2.300 | 0.68 | 1.35 | OPTIMAL | 5 | 3.284 | 3.754 | 0.875 | 40.6 | 29.0 | 1.400 | 11.42 | 13.24 | 0.862 |
+| inv_4 | 2.300 | 4.140 | 1.40 | 2.81 | OPTIMAL | 86 | 5.474 | 6.256 | 0.875 | 28.5 | 22.4 | 1.274 | 14.45 | 18.17 | 0.795 |
+| nand2_1 | 1.840 | 2.300 | 0.74 | 1.30 | OPTIMAL | 23 | 4.379 | 3.754 | 1.167 | 75.6 | 59.2 | 1.277 | 11.51 | 12.88 | 0.894 |
+| nor2_1 | 1.840 | 2.300 | 0.70 | 1.12 | OPTIMAL | 79 | 4.379 | 3.754 | 1.167 | 108.3 | 80.5 | 1.345 | 11.25 | 12.97 | 0.867 |
+
+<!-- kit-table: end -->
+
+CP-SAT is narrower than the greedy baseline for every cell but inv_1, where both reach 3 sites:
+one column with a contact on each side needs 0.95 um (two contacted diffusion ends, 0.34 um each
+from the gate centre, and half of difftap.3 at each side), which is more than 2 sites and less
+than 3, so no placement can do better. Our rows are 2.38 um against the kit's 2.72 um: a cell
+of the same width has 0.875 of the kit's area. buf_1, nand2_1 and nor2_1 take one site more than
+the kit's (4 against 3); the solver proves 4 optimal in this template, where every poly contact
+sits on the one channel track that clears the diffusion (y = 1.19) and all routing is li1, while
+the kit's taller row has room for contacts on two tracks.

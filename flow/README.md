@@ -6,11 +6,10 @@ is copied into this repository.
 
 ```
 flow/platform/minirail/   ORFS platform (PLATFORM=minirail, PLATFORM_DIR=this folder)
-  config.mk               library views, cell names, and the variables needed by a buffer-less library
-  platform.tcl            PLATFORM_TCL hook: skips resizer/CTS calls that need a buffer
+  config.mk               library views, cell names, buffer/dont-use/CTS settings, tie-cell stand-in
   post_synth.tcl          POST_SYNTH_TCL hook: fails the run on any unconnected cell input
   make_tracks.tcl  pdn.tcl  tapcell.tcl  fastroute.tcl  setRC.tcl (sources ORFS sky130hd/setRC.tcl)
-flow/blocks/inv_chain/    24 x minirail__inv_1 in series, a -> y (config.mk, inv_chain.v, constraint.sdc)
+flow/blocks/alu8/         combinational 8-bit ALU that uses every logic cell (config.mk, alu8.v, constraint.sdc)
 flow/run_block.sh         runs the ORFS flow into a build folder
 flow/signoff_block.sh     runs every check in flow/signoff/ and prints a summary
 flow/signoff/             route_drc.sh, check_taps.sh, magic_drc_block.sh, klayout_drc_block.sh,
@@ -20,9 +19,9 @@ flow/signoff/             route_drc.sh, check_taps.sh, magic_drc_block.sh, klayo
 ## Running
 
 ```sh
-flow/run_block.sh build/flow/inv_chain              # Verilog -> 6_final.gds (BLOCK=inv_chain, NUM_CORES=2)
-flow/signoff_block.sh build/flow/inv_chain          # exits 0 only if every check passes
-flow/run_block.sh build/flow/inv_chain elapsed      # any other ORFS make target works too
+flow/run_block.sh build/flow/alu8              # Verilog -> 6_final.gds (BLOCK=alu8, NUM_CORES=2)
+flow/signoff_block.sh build/flow/alu8          # exits 0 only if every check passes
+flow/run_block.sh build/flow/alu8 elapsed      # any other ORFS make target works too
 ```
 
 `run_block.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/blocks/$BLOCK/config.mk
@@ -35,37 +34,90 @@ which are `build/lib/minirail.lef`, `char/minirail_tt_025C_1v80.lib` and
 `build/lib/minirail.gds`. The LEF must declare `SITE minirail_site` (CLASS CORE,
 SYMMETRY Y, 0.46 x 2.38). Cells need `SYMMETRY X Y` because rows alternate N/FS. The tap
 should be `CLASS CORE WELLTAP` and the filler `CLASS CORE SPACER`. The GDS must contain
-every cell named in the LEF. The Liberty needs `minirail__inv_1`; tap and fill entries are
-optional (without them you only get STA-0122 warnings). LVS reads
-`cells/<cell>/<cell>.cdl` for `inv_1 tap_1 fill_1` (override with `CELLS` / `CDL_DIR`).
+every cell named in the LEF. The Liberty needs every logic cell the block uses, at least
+`minirail__buf_1` (MIN_BUF_CELL_AND_PORTS, ABC's driver cell) and `minirail__inv_1` (the
+tie-cell stand-in); with a Liberty without a buffer the resizer stops with
+`[ERROR RSZ-0022] no buffers found`. Tap and fill entries are optional (without them you
+only get STA-0122 warnings). The Liberty's `cell_footprint` groups the sizes of one function
+(`minirail__inv`, `minirail__buf`, ...), which `MATCH_CELL_FOOTPRINT=1` requires for resizing.
+LVS reads `cells/<cell>/<cell>.cdl` of every cell folder that has one (override with
+`CELLS` / `CDL_DIR`).
 
-## What ORFS needs for a library with no buffer, no tie cell and no flop
+## What the platform runs
 
-| where (step, script) | what fails | handling |
+Every ORFS resizer step runs with its ORFS default; the buffer-less workarounds of the first
+platform (a PLATFORM_TCL that turned `repair_design`, `repair_timing` and
+`clock_tree_synthesis` into no-ops, `DONT_BUFFER_PORTS=1`, `GPL_TIMING_DRIVEN=0`,
+`SYNTH_INSBUF=0`) are gone.
+
+| step | what runs |
+|---|---|
+| 1_2_yosys | ABC maps onto the logic cells (`DONT_USE_CELLS` = tap_1, fill_1 are excluded); `ABC_DRIVER_CELL=minirail__buf_1`; `insbuf` puts `MIN_BUF_CELL_AND_PORTS = minirail__buf_1 A X` on port-to-port wires; `hilomap` see below |
+| 2_1_floorplan | `repair_timing -setup -skip_last_gasp -sequence unbuffer,sizeup,swap,vt_swap` (`REMOVE_ABC_BUFFERS=0`) |
+| 3_3_place_gp | `remove_buffers`, `buffer_ports` (buf_1 on every input and output), `global_placement -timing_driven -routability_driven` (its virtual `repair_design` keeps its changes) |
+| 3_4_place_resized | `repair_design` (slew, capacitance, fanout; sizes drivers, inserts buffers) |
+| 4_1_cts | `clock_tree_synthesis -buf_list "minirail__buf_1 minirail__buf_2 minirail__buf_4"` (`CTS_BUF_LIST`), then `repair_timing` (setup and hold) |
+| 5_1_grt | `repair_design` and `repair_timing` on global-route parasitics |
+| 6_report | OpenRCX extraction (sky130hs rules) and the final OpenSTA reports (`6_finish.rpt`) |
+
+CTS: the library has no flop. A flop-less block constrained with a virtual clock has no
+clock net, so `clock_tree_synthesis` only warns (`CTS-0083 No clock nets have been found`,
+`CTS-0082`), inserts nothing and takes about 7 s (buffer characterization); the post-CTS
+`repair_timing` runs as usual. `CTS_BUF_LIST` is set so that a future block with flops gets
+a tree of minirail buffers.
+
+Still missing from the library, and what the platform does about it:
+
+| missing | where | handling |
 |---|---|---|
-| 1_2_yosys, synth.tcl `hilomap -hicell ... -locell ...` | empty TIEHI/TIELO: `ERROR: Command syntax error: Unknown option` | `TIE{HI,LO}_CELL_AND_PORT = minirail__inv_1 Y` so the command parses. A cell is only placed if a constant survives; `post_synth.tcl` then stops the run with FLW-0900 (an inverter with A unconnected) |
-| 1_2_yosys, `insbuf` | `can't read "::env(MIN_BUF_CELL_AND_PORTS)"` | `SYNTH_INSBUF=0`; MIN_BUF_CELL_AND_PORTS unset. A direct port-to-port wire therefore stays a plain wire |
-| 1_2_yosys, abc | – | `ABC_DRIVER_CELL=minirail__inv_1` (an empty value also runs) |
-| 2_1_floorplan, repair_tie_fanout | would treat every inverter as a tie cell | `SKIP_REPAIR_TIE_FANOUT=1` |
-| 2_1_floorplan, floorplan.tcl:149 `repair_timing` | `[ERROR RSZ-0022] no buffers found.` | platform.tcl (or `REMOVE_ABC_BUFFERS=1`) |
-| 3_3_place_gp, `buffer_ports` | RSZ-0022 | `DONT_BUFFER_PORTS=1` |
-| 3_3_place_gp, `global_placement -timing_driven` (global_place.tcl:67) | RSZ-0022 | `GPL_TIMING_DRIVEN=0` |
-| 3_4_place_resized, resize.tcl:25 `repair_design` | RSZ-0022. **No ORFS variable skips this step.** | platform.tcl: `repair_design_helper` becomes a no-op when no buffer is present |
-| 4_1_cts, cts.tcl:36 `clock_tree_synthesis` (no clock net) | `[ERROR RSZ-0110] No clock buffer candidates could be found from any libraries.` (with `-buf_list minirail__inv_1`: RSZ-0022) | platform.tcl: skipped only if there is no buffer **and** no register |
-| 4_1_cts / 5_1_grt `repair_timing`/`repair_design` | RSZ-0022 | platform.tcl (or `SKIP_CTS_REPAIR_TIMING=1`, `SKIP_INCREMENTAL_REPAIR=1`) |
+| tie cells | 1_2_yosys, synth.tcl `hilomap -hicell ... -locell ...` (an empty value: `ERROR: Command syntax error: Unknown option`) | `TIE{HI,LO}_CELL_AND_PORT = minirail__inv_1 Y` so the command parses; a cell is only placed if a constant survives synthesis, and `post_synth.tcl` then stops the run with FLW-0900 (an inverter with A unconnected). RTL must not drive a constant onto a port or a kept cell pin; constants that fold into logic (`{1'b0, a} + ...`) are fine |
+| tie cells | 2_1_floorplan, `repair_tie_fanout` would treat every inverter as a tie cell | `SKIP_REPAIR_TIE_FANOUT=1` |
+| flops, latches, clock gates, adder cells | 1_2_yosys | `dfflibmap` finds nothing (fine for combinational blocks); `LATCH_MAP_FILE`, `CLKGATE_MAP_FILE`, `ADDER_MAP_FILE` unset |
 
-platform.tcl checks `is_buffer && !dont_use` over the Liberty cells at each call, so a
-future `buf_1` re-enables the original helpers automatically. Then set
-`DONT_BUFFER_PORTS=0`, `GPL_TIMING_DRIVEN=1` and `MIN_BUF_CELL_AND_PORTS` yourself.
-The SDC uses a virtual clock (`vclk`, 10 ns) with input and output delays. CTS has no clock
-net to work on and is skipped.
+Seen with this library and OpenROAD: output loads of 80 fF (buf_4 drives up to 100 fF, buf_2
+50 fF) stop the timing-driven placer's rebuffering with `[CRITICAL RSZ-2008] buffering pin
+output20/X: wire step options empty`; alu8 uses 60 fF. The global-route parasitic estimate
+(5_1_grt) is pessimistic against OpenRCX after detailed routing: for alu8 it puts about 3 fF
+on every short net (3346 um global-route wirelength against 1956 um routed), so 5_1's
+`repair_timing` sees -0.58 ns and ends with `RSZ-0062 Unable to repair all setup violations`,
+while the placement estimate on the final placement gives +0.28 ns and the final OpenRCX SPEF
++0.31 ns.
+
+## The block: alu8
+
+`flow/blocks/alu8/alu8.v`: y = a + b saturated to 8'hff on carry, a & b, a | b or a ^ b (op),
+carry c, zero flag z, even parity p; 18 inputs, 11 outputs, no registers. `constraint.sdc`: a
+virtual clock of 4.5 ns, 0.2 ns input and output delays, inputs driven by inv_1, 35 fF on each
+y, 60 fF on c, z and p. Where each cell comes from:
+
+| cell | from |
+|---|---|
+| nand2_1, nor2_1, inv_1 | Yosys/ABC (`ABC_AREA=1`: 204 cells after synthesis, 387 with the speed script) |
+| buf_1 | `buffer_ports` on every port, and `repair_timing` |
+| buf_2, buf_4 | `repair_design` sizing the output buffers to the loads (buf_1 drives at most 25 fF) |
+| inv_2, inv_4 | instantiated in the RTL on the two nets that fan out into every bit slice: op[0] (inv_2) and the saturation (carry) signal (inv_4); further inv_2 and inv_4 come from repair_timing sizing up. ABC alone does not pick them, and the resizer only sizes up and never removes inverters |
+
+tests/checks/block.py fails if the routed netlist (`6_final.v`) lacks any logic cell of
+`cells/` (a folder whose CDL has devices), so a new logic cell must also be used here.
+
+Results on 2 cores with the default views (`char/minirail_tt_025C_1v80.lib`, `build/lib`) at the
+time of writing: 47 s for the flow (45 s with NUM_CORES=1, as tests/checks/block.py runs it),
+11 s for `signoff_block.sh`.
+
+| | |
+|---|---|
+| instances | 320: nand2_1 110, inv_1 49, nor2_1 35, buf_1 20, buf_2 14, inv_2 6, buf_4 4, inv_4 2, tap_1 80 (+1255 fill_1) |
+| core | 10.12, 9.52 to 59.80, 59.50 (108 sites x 21 rows, 2483 um^2); die 69.92 x 69.02 |
+| cell area, utilisation | 1109.0 um^2 (taps included, fill excluded), 44.7 % of the core |
+| timing (OpenRCX, `6_finish.rpt`) | worst setup slack +0.31 ns (period_min 4.19 ns; a[1] -> carry chain -> inv_4 -> parity -> p), TNS 0, hold +1.17 ns |
+| sign-off | route DRC 0, taps max 13.80 um (limit 13.8), Magic 0, KLayout 0, LVS `Circuits match uniquely.` (240 devices) |
 
 ## Platform choices
 
 - Tracks: li1 x 0.46/0.23, y 0.34/0.17; met1 0.34/0.17; met2 x 0.46/0.23, y 0.34/0.17; met3
   0.68/0.34; met4 0.92/0.46; met5 3.40/1.70. Tracks start at the die origin, so put DIE/CORE
-  origins on multiples of 0.46 (x) and 2.38 (y). inv_chain's core is 10.12, 9.52 to
-  49.68, 49.98 (86 sites x 17 rows).
+  origins on multiples of 0.46 (x) and 2.38 (y). alu8's core is 10.12, 9.52 to
+  59.80, 59.50 (108 sites x 21 rows).
 - PDN: VDD is `VPWR|VPB` and VSS is `VGND|VNB`. met1 followpins 0.48 wide (pitch 4.76);
   met4 and met5 straps 1.6 wide, pitch 28.56 (12 rows), offset 7.14; met1-met4 and
   met4-met5 connects; pins on met5.
@@ -90,7 +142,8 @@ net to work on and is skipped.
   writes block pins only on datatype 16. Then it runs `sky130A_mr.drc` with feol, beol and
   offgrid on. The item count must be 0.
 - `lvs_block.sh`: Magic extraction (connectivity only; capacitance extraction made it 24 s
-  instead of 1 s) vs. `write_verilog -include_pwr_gnd` + cell CDLs, compared with netgen and
+  instead of 1 s) vs. `write_verilog -include_pwr_gnd` + the CDL of every cell folder
+  (`cells/<cell>/<cell>.cdl`; unused cells are ignored), compared with netgen and
   the kit setup. The last `Final result` line must be `Final result: Circuits match uniquely.`,
   and the report must contain no `Property errors were found`, `with property errors` or
   `Netlists do not match`. Tap and fill cells have no devices, and netgen flattens them away.

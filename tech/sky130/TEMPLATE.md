@@ -21,6 +21,11 @@ tests read `template.txt`. All numbers are um on the 0.005 um grid; rule ids ref
 | tap pitch | at most 27.6 um along a row | LU.2 / LU.3: no diffusion farther than 15 um from a tap; 13.8 um leaves margin. Confirmed by Magic's drc(full) on the routed block. |
 | VDDL | met2 pin 0.28 wide on its own horizontal track, y = 1.19 in the double-height cell | a low supply never shares a row rail; 1.19 lies on the met2 y track grid. |
 
+Read from these numbers (not a new value): a poly contact needs a li1 track in the channel with
+licon.14 (0.19) to the ndiff and licon.9 + psd.5a (0.235) to the pdiff; only y = 1.19 qualifies,
+and it leaves pfet fingers up to 0.635 um (n up to 0.68, so the n zone's 0.525 decides). The
+generator folds wider devices into equal fingers that fit both (`src/model/fingers.rs`).
+
 Cell edges: every cell keeps half of each spacing rule inside its boundary (difftap.3, poly.2,
 li.3, npc.2), so any two cells abut in any orientation (N, FN, FS, S). The generator enforces
 these as constraints tagged with their rule ids; `minirail` checks the template against the rule
