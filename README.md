@@ -15,12 +15,15 @@ then switched capacitance:
    chooses), the order of the columns, source/drain flips and diffusion sharing — series stacks
    share diffusion without a contact, and a break costs difftap.3;
 2. geometry, one file per constraint family in `src/model/` (`diffusion.rs`, `poly.rs`,
-   `li1.rs`, `pins.rs`): gate and contact x; for each run of neighbouring gates of one net a poly
-   strap in the channel with one poly contact anywhere along it; for each net an li1 trunk on a
-   track with risers from its diffusion contacts and drops from its poly contacts; pin access
-   squares on the li1 tracks. Switched capacitance is each net's diffusion, poly and li1
-   capacitance weighted by how often the net toggles (`src/model/activity.rs`, a switch-level
-   evaluation of the netlist over all input vectors).
+   `li1.rs`, `met1.rs`, `pins.rs`): gate and contact x; for each run of neighbouring gates of one
+   net a poly strap in the channel with one poly contact anywhere along it; for each net an li1
+   trunk on a track with risers from its diffusion contacts and drops from its poly contacts;
+   pin access squares on the li1 tracks. An inner net may instead take a met1 trunk with an mcon
+   on each terminal, drawn as met1 OBS in the LEF, but only where li1 cannot route the cell: the
+   first objective counts met1 trunks (`--met1 NET` asks for one; no cell of the library needs
+   it today). Switched capacitance is each net's diffusion, poly and li1 capacitance weighted by
+   how often the net toggles (`src/model/activity.rs`, a switch-level evaluation of the netlist
+   over all input vectors).
 
 It writes `.mag`, GDS and LEF. A greedy grid-snapped placer (fewest fingers, netlist order,
 first fit) is the baseline; CP-SAT also solves the baseline's topology and keeps the better of the

@@ -78,10 +78,9 @@ Seen with this library and OpenROAD: output loads of 80 fF (buf_4 drives up to 1
 50 fF) stop the timing-driven placer's rebuffering with `[CRITICAL RSZ-2008] buffering pin
 output20/X: wire step options empty`; alu8 uses 60 fF. The global-route parasitic estimate
 (5_1_grt) is pessimistic against OpenRCX after detailed routing: for alu8 it puts about 3 fF
-on every short net (3346 um global-route wirelength against 1956 um routed), so 5_1's
-`repair_timing` sees -0.58 ns and ends with `RSZ-0062 Unable to repair all setup violations`,
-while the placement estimate on the final placement gives +0.28 ns and the final OpenRCX SPEF
-+0.31 ns.
+on every short net (3422 um global-route wirelength against 1993 um routed), so 5_1's
+`repair_timing` ends at -0.22 ns with `RSZ-0062 Unable to repair all setup violations`, while
+the final OpenRCX SPEF gives +0.58 ns.
 
 ## The block: alu8
 
@@ -106,10 +105,10 @@ time of writing: 47 s for the flow (45 s with NUM_CORES=1, as tests/checks/block
 
 | | |
 |---|---|
-| instances | 320: nand2_1 110, inv_1 49, nor2_1 35, buf_1 20, buf_2 14, inv_2 6, buf_4 4, inv_4 2, tap_1 80 (+1255 fill_1) |
+| instances | 321: nand2_1 109, inv_1 47, nor2_1 36, buf_1 22, buf_2 15, inv_2 8, buf_4 3, inv_4 1, tap_1 80 (+1254 fill_1) |
 | core | 10.12, 9.52 to 59.80, 59.50 (108 sites x 21 rows, 2483 um^2); die 69.92 x 69.02 |
-| cell area, utilisation | 1109.0 um^2 (taps included, fill excluded), 44.7 % of the core |
-| timing (OpenRCX, `6_finish.rpt`) | worst setup slack +0.31 ns (period_min 4.19 ns; a[1] -> carry chain -> inv_4 -> parity -> p), TNS 0, hold +1.17 ns |
+| cell area, utilisation | 1110.1 um^2 (taps included, fill excluded), 44.7 % of the core |
+| timing (OpenRCX, `6_finish.rpt`) | worst setup slack +0.58 ns against the 4.5 ns virtual clock, TNS 0, hold +1.12 ns |
 | sign-off | route DRC 0, taps max 13.80 um (limit 13.8), Magic 0, KLayout 0, LVS `Circuits match uniquely.` (240 devices) |
 
 ## Platform choices
