@@ -570,6 +570,16 @@ def compare(readme_text, fresh_text, names=None):
 
 # ------------------------------------------------------------------------------------------------
 
+def keep(rundir, prefix, figs, table):
+    """Writes <prefix>figures.json and <prefix>table.md into the run folder, prints the table, returns it."""
+    with open(os.path.join(rundir, prefix + "figures.json"), "w") as f:
+        json.dump(figs, f, indent=1, sort_keys=True)
+    with open(os.path.join(rundir, prefix + "table.md"), "w") as f:
+        f.write(table)
+    print(table, end="")
+    return table
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--build", default=None, help="where our views are (default $BUILD, else build)")
@@ -599,12 +609,7 @@ def main():
             if not names:
                 raise ToolError("--kit-only needs --cells")
             figs = measure(names, build, rundir, max(1, a.jobs), kit_only=True)
-            with open(os.path.join(rundir, "kit_figures.json"), "w") as f:
-                json.dump(figs, f, indent=1, sort_keys=True)
-            table = render_kit(figs)
-            with open(os.path.join(rundir, "kit_table.md"), "w") as f:
-                f.write(table)
-            print(table, end="")
+            table = keep(rundir, "kit_", figs, render_kit(figs))
             print(f"KIT_COMPARE done: {len(figs)} kit cells in {time.time() - t0:.0f} s; run folder {rundir}")
             return 0
         if a.render:
@@ -612,12 +617,7 @@ def main():
         else:
             cells = names if names is not None else built_logic_cells(build)
             figs = measure(cells, build, rundir, max(1, a.jobs))
-            with open(os.path.join(rundir, "figures.json"), "w") as f:
-                json.dump(figs, f, indent=1, sort_keys=True)
-        block = render(figs)
-        with open(os.path.join(rundir, "table.md"), "w") as f:
-            f.write(block)
-        print(block, end="")
+        block = keep(rundir, "", figs, render(figs))
         if not a.no_readme:
             changed = write_readme(a.readme, block)
             print(f"KIT_COMPARE {a.readme}: table {'rewritten' if changed else 'unchanged'}")

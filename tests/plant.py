@@ -109,7 +109,7 @@ def drop_finger_source(ly, top):
     licon = top.shapes(ly.layer(66, 44))
     for s in sorted(licon.each(), key=lambda s: (s.box.left, s.box.bottom)):
         b = s.box
-        if (db.Region(b) & diff).is_empty() or (db.Region(b) & rail_li.interacting(db.Region(b))).is_empty():
+        if (db.Region(b) & diff).is_empty() or rail_li.interacting(db.Region(b)).is_empty():
             continue
         row = [g for g in gates if g[0].bottom <= b.center().y <= g[0].top]
         left = [g for g in row if g[0].right <= b.left]

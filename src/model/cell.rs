@@ -110,26 +110,18 @@ pub struct GeometryInput<'a> {
     pub max_sites: i64,
 }
 
-/// The model under construction and the variables the families share.
+/// The model under construction; `v` holds the variables the families share and hand back.
 pub(super) struct Builder<'a> {
     pub g: &'a GeometryInput<'a>,
     pub d: Dist,
     pub m: Model,
     pub n: usize,
     pub wmax: i64,
-    pub width: Var,
     pub zero: Var,
-    pub gate_x: Vec<Var>,
-    pub runs: Vec<PolyRun>,
-    pub pieces: Vec<Piece>,
-    pub contacts: Vec<Contact>,
-    pub li: Vec<LiShape>,
+    pub v: GeometryVars,
     /// switched capacitance per net, aF per model unit of each variable, times the net's toggle rate in %
     pub cap: BTreeMap<String, Vec<(Var, i64)>>,
     pub activity: BTreeMap<String, i64>,
-    pub pin_track: BTreeMap<String, Var>,
-    pub trunk_track: BTreeMap<String, Var>,
-    pub met1: Vec<Met1Trunk>,
 }
 
 impl<'a> Builder<'a> {
@@ -183,12 +175,14 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     let width = m.int("width", 0, wmax);
     m.add("site", vec![(width, 1), (sites, -d.site)], 0, 0, vec![]);
     let zero = m.int("zero", 0, 0);
+    let v = GeometryVars {
+        sites, width, gate_x: vec![], runs: vec![], pieces: vec![], contacts: vec![], li: vec![],
+        pin_track: BTreeMap::new(), trunk_track: BTreeMap::new(), met1: vec![],
+    };
     let mut b = Builder {
-        g, d, m, n, wmax, width, zero,
-        gate_x: vec![], runs: vec![], pieces: vec![], contacts: vec![], li: vec![],
+        g, d, m, n, wmax, zero, v,
         cap: BTreeMap::new(),
         activity: super::toggle_rates(g.net).into_iter().map(|(k, r)| (k, (r * 100.0).round() as i64)).collect(),
-        pin_track: BTreeMap::new(), trunk_track: BTreeMap::new(), met1: vec![],
     };
     b.rails();
     b.gates();
@@ -199,23 +193,19 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     b.met1_spacing();
     // ---- objectives: met1 only where li1 cannot route, then sites, then switched
     // capacitance, then the least li1 and met1
-    b.m.objectives.push(b.met1.iter().map(|t| (t.on.var, 1)).collect());
+    b.m.objectives.push(b.v.met1.iter().map(|t| (t.on.var, 1)).collect());
     b.m.objectives.push(vec![(sites, 1)]);
     let cap: Vec<(Var, i64)> = b.cap.values().flat_map(|t| t.iter().copied()).collect();
     b.m.objectives.push(cap);
     let mut tidy = Vec::new();
-    for s in b.li.iter().filter(|s| s.role != LiRole::Rail) {
+    for s in b.v.li.iter().filter(|s| s.role != LiRole::Rail) {
         tidy.extend([(s.rect.r, 1), (s.rect.l, -1), (s.rect.t, 1), (s.rect.b, -1)]);
     }
-    for t in &b.met1 {
+    for t in &b.v.met1 {
         tidy.extend([(t.rect.r, 1), (t.rect.l, -1)]);
     }
     b.m.objectives.push(tidy);
-    let gv = GeometryVars {
-        sites, width, gate_x: b.gate_x, runs: b.runs, pieces: b.pieces, contacts: b.contacts, li: b.li,
-        pin_track: b.pin_track, trunk_track: b.trunk_track, met1: b.met1,
-    };
-    Ok((b.m, gv))
+    Ok((b.m, b.v))
 }
 
 impl<'a> Builder<'a> {
@@ -223,12 +213,12 @@ impl<'a> Builder<'a> {
     fn rails(&mut self) {
         for (rail, y) in [("VGND", 0), ("VPWR", self.d.row)] {
             let rect = self.rect(&format!("rail_{rail}"));
-            let (zero, width, h) = (self.zero, self.width, self.d.rail_li_half);
+            let (zero, width, h) = (self.zero, self.v.width, self.d.rail_li_half);
             self.m.eq("template", rect.l, zero, 0);
             self.m.eq("template", rect.r, width, 0);
             self.m.add("template", vec![(rect.b, 1)], y - h, y - h, vec![]);
             self.m.add("template", vec![(rect.t, 1)], y + h, y + h, vec![]);
-            self.li.push(LiShape { net: rail.into(), role: LiRole::Rail, rect, owner: None, exists: None });
+            self.v.li.push(LiShape { net: rail.into(), role: LiRole::Rail, rect, owner: None, exists: None });
         }
     }
 }

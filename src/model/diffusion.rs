@@ -22,10 +22,10 @@ impl<'a> Builder<'a> {
                 }
                 let last = k;
                 k += 1;
-                let pi = self.pieces.len();
+                let pi = self.v.pieces.len();
                 let left = self.m.int(format!("piece[{r}][{pi}].l"), 0, self.wmax);
                 let right = self.m.int(format!("piece[{r}][{pi}].r"), 0, self.wmax);
-                let (gf, gl) = (self.gate_x[first], self.gate_x[last]);
+                let (gf, gl) = (self.v.gate_x[first], self.v.gate_x[last]);
                 self.m.ge("poly.7", gf, left, hl + self.d.poly7, vec![]);
                 self.m.ge("poly.7", right, gl, hl + self.d.poly7, vec![]);
                 // regions: left end, shared inner boundaries, right end
@@ -45,15 +45,15 @@ impl<'a> Builder<'a> {
                     let cj = if r == 0 { self.g.par.cj_n_area } else { self.g.par.cj_p_area };
                     let per_unit = |wnm: i64| ((cj * unit_um * wnm as f64 / 1000.0 + self.g.par.cj_perim * 2.0 * unit_um) * 1000.0).round() as i64;
                     let terms = match side {
-                        1 => vec![(self.gate_x[j], per_unit(wa)), (left, -per_unit(wa))],
-                        -1 => vec![(right, per_unit(wa)), (self.gate_x[j - 1], -per_unit(wa))],
-                        _ => vec![(self.gate_x[j], per_unit(wmin)), (self.gate_x[j - 1], -per_unit(wmin))],
+                        1 => vec![(self.v.gate_x[j], per_unit(wa)), (left, -per_unit(wa))],
+                        -1 => vec![(right, per_unit(wa)), (self.v.gate_x[j - 1], -per_unit(wa))],
+                        _ => vec![(self.v.gate_x[j], per_unit(wmin)), (self.v.gate_x[j - 1], -per_unit(wmin))],
                     };
                     self.add_cap(&nname, &terms);
                     if side == 0 && wa != wb {
                         // the wider finger's diffusion runs poly.7 past its gate before the row
                         // narrows, and the step keeps poly.4 from the narrower finger's gate
-                        let (a, b) = (self.gate_x[j], self.gate_x[j - 1]);
+                        let (a, b) = (self.v.gate_x[j], self.v.gate_x[j - 1]);
                         self.m.ge("poly.4", a, b, self.d.gate_l + self.d.poly7 + self.d.poly4, vec![]);
                     }
                     if side == 0 && !net_is_external(net, &nname) {
@@ -62,11 +62,11 @@ impl<'a> Builder<'a> {
                     let x = self.m.int(format!("contact[{r}][{j}{}].x", ["end", "", "start"][(side + 1) as usize]), 0, self.wmax);
                     let reach = hl + self.d.licon11 + self.d.licon / 2;
                     if side != 1 {
-                        let g = self.gate_x[j - 1];
+                        let g = self.v.gate_x[j - 1];
                         self.m.ge("licon.11", x, g, reach, vec![]);
                     }
                     if side != -1 {
-                        let g = self.gate_x[j];
+                        let g = self.v.gate_x[j];
                         self.m.ge("licon.11", g, x, reach, vec![]);
                     }
                     let enc = self.d.licon / 2 + self.d.licon5a;
@@ -80,16 +80,16 @@ impl<'a> Builder<'a> {
                     let y_nm = if r == 0 { tpl.ndiff_bottom + wmin / 2 } else { tpl.pdiff_top - wmin / 2 };
                     let y_nm = y_nm / GRID_NM * GRID_NM;
                     let pad = self.contact_pad(&format!("pad[{r}][{j}]"), x, y_nm / GRID_NM);
-                    let padi = self.li.len();
-                    let ci = self.contacts.len();
-                    self.li.push(LiShape { net: nname.clone(), role: LiRole::DiffPad, rect: pad, owner: Some(ci), exists: None });
-                    self.contacts.push(Contact { row: r, boundary: j, side, net: nname, x, y_nm, pad: padi });
+                    let padi = self.v.li.len();
+                    let ci = self.v.contacts.len();
+                    self.v.li.push(LiShape { net: nname.clone(), role: LiRole::DiffPad, rect: pad, owner: Some(ci), exists: None });
+                    self.v.contacts.push(Contact { row: r, boundary: j, side, net: nname, x, y_nm, pad: padi });
                 }
-                self.pieces.push(super::cell::Piece { row: r, first, last, left, right });
+                self.v.pieces.push(super::cell::Piece { row: r, first, last, left, right });
             }
             // pieces keep difftap.3 from each other and half of it from the cell edges
-            let row_pieces: Vec<Piece> = self.pieces.iter().filter(|p| p.row == r).cloned().collect();
-            let (zero, width) = (self.zero, self.width);
+            let row_pieces: Vec<Piece> = self.v.pieces.iter().filter(|p| p.row == r).cloned().collect();
+            let (zero, width) = (self.zero, self.v.width);
             self.m.ge("difftap.3", row_pieces[0].left, zero, self.d.difftap3_half, vec![]);
             self.m.ge("difftap.3", width, row_pieces.last().unwrap().right, self.d.difftap3_half, vec![]);
             for w in row_pieces.windows(2) {

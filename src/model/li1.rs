@@ -12,8 +12,8 @@ impl<'a> Builder<'a> {
         let lpu = self.li_per_unit();
         let h = d.li1 / 2;
         // supply contacts: a strap of li1 straight to the rail
-        let supplies: Vec<Contact> = self.contacts.iter().filter(|c| Netlist::is_supply(&c.net)).cloned().collect();
-        for c in supplies {
+        let supplies: Vec<(usize, Contact)> = self.v.contacts.iter().cloned().enumerate().filter(|(_, c)| Netlist::is_supply(&c.net)).collect();
+        for (ci, c) in supplies {
             let s = self.rect(&format!("strap[{}][{}]", c.row, c.boundary));
             self.m.ge("li.1", c.x, s.l, h, vec![]);
             self.m.ge("li.1", s.r, c.x, h, vec![]);
@@ -21,30 +21,29 @@ impl<'a> Builder<'a> {
             let (b, t) = if c.row == 0 { (0, cy) } else { (cy, d.row) };
             self.m.add("strap", vec![(s.b, 1)], b, b, vec![]);
             self.m.add("strap", vec![(s.t, 1)], t, t, vec![]);
-            let ci = self.contacts.iter().position(|x| x.x == c.x).unwrap();
-            self.li.push(LiShape { net: c.net.clone(), role: LiRole::Strap, rect: s, owner: Some(ci), exists: None });
+            self.v.li.push(LiShape { net: c.net.clone(), role: LiRole::Strap, rect: s, owner: Some(ci), exists: None });
         }
         let mut nets: Vec<String> = Vec::new();
-        for name in self.contacts.iter().map(|c| c.net.clone()).chain(self.runs.iter().map(|r| r.net.clone())) {
+        for name in self.v.contacts.iter().map(|c| c.net.clone()).chain(self.v.runs.iter().map(|r| r.net.clone())) {
             if !Netlist::is_supply(&name) && !nets.contains(&name) {
                 nets.push(name);
             }
         }
         for name in &nets {
-            let cs: Vec<Contact> = self.contacts.iter().filter(|c| &c.net == name).cloned().collect();
-            let rs: Vec<PolyRun> = self.runs.iter().filter(|r| &r.net == name).cloned().collect();
+            let cs: Vec<(usize, Contact)> = self.v.contacts.iter().cloned().enumerate().filter(|(_, c)| &c.net == name).collect();
+            let rs: Vec<(usize, PolyRun)> = self.v.runs.iter().cloned().enumerate().filter(|(_, r)| &r.net == name).collect();
             let is_pin = self.g.net.pin(name).map(|p| matches!(p.dir, Dir::Input | Dir::Output)).unwrap_or(false);
             if cs.len() + rs.len() < 2 {
                 // one terminal: its own pad is the pin
-                let pad = rs.first().map(|r| r.pad).or(cs.first().map(|c| c.pad));
+                let pad = rs.first().map(|(_, r)| r.pad).or(cs.first().map(|(_, c)| c.pad));
                 if let (true, Some(pi)) = (is_pin, pad) {
-                    let rect = self.li[pi].rect;
+                    let rect = self.v.li[pi].rect;
                     self.access(rect, name);
                 }
                 continue;
             }
             let (t, y) = self.on_track(&format!("trunk[{name}]"));
-            self.trunk_track.insert(name.clone(), t);
+            self.v.trunk_track.insert(name.clone(), t);
             let tr = self.rect(&format!("trunk[{name}]"));
             // an inner net may take its trunk to met1 where li1 cannot cross (never a pin: pins stay on li1)
             let on_m1 = (!is_pin).then(|| self.m.boolean(format!("met1[{name}]")));
@@ -53,7 +52,7 @@ impl<'a> Builder<'a> {
             self.m.add("track", vec![(tr.t, 1), (y, -1)], h, h, li_only.clone());
             self.m.add("li.6", vec![(tr.r, 1), (tr.l, -1)], d.li6_len, INF, li_only.clone());
             self.add_cap(name, &[(tr.r, lpu), (tr.l, -lpu)]);
-            let xs: Vec<usize> = cs.iter().map(|c| c.x).chain(rs.iter().map(|r| r.x)).collect();
+            let xs: Vec<usize> = cs.iter().map(|(_, c)| c.x).chain(rs.iter().map(|(_, r)| r.x)).collect();
             for &x in &xs {
                 self.m.add("li.1", vec![(x, 1), (tr.l, -1)], h, INF, li_only.clone());
                 self.m.add("li.1", vec![(tr.r, 1), (x, -1)], h, INF, li_only.clone());
@@ -61,28 +60,27 @@ impl<'a> Builder<'a> {
             if let Some(on) = on_m1 {
                 self.met1_trunk(name, on, y, xs);
             }
-            for c in &cs {
+            for (ci, c) in &cs {
                 // a riser from the pad to the trunk, li.1 wide, over the contact
-                let rs = self.rect(&format!("riser[{}][{}]", c.row, c.boundary));
-                self.m.ge("li.1", c.x, rs.l, h, vec![]);
-                self.m.ge("li.1", rs.r, c.x, h, vec![]);
-                self.m.add("li.1", vec![(rs.r, 1), (rs.l, -1)], d.li1, d.li1, vec![]);
+                let riser = self.rect(&format!("riser[{}][{}]", c.row, c.boundary));
+                self.m.ge("li.1", c.x, riser.l, h, vec![]);
+                self.m.ge("li.1", riser.r, c.x, h, vec![]);
+                self.m.add("li.1", vec![(riser.r, 1), (riser.l, -1)], d.li1, d.li1, vec![]);
                 let cy = c.y_nm / crate::rules::GRID_NM;
                 if c.row == 0 {
-                    self.m.add("riser", vec![(rs.b, 1)], cy, cy, vec![]);
-                    self.m.eq("riser", rs.t, y, h);
+                    self.m.add("riser", vec![(riser.b, 1)], cy, cy, vec![]);
+                    self.m.eq("riser", riser.t, y, h);
                     self.m.add("riser", vec![(y, 1)], cy, INF, vec![]);
                     self.add_cap(name, &[(y, lpu)]);
                 } else {
-                    self.m.eq("riser", rs.b, y, -h);
-                    self.m.add("riser", vec![(rs.t, 1)], cy, cy, vec![]);
+                    self.m.eq("riser", riser.b, y, -h);
+                    self.m.add("riser", vec![(riser.t, 1)], cy, cy, vec![]);
                     self.m.add("riser", vec![(y, 1)], -INF, cy, vec![]);
                     self.add_cap(name, &[(y, -lpu)]);
                 }
-                let ci = self.contacts.iter().position(|x| x.x == c.x).unwrap();
-                self.li.push(LiShape { net: name.clone(), role: LiRole::Riser, rect: rs, owner: Some(ci), exists: None });
+                self.v.li.push(LiShape { net: name.clone(), role: LiRole::Riser, rect: riser, owner: Some(*ci), exists: None });
             }
-            for r in &rs {
+            for (ri, r) in &rs {
                 // a drop from the poly contact's pad to the trunk, li.1 wide, under the contact
                 let dr = self.rect(&format!("drop[{}]", r.pad));
                 self.m.ge("li.1", r.x, dr.l, h, vec![]);
@@ -93,22 +91,21 @@ impl<'a> Builder<'a> {
                     self.m.ge("drop", dr.t, end, h, vec![]);
                 }
                 self.add_cap(name, &[(dr.t, lpu), (dr.b, -lpu)]);
-                let ri = self.runs.iter().position(|x| x.pad == r.pad).unwrap();
-                self.li.push(LiShape { net: name.clone(), role: LiRole::Drop, rect: dr, owner: Some(ri), exists: None });
+                self.v.li.push(LiShape { net: name.clone(), role: LiRole::Drop, rect: dr, owner: Some(*ri), exists: None });
             }
             if is_pin {
                 self.access(tr, name);
             }
-            self.li.push(LiShape { net: name.clone(), role: LiRole::Trunk, rect: tr, owner: None, exists: on_m1.map(|l| l.not()) });
+            self.v.li.push(LiShape { net: name.clone(), role: LiRole::Trunk, rect: tr, owner: None, exists: on_m1.map(|l| l.not()) });
         }
     }
 
     /// li.3 between every two li1 shapes of different nets, half li.3 from the cell sides; li.1.
     pub(super) fn li_spacing(&mut self) {
         let d = self.d.clone();
-        let (zero, width) = (self.zero, self.width);
-        for i in 0..self.li.len() {
-            let s = self.li[i].clone();
+        let (zero, width) = (self.zero, self.v.width);
+        for i in 0..self.v.li.len() {
+            let s = self.v.li[i].clone();
             let drawn: Vec<_> = s.exists.into_iter().collect();
             if s.role != LiRole::Rail {
                 self.m.ge("li.3", s.rect.l, zero, d.li3_half, drawn.clone());
@@ -117,7 +114,7 @@ impl<'a> Builder<'a> {
                 self.m.ge("li.1", s.rect.t, s.rect.b, d.li1, drawn.clone());
             }
             for j in 0..i {
-                let o = self.li[j].clone();
+                let o = self.v.li[j].clone();
                 if o.net == s.net && (s.role == LiRole::Rail || o.role == LiRole::Rail) {
                     continue; // a rail's own straps end on it
                 }
@@ -170,6 +167,6 @@ impl<'a> Builder<'a> {
             LiRole::GatePad => LiRole::Drop,
             _ => return false,
         };
-        self.li.iter().any(|c| c.role == connector && c.owner == pad.owner)
+        self.v.li.iter().any(|c| c.role == connector && c.owner == pad.owner)
     }
 }

@@ -20,7 +20,7 @@ impl<'a> Builder<'a> {
         self.m.add("m1.6", vec![(rect.r, 1), (rect.l, -1)], d.m1_6_len, INF, vec![on]);
         // clear of the met1 rails, and half m1.2 inside the cell sides
         self.m.add("m1.2", vec![(y, 1)], d.rail_m1_half + d.m1_2 + half_h, d.row - d.rail_m1_half - d.m1_2 - half_h, vec![on]);
-        let (zero, width) = (self.zero, self.width);
+        let (zero, width) = (self.zero, self.v.width);
         self.m.ge("m1.2", rect.l, zero, d.m1_2_half, vec![on]);
         self.m.ge("m1.2", width, rect.r, d.m1_2_half, vec![on]);
         // the mcons of one trunk: one place, or ct.2 apart
@@ -36,15 +36,15 @@ impl<'a> Builder<'a> {
                 self.m.clause("ct.2", vec![on.not(), same, right, left]);
             }
         }
-        self.met1.push(Met1Trunk { net: net.to_string(), on, y, rect, xs });
+        self.v.met1.push(Met1Trunk { net: net.to_string(), on, y, rect, xs });
     }
 
     /// m1.2 between the met1 trunks of two nets.
     pub(super) fn met1_spacing(&mut self) {
         let d = self.d.clone();
-        for i in 0..self.met1.len() {
+        for i in 0..self.v.met1.len() {
             for j in 0..i {
-                let (s, o) = (self.met1[i].clone(), self.met1[j].clone());
+                let (s, o) = (self.v.met1[i].clone(), self.v.met1[j].clone());
                 let mut lits = vec![s.on.not(), o.on.not()];
                 for (a, b, dir) in [(s.rect.l, o.rect.r, "right"), (o.rect.l, s.rect.r, "left"), (s.rect.b, o.rect.t, "above"), (o.rect.b, s.rect.t, "below")] {
                     let lit = self.m.boolean(format!("m1.2[{i}][{j}].{dir}"));

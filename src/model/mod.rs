@@ -257,6 +257,11 @@ pub struct Dist {
     pub rail_m1_half: i64,
 }
 
+/// The length (nm, up to the grid) a bar `width_nm` wide needs to meet an area rule.
+fn len_for_area(area_nm2: i64, width_nm: i64) -> i64 {
+    ((area_nm2 + width_nm - 1) / width_nm + GRID_NM - 1) / GRID_NM * GRID_NM
+}
+
 pub(crate) fn u(nm: i64) -> i64 {
     assert!(nm % GRID_NM == 0, "{nm} nm is off grid");
     nm / GRID_NM
@@ -288,7 +293,7 @@ impl Dist {
             li3_half: u(r.half_nm("li.3")?),
             li5: u(r.nm("li.5")?),
             // a lone li1 bar of width li.1 must be this long to meet li.6
-            li6_len: u(((r.area_nm2("li.6")? + li1 - 1) / li1 + GRID_NM - 1) / GRID_NM * GRID_NM),
+            li6_len: u(len_for_area(r.area_nm2("li.6")?, li1)),
             site: u(t.site_w),
             row: u(t.row_h),
             li_x_pitch: u(t.li_x_pitch),
@@ -305,10 +310,7 @@ impl Dist {
             m1_2: u(r.nm("m1.2")?),
             m1_2_half: u(r.half_nm("m1.2")?),
             // a met1 trunk as tall as an mcon and m1.4 must be this long to meet m1.6
-            m1_6_len: {
-                let h = r.nm("ct.1")? + 2 * r.nm("m1.4")?;
-                u(((r.area_nm2("m1.6")? + h - 1) / h + GRID_NM - 1) / GRID_NM * GRID_NM)
-            },
+            m1_6_len: u(len_for_area(r.area_nm2("m1.6")?, r.nm("ct.1")? + 2 * r.nm("m1.4")?)),
             rail_m1_half: u(t.rail_m1_w) / 2,
         })
     }

@@ -9,6 +9,6 @@ impl<'a> Builder<'a> {
         let a = self.m.int(format!("pin[{pin}].xtrack"), 0, self.wmax / d.li_x_pitch + 1);
         self.m.add("pin track", vec![(a, d.li_x_pitch), (rect.l, -1)], d.li1 / 2 - d.li_x_off, INF, vec![]);
         self.m.add("pin track", vec![(rect.r, 1), (a, -d.li_x_pitch)], d.li_x_off + d.li1 / 2, INF, vec![]);
-        self.pin_track.insert(pin.to_string(), a);
+        self.v.pin_track.insert(pin.to_string(), a);
     }
 }

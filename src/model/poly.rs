@@ -9,12 +9,12 @@ use super::INF;
 impl<'a> Builder<'a> {
     pub(super) fn gates(&mut self) {
         let (n, hl) = (self.n, self.d.gate_l / 2);
-        self.gate_x = (0..n).map(|k| self.m.int(format!("gate_x[{k}]"), 0, self.wmax)).collect();
-        let (zero, width) = (self.zero, self.width);
-        self.m.ge("poly.2", self.gate_x[0], zero, hl + self.d.poly2_half, vec![]);
-        self.m.ge("poly.2", width, self.gate_x[n - 1], hl + self.d.poly2_half, vec![]);
+        self.v.gate_x = (0..n).map(|k| self.m.int(format!("gate_x[{k}]"), 0, self.wmax)).collect();
+        let (zero, width) = (self.zero, self.v.width);
+        self.m.ge("poly.2", self.v.gate_x[0], zero, hl + self.d.poly2_half, vec![]);
+        self.m.ge("poly.2", width, self.v.gate_x[n - 1], hl + self.d.poly2_half, vec![]);
         for k in 0..n.saturating_sub(1) {
-            let (a, b) = (self.gate_x[k + 1], self.gate_x[k]);
+            let (a, b) = (self.v.gate_x[k + 1], self.v.gate_x[k]);
             self.m.ge("poly.2", a, b, self.d.gate_l + self.d.poly2, vec![]);
         }
     }
@@ -54,21 +54,21 @@ impl<'a> Builder<'a> {
             let wide = self.m.boolean(format!("polycontact[{ri}].licon8a_x"));
             // the pad keeps poly.2 from the gates of the neighbouring runs, or half of it from the sides
             if first > 0 {
-                let g = self.gate_x[first - 1];
+                let g = self.v.gate_x[first - 1];
                 self.m.add("poly.2", vec![(x, 1), (g, -1), (wide.var, -widen)], pad_half + hl + d.poly2, INF, vec![]);
             } else {
                 self.m.add("poly.2", vec![(x, 1), (wide.var, -widen)], pad_half + d.poly2_half, INF, vec![]);
             }
             if last + 1 < self.n {
-                let g = self.gate_x[last + 1];
+                let g = self.v.gate_x[last + 1];
                 self.m.add("poly.2", vec![(g, 1), (x, -1), (wide.var, -widen)], pad_half + hl + d.poly2, INF, vec![]);
             } else {
-                let w = self.width;
+                let w = self.v.width;
                 self.m.add("poly.2", vec![(w, 1), (x, -1), (wide.var, -widen)], pad_half + d.poly2_half, INF, vec![]);
             }
             // npc (licon.15 around the licon) stays half npc.2 inside the cell
             let npc_half = half + d.licon15;
-            let (zero, width) = (self.zero, self.width);
+            let (zero, width) = (self.zero, self.v.width);
             self.m.ge("npc.2", x, zero, npc_half + d.npc2_half, vec![]);
             self.m.ge("npc.2", width, x, npc_half + d.npc2_half, vec![]);
             // the li1 pad on the contact (li.5), kept on its track
@@ -85,21 +85,21 @@ impl<'a> Builder<'a> {
             // the strap's poly: from the run's outer gates or the pad, whichever reaches further
             let hull_l = self.m.int(format!("polystrap[{ri}].l"), 0, self.wmax);
             let hull_r = self.m.int(format!("polystrap[{ri}].r"), 0, self.wmax);
-            let (gf, gl) = (self.gate_x[first], self.gate_x[last]);
+            let (gf, gl) = (self.v.gate_x[first], self.v.gate_x[last]);
             self.m.ge("strap", gf, hull_l, hl, vec![]);
             self.m.ge("strap", hull_r, gl, hl, vec![]);
             self.m.add("strap", vec![(x, 1), (hull_l, -1), (wide.var, -widen)], pad_half, INF, vec![]);
             self.m.add("strap", vec![(hull_r, 1), (x, -1), (wide.var, -widen)], pad_half, INF, vec![]);
             let ppu = self.poly_per_unit();
             self.add_cap(&net, &[(hull_r, ppu), (hull_l, -ppu)]);
-            let padi = self.li.len();
-            self.li.push(LiShape { net: net.clone(), role: LiRole::GatePad, rect: p, owner: Some(ri), exists: None });
-            self.runs.push(PolyRun { net, first, last, x, track, y, wide, pad: padi, strap: (hull_l, hull_r) });
+            let padi = self.v.li.len();
+            self.v.li.push(LiShape { net: net.clone(), role: LiRole::GatePad, rect: p, owner: Some(ri), exists: None });
+            self.v.runs.push(PolyRun { net, first, last, x, track, y, wide, pad: padi, strap: (hull_l, hull_r) });
         }
         // pads and npc of two runs: apart in x, apart in y, or (npc only) merged on one track
         for a in 0..nruns {
             for b in a + 1..nruns {
-                let (ra, rb) = (self.runs[a].clone(), self.runs[b].clone());
+                let (ra, rb) = (self.v.runs[a].clone(), self.v.runs[b].clone());
                 let xsep = self.m.boolean(format!("polypad[{a}][{b}].xsep"));
                 let ysep = self.m.boolean(format!("polypad[{a}][{b}].ysep"));
                 self.m.add("poly.2", vec![(rb.x, 1), (ra.x, -1), (ra.wide.var, -widen), (rb.wide.var, -widen)],

@@ -71,14 +71,20 @@ def check_solver_gate():
     refuses, and a limit of 0 is refused."""
     run = fresh(os.path.join(TEST, "gate_solver"))
 
+    seen = {}
+
     def attempt(limit):
+        """(every solve proven, the status check's verdict, its line) for one limit, each limit run once."""
+        if limit in seen:
+            return seen[limit]
         out_dir = os.path.join(run, str(limit))
         rc, out = sh([BIN, "--out", out_dir, "cells/inv_1"], env=dict(ENV, MINIRAIL_MAX_CONFLICTS=str(limit)))
         rep = os.path.join(out_dir, "inv_1", "report.txt")
         text = open(rep).read() if os.path.isfile(rep) else out
         solves = re.findall(r"^solver (?:topology|geometry|alternative) (\S+) ", text, re.M)
         proven = bool(solves) and all(set(s.split(",")) <= {"OPTIMAL", "INFEASIBLE"} for s in solves)
-        return proven, solver_optimal(text), last(text, r"solver status|error")
+        seen[limit] = proven, solver_optimal(text), last(text, r"solver status|error")
+        return seen[limit]
 
     report = open(os.path.join(GEN, "inv_1", "report.txt")).read()
     hi = max(int(n) for n in re.findall(r"^solver \w+ .*\(conflicts (\d+),", report, re.M)) + 1
