@@ -44,6 +44,18 @@ iso1_1, X = A | !EN: A -> X positive_unate, EN -> X negative_unate, each with on
 `when`); isolation_of checks the entry against the function first (enable at 1: the output follows the
 data pin; at 0: the clamp constant) and the result carries it for char/liberty.py.
 
+Level shifters (a logic cell with cells.json "level_shifter": {"type": "LH", "input_supply", "input_voltage",
+"output_supply": "VPWR", "input_voltage_range", "output_voltage_range"}; level_shifter_of checks the entry first):
+the input supply (VDDL) gets a source of its own in every instance, at input_voltage; every input swings
+0..input_voltage, the output 0..VDD.  Delay from 50 % of the input's swing to 50 % of VDD, the input ramp's
+20-80 % of its own swing is the slew index, the output transition 20-80 % of VDD (the Liberty's percentages
+apply to each pin's own swing, its related_power_pin's voltage).  Energy per supply: "VPWR" = VPWR (+ VPB
+where the cell has that pin; lsbuf_lh_1 taps its VPWR well inside: cells.json "pg_pins", pg_pins_of; the
+load's C * VDD^2 comes off its rise_power), "VDDL" = the input supply's own (the input inverter and its
+well); tables rise_power / fall_power hold VPWR's, the arc's "pg_power" {supply: {rise_power, fall_power}}
+the input supply's.  Input capacitance = input-source charge / input_voltage.  Leakage per state:
+VDD x (VPWR + VPB current) + input_voltage x the input supply's.
+
 Tie cells (cells.json "kind": "tie", "outputs": {pin: "1" | "0"}, no inputs): no arcs, no
 tables, no pin capacitance.  One DC operating point of the unloaded cell gives each output's
 level, which must lie within LEVEL_TOL of its rail (VPWR for "1", VGND for "0"), and the static
@@ -78,6 +90,10 @@ SETTLE = 1e-3           # output within SETTLE x VDD of its rail at the end of e
 # transitions by up to 1.6 % and the VPB charge by 8 % (nor2_1), so the run time goes with the window.
 
 
+CELL_PG = ("VPWR", "VGND", "VPB", "VNB")
+STD_PG = list(CELL_PG)   # a cell's supply pins unless cells.json "pg_pins" says otherwise
+
+
 def logic(func, values):
     """Evaluate a Liberty function string ('!', '&', '|', '^', '*', '+')."""
     expr = func
@@ -104,11 +120,17 @@ def arcs_of(ins, func):
     return arcs
 
 
-def build(cell, spec, cond, netlist, run, loads, arcs):
+def build(cell, spec, cond, netlist, run, loads, arcs, ls=None, pgs=STD_PG):
+    """The deck: one instance per table point and per leakage state.  ls: a level shifter's entry
+    (level_shifter_of): its input supply on a source of its own per instance, the inputs at its voltage.
+    pgs: the cell's supply pins (pg_pins_of), bound in that order after the signal pins."""
     vdd = cond["vdd"]
+    vin = ls["input_voltage"] if ls else vdd     # every input's swing
+    dl = ls["input_supply"] if ls else None
+    pb = "VPB" in pgs                            # an n-well pin of its own (a level shifter ties its well inside)
     ins, out = spec["inputs"], spec["output"]
     ports = spicebind.subckt_ports(netlist, "minirail__" + cell)
-    wrap_ports = ins + [out, "VPWR", "VGND", "VPB", "VNB"]
+    wrap_ports = ins + [out] + list(pgs)
     with open(os.path.join(run, "dut.spice"), "w") as f:
         f.write(spicebind.wrapper(netlist, "minirail__" + cell, "dut", wrap_ports))
     t2 = T1 + WINDOW
@@ -133,12 +155,15 @@ def build(cell, spec, cond, netlist, run, loads, arcs):
                     nets[q] = n
                     if q == p:
                         # in rises at T1, falls at T2
-                        card.append(f"Vin{k} {n} 0 PWL(0 0 {T1}n 0 {T1 + tr:.6g}n {vdd} "
-                                    f"{t2}n {vdd} {t2 + tr:.6g}n 0)")
+                        card.append(f"Vin{k} {n} 0 PWL(0 0 {T1}n 0 {T1 + tr:.6g}n {vin} "
+                                    f"{t2}n {vin} {t2 + tr:.6g}n 0)")
                     else:
-                        card.append(f"Vs{k}_{q} {n} 0 {vdd if arc['side'][q] else 0}")
-                card += [f"Vpwr{k} p{k} 0 {vdd}", f"Vpb{k} b{k} 0 {vdd}",
-                         f"X{k} {' '.join(nets[q] for q in ins)} o{k} p{k} vgnd b{k} vnb dut",
+                        card.append(f"Vs{k}_{q} {n} 0 {vin if arc['side'][q] else 0}")
+                if dl:
+                    card.append(f"Vdl{k} dl{k} 0 {vin}")
+                node = {"VPWR": f"p{k}", "VGND": "vgnd", "VPB": f"b{k}", "VNB": "vnb", dl: f"dl{k}"}
+                card += [f"Vpwr{k} p{k} 0 {vdd}"] + ([f"Vpb{k} b{k} 0 {vdd}"] if pb else []) + [
+                         f"X{k} {' '.join(nets[q] for q in ins)} o{k} {' '.join(node[g] for g in pgs)} dut",
                          f"Cl{k} o{k} 0 {c:.6g}p"]
                 vi, vo = f"v({nets[p]})", f"v(o{k})"
                 w1 = (T1 - 0.1, t2 - 0.1)
@@ -146,14 +171,17 @@ def build(cell, spec, cond, netlist, run, loads, arcs):
                 lo, hi = 0.2 * vdd, 0.8 * vdd
                 m = {}
                 for tag, edge_in, edge_out, w in (("1", "rise", e1, w1), ("2", "fall", e2, w2)):
-                    meas.append(f"meas tran d{tag}_{k} trig {vi} val={vdd / 2} {edge_in}=1 "
+                    meas.append(f"meas tran d{tag}_{k} trig {vi} val={vin / 2} {edge_in}=1 "
                                 f"targ {vo} val={vdd / 2} {edge_out}=1")
                     x, y = (lo, hi) if edge_out == "rise" else (hi, lo)
                     meas.append(f"meas tran t{tag}_{k} trig {vo} val={x} {edge_out}=1 "
                                 f"targ {vo} val={y} {edge_out}=1")
                     meas.append(f"meas tran qp{tag}_{k} integ i(vpwr{k}) from={w[0]}n to={w[1]}n")
-                    meas.append(f"meas tran qb{tag}_{k} integ i(vpb{k}) from={w[0]}n to={w[1]}n")
+                    if pb:
+                        meas.append(f"meas tran qb{tag}_{k} integ i(vpb{k}) from={w[0]}n to={w[1]}n")
                     meas.append(f"meas tran qi{tag}_{k} integ i(vin{k}) from={w[0]}n to={w[1]}n")
+                    if dl:
+                        meas.append(f"meas tran qd{tag}_{k} integ i(vdl{k}) from={w[0]}n to={w[1]}n")
                     meas.append(f"meas tran v{tag}_{k} find {vo} at={w[1]}n")
                     m[edge_out] = tag
                 points.append({"k": k, "arc": a, "i": i, "j": j, "slew": s, "load": c, "tag": m})
@@ -163,9 +191,12 @@ def build(cell, spec, cond, netlist, run, loads, arcs):
     for n, vals in enumerate(itertools.product([0, 1], repeat=len(ins))):
         st = dict(zip(ins, vals))
         for q in ins:
-            card.append(f"Vl{n}_{q} l{n}_{q.lower()} 0 {vdd if st[q] else 0}")
-        card += [f"Vlp{n} lp{n} 0 {vdd}", f"Vlb{n} lb{n} 0 {vdd}",
-                 f"XL{n} {' '.join(f'l{n}_{q.lower()}' for q in ins)} lo{n} lp{n} vgnd lb{n} vnb dut"]
+            card.append(f"Vl{n}_{q} l{n}_{q.lower()} 0 {vin if st[q] else 0}")
+        if dl:
+            card.append(f"Vld{n} ld{n} 0 {vin}")
+        node = {"VPWR": f"lp{n}", "VGND": "vgnd", "VPB": f"lb{n}", "VNB": "vnb", dl: f"ld{n}"}
+        card += [f"Vlp{n} lp{n} 0 {vdd}"] + ([f"Vlb{n} lb{n} 0 {vdd}"] if pb else []) + [
+                 f"XL{n} {' '.join(f'l{n}_{q.lower()}' for q in ins)} lo{n} {' '.join(node[g] for g in pgs)} dut"]
         states.append({"n": n, "state": st})
     ctl = [".control", "set num_threads=1", f"tran 1p {tend}n"]
     ctl += meas
@@ -174,8 +205,10 @@ def build(cell, spec, cond, netlist, run, loads, arcs):
     ctl += ["op"]
     for s in states:
         n = s["n"]
-        ctl += [f'echo "R lp{n} $&i(vlp{n})"', f'echo "R lb{n} $&i(vlb{n})"',
+        ctl += [f'echo "R lp{n} $&i(vlp{n})"'] + ([f'echo "R lb{n} $&i(vlb{n})"'] if pb else []) + [
                 f'echo "R lo{n} $&v(lo{n})"']
+        if dl:
+            ctl.append(f'echo "R ld{n} $&i(vld{n})"')
     ctl += ["quit", ".endc", ".end"]
     with open(os.path.join(run, "char.spice"), "w") as f:
         f.write("\n".join(card + ctl) + "\n")
@@ -264,6 +297,63 @@ def isolation_of(cell, spec, path):
     return {"enable": en, "data": data, "clamp": clamp}
 
 
+LS_TYPES = ("LH",)   # low-to-high only: the input supply below the output's (VPWR)
+LS_KEYS = {"type", "input_supply", "input_voltage", "output_supply", "input_voltage_range", "output_voltage_range"}
+
+
+def level_shifter_of(cell, spec, path, vdd):
+    """A level shifter's cells.json "level_shifter" entry checked, or None for a cell without one.  LH only:
+    the function a buffer of the cell's one input (X = A), the input supply a pg pin of its own (not one of
+    VPWR, VGND, VPB, VNB) whose voltage lies in (0, VDD] and inside input_voltage_range, the output supply
+    VPWR with VDD inside output_voltage_range, each range [low, high] with 0 < low < high.  A bad entry is an
+    error naming file and line."""
+    ls = spec.get("level_shifter")
+    if ls is None:
+        return None
+    where = spec_line(path, cell)
+    if not isinstance(ls, dict) or set(ls) != LS_KEYS:
+        raise SystemExit(f'{where}: {cell}: "level_shifter" needs exactly {sorted(LS_KEYS)}, has {ls!r}')
+    if ls["type"] not in LS_TYPES:
+        raise SystemExit(f"{where}: {cell}: level_shifter type {ls['type']!r} is not one of {LS_TYPES}")
+    ins = spec.get("inputs", [])
+    if len(ins) != 1 or any(logic(spec["function"], {ins[0]: v}) != bool(v) for v in (0, 1)):
+        raise SystemExit(f"{where}: {cell}: a level shifter passes its one input: inputs {ins}, function "
+                         f"'{spec['function']}' is not a buffer of it")
+    sup, out = ls["input_supply"], ls["output_supply"]
+    if not isinstance(sup, str) or not re.fullmatch(r"[A-Z][A-Z0-9_]*", sup) or sup in CELL_PG:
+        raise SystemExit(f"{where}: {cell}: input_supply {sup!r} must be a pg pin of its own, not one of {CELL_PG}")
+    if out != "VPWR":
+        raise SystemExit(f"{where}: {cell}: output_supply {out!r} is not VPWR (the output side is the row's supply)")
+    v = ls["input_voltage"]
+    rng = {}
+    for k in ("input_voltage_range", "output_voltage_range"):
+        r = ls[k]
+        if not (isinstance(r, list) and len(r) == 2 and all(isinstance(x, (int, float)) for x in r) and 0 < r[0] < r[1]):
+            raise SystemExit(f"{where}: {cell}: {k} {r!r} is not [low, high] with 0 < low < high")
+        rng[k] = [float(x) for x in r]
+    if not isinstance(v, (int, float)) or not 0 < v <= vdd:
+        raise SystemExit(f"{where}: {cell}: input_voltage {v!r} is not in (0, {vdd:g}] (an LH shifter's input side "
+                         f"is the lower supply)")
+    if not rng["input_voltage_range"][0] <= v <= rng["input_voltage_range"][1]:
+        raise SystemExit(f"{where}: {cell}: input_voltage {v:g} lies outside input_voltage_range {rng['input_voltage_range']}")
+    if not rng["output_voltage_range"][0] <= vdd <= rng["output_voltage_range"][1]:
+        raise SystemExit(f"{where}: {cell}: VPWR {vdd:g} lies outside output_voltage_range {rng['output_voltage_range']}")
+    return {"type": ls["type"], "input_supply": sup, "input_voltage": float(v), "output_supply": out, **rng}
+
+
+def pg_pins_of(cell, spec, path, ls):
+    """The cell's supply pins in its CDL's order: cells.json "pg_pins", by default VPWR VGND VPB VNB.  Each one
+    of VPWR, VGND, VPB, VNB or the level shifter's input supply, VPWR, VGND and that supply among them, none
+    twice.  A bad entry is an error naming file and line."""
+    pgs = spec.get("pg_pins", STD_PG)
+    allowed = set(STD_PG) | ({ls["input_supply"]} if ls else set())
+    need = {"VPWR", "VGND"} | ({ls["input_supply"]} if ls else set())
+    if not isinstance(pgs, list) or len(set(pgs)) != len(pgs) or not set(pgs) <= allowed or not need <= set(pgs):
+        raise SystemExit(f'{spec_line(path, cell)}: {cell}: "pg_pins" {pgs!r} must list each of {sorted(need)} once, '
+                         f"and nothing but {sorted(allowed)}")
+    return list(pgs)
+
+
 def tie_level_ok(v, rail):
     """The gate on a tie output's unloaded level: within LEVEL_TOL of its rail (exclusive)."""
     return abs(v - rail) <= LEVEL_TOL
@@ -339,11 +429,14 @@ def main():
         raise SystemExit(f"{spec_line(path, cell)}: {cell} is a {spec['kind']} cell: nothing to characterize")
     iso = isolation_of(cell, spec, path)   # before any simulation: a bad entry stops here
     vdd = cond["vdd"]
+    ls = level_shifter_of(cell, spec, path, vdd)   # likewise
+    vin = ls["input_voltage"] if ls else vdd       # the inputs' swing
+    pgs = pg_pins_of(cell, spec, path, ls)
     loads = [round(x * spec.get("drive", 1), 9) for x in BASE_LOADS]
     arcs = arcs_of(spec["inputs"], spec["function"])
     os.makedirs(run, exist_ok=True)
     subprocess.run([os.path.join(HERE, "models.sh"), run, cond["corner"]], check=True)
-    points, states, ports = build(cell, spec, cond, netlist, run, loads, arcs)
+    points, states, ports = build(cell, spec, cond, netlist, run, loads, arcs, ls, pgs)
     rc, wall, r = simulate(run)
     errors = [f"ngspice exit {rc}"] if rc else []
     out, func = spec["output"], spec["function"]
@@ -354,6 +447,10 @@ def main():
            "leakage": [], "pins": {}}
     if iso:
         res["isolation"] = iso
+    if ls:
+        res["level_shifter"] = ls
+    if pgs != STD_PG:
+        res["pg_pins"] = pgs
 
     def get(name):
         if name not in r:
@@ -367,17 +464,22 @@ def main():
     for a, arc in enumerate(arcs):
         tab = {x: [[None] * len(loads) for _ in SLEWS] for x in
                ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        # a level shifter's input supply: its energy per edge, apart (rise_power / fall_power: VPWR + VPB)
+        pgp = {ls["input_supply"]: {x: [[None] * len(loads) for _ in SLEWS] for x in ("rise_power", "fall_power")}} \
+            if ls else {}
         for pt in (q for q in points if q["arc"] == a):
             k, i, j = pt["k"], pt["i"], pt["j"]
             for edge, tag in pt["tag"].items():
                 d = get(f"d{tag}_{k}") * 1e9
                 t = get(f"t{tag}_{k}") * 1e9
-                e = -(get(f"qp{tag}_{k}") + get(f"qb{tag}_{k}")) * vdd * 1e12  # pJ
+                e = -(get(f"qp{tag}_{k}") + (get(f"qb{tag}_{k}") if "VPB" in pgs else 0.0)) * vdd * 1e12  # pJ
                 if edge == "rise":
                     e -= pt["load"] * vdd * vdd  # pF * V^2 = pJ
                 tab["cell_" + edge][i][j] = d
                 tab[edge + "_transition"][i][j] = t
                 tab[edge + "_power"][i][j] = e
+                for pg, pt_tab in pgp.items():   # no load term: the load hangs on VPWR
+                    pt_tab[edge + "_power"][i][j] = -get(f"qd{tag}_{k}") * vin * 1e12
                 # function and settling: the output sits at its rail at the end of each window
                 v = get(f"v{tag}_{k}")
                 rail = vdd if edge == "rise" else 0.0
@@ -387,12 +489,14 @@ def main():
                                   f"of {rail:g} V")
             if (i, j) == mid:
                 # qi1: input rising (source delivers +charge -> i(vin) < 0)
-                caps[arc["pin"]].append((-get(f"qi1_{k}") / vdd * 1e12, get(f"qi2_{k}") / vdd * 1e12))
+                caps[arc["pin"]].append((-get(f"qi1_{k}") / vin * 1e12, get(f"qi2_{k}") / vin * 1e12))
         for edge in ("rise", "fall"):
             c, capped = max_load(tab[edge + "_transition"][-1], loads, max_tran)
             mcap.append({"value": c, "capped": capped, "pin": arc["pin"], "edge": edge})
         res["arcs"].append({"pin": arc["pin"], "sense": arc["sense"], "side": arc["side"],
                             "when": arc["when"], "tables": tab})
+        if pgp:
+            res["arcs"][-1]["pg_power"] = pgp
     for q, cs in caps.items():
         if not cs:
             errors.append(f"no capacitance point for input {q}")
@@ -407,13 +511,18 @@ def main():
                                     "per_arc": mcap}}
     for s in states:
         n = s["n"]
-        w = -(get(f"lp{n}") + get(f"lb{n}")) * vdd * 1e6  # uW
+        i_pb = get(f"lb{n}") if "VPB" in pgs else 0.0
+        w = -(get(f"lp{n}") + i_pb) * vdd * 1e6  # uW
+        if ls:
+            w += -get(f"ld{n}") * vin * 1e6
         vo = get(f"lo{n}")
         want = logic(func, s["state"])
         if want != (vo > 0.9 * vdd) or (not want) != (vo < 0.1 * vdd):
             errors.append(f"leak state {s['state']}: output {vo:.3g} V, expected {int(want)}")
         res["leakage"].append({"when": s["state"], "power_uW": w,
-                               "i_vpwr_A": -get(f"lp{n}"), "i_vpb_A": -get(f"lb{n}")})
+                               "i_vpwr_A": -get(f"lp{n}"), "i_vpb_A": -i_pb})
+        if ls:
+            res["leakage"][-1][f"i_{ls['input_supply'].lower()}_A"] = -get(f"ld{n}")
     res["errors"] = errors
     path = os.path.join(run, cell + ".json")
     json.dump(res, open(path, "w"), indent=1)

@@ -4,6 +4,8 @@
 # Tie cells: OpenSTA, Yosys hilomap (ORFS style) and OpenROAD insert_tiecells / repair_tie_fanout.
 # Isolation cells: their attributes against char/cells.json (with planted faults), OpenSTA through the
 # clamps, Yosys/ABC kept off them by the platform's DONT_USE_CELLS, OpenROAD inserting them from a UPF.
+# Level shifters: their attributes against char/cells.json (with planted faults), OpenSTA timing one and adding
+# its internal power over both supplies, DONT_USE_CELLS keeping ABC's buffering off it, OpenROAD reading it.
 # The OpenROAD steps read $LEF, else minirail.lef next to VERILOG, else lef/minirail.lef (PRELAYOUT=1:
 # placeholder macros for the Liberty cells it lacks).
 # Fails (exit 1) on any tool error and on any Warning/Error line in the
@@ -280,6 +282,165 @@ else
         step "$what" "$tmp/upf/openroad.log" $rc
         grep -m1 '^UPF_ISO crossings' "$tmp/upf.log" | sed 's/^/     /'
         [ $rc -ne 0 ] && grep -E 'FAIL|upf_iso' "$tmp/upf.log" | head -8 | sed 's/^/     /'
+    fi
+fi
+# Level shifters (char/cells.json "level_shifter"; char/ls_reads.py): the Liberty's attributes against cells.json,
+# and that gate failing on planted faults (passing just inside its voltage tolerance); OpenSTA timing a -> the
+# shifter -> y and adding its internal power over VPWR and VDDL (related_pg_pin); the platform's DONT_USE_CELLS
+# holding it and ABC, buffering a wide net, leaving it alone; OpenROAD reading its LEF master (double height,
+# VDDL a power terminal).
+if ! ls=$(python3 "$here/ls_reads.py" info "$lib"); then
+    echo "FAIL level shifters: $ls"; fail=1
+elif [ "$ls" = none ]; then
+    echo "ok   no level shifter (none in char/cells.json, none in the Liberty)"
+else
+    lscells=$(echo "$ls" | awk '{print $1}')
+    echo "ok   level-shifter attributes against char/cells.json: $(echo "$ls" | awk '{printf "%s%s (%s, input supply %s at %s V)", (NR > 1 ? ", " : ""), $1, $2, $3, $4}')"
+    out=$(python3 "$here/ls_reads.py" gates); rc=$?
+    [ $rc -eq 0 ] && echo "ok   level-shifter gates just past / just inside: $out" || { echo "FAIL level-shifter gates: $out"; fail=1; }
+    if python3 "$here/ls_reads.py" plant "$lib" "$tmp/lsplant" > "$tmp/lsplant.txt"; then
+        while read -r name expect what; do
+            out=$(python3 "$here/ls_reads.py" info "$tmp/lsplant/$name.lib"); rc=$?
+            if [ "$expect" = fail ] && [ $rc -eq 1 ]; then
+                echo "ok   planted fault caught: $what ($(echo "$out" | sed 's/^[^:]*: //' | cut -c1-110))"
+            elif [ "$expect" = pass ] && [ $rc -eq 0 ]; then
+                echo "ok   just inside the gate, passes: $what"
+            else
+                echo "FAIL level-shifter gate (exit $rc, want $expect): $what: $out"; fail=1
+            fi
+        done < "$tmp/lsplant.txt"
+    else
+        echo "FAIL planting level-shifter faults: $(cat "$tmp/lsplant.txt")"; fail=1
+    fi
+    python3 "$here/ls_reads.py" designs "$lib" "$tmp" > /dev/null
+    # OpenSTA: a -> the first level shifter -> y, and its internal power from report_power on the Liberty, on one
+    # with each arc's groups merged (tables summed: what the split must come to) and on the planted fault with
+    # related_pg_pin dropped (OpenSTA then averages the groups: it must differ)
+    python3 "$here/ls_reads.py" merged "$lib" "$tmp/ls_merged.lib" > /dev/null
+    keep=$lib; rcs=0
+    for v in clean merged fault; do
+        case $v in clean) lib=$keep ;; merged) lib=$tmp/ls_merged.lib ;; fault) lib=$tmp/lsplant/no_related_pg_pin.lib ;; esac
+        sta_tcl "$tmp/ls_sta.v" lschain "[get_ports a]" "report_checks -path_delay max -fields {slew cap} -digits 4" \
+            "report_power -digits 6" > "$tmp/ls_sta_$v.tcl"
+        sta -no_init -exit "$tmp/ls_sta_$v.tcl" > "$tmp/ls_sta_$v.log" 2>&1; rcs=$((rcs + $?))
+    done
+    lib=$keep
+    if out=$(python3 "$here/ls_reads.py" power "$tmp/ls_sta_clean.log" "$tmp/ls_sta_merged.log" "$tmp/ls_sta_fault.log") \
+            && grep -q 'data arrival time' "$tmp/ls_sta_clean.log"; then
+        cat "$tmp/ls_sta_merged.log" "$tmp/ls_sta_fault.log" | grep -Ei 'warning|error' >> "$tmp/ls_sta_clean.log"
+        step "sta: a -> $(echo "$lscells" | head -1) -> y timed, its internal power the sum over VPWR and VDDL" "$tmp/ls_sta_clean.log" $rcs
+        grep -m1 'data arrival time' "$tmp/ls_sta_clean.log" | sed 's/^ */     /'
+        echo "     $out"
+    else
+        echo "FAIL sta through the level shifter: $out"; grep -Ei 'warning|error' "$tmp/ls_sta_clean.log" | head -5; fail=1
+    fi
+    # the platform's DONT_USE_CELLS must hold every level shifter (and the gate fails on the list without them)
+    dont=$(make -s --no-print-directory -f "$root/flow/signoff/print_var.mk" PLATFORM_DIR="$root/flow/platform/minirail" print-DONT_USE_CELLS)
+    nols=$(for c in $dont; do echo "$lscells" | grep -qx "$c" || printf '%s ' "$c"; done)
+    # shellcheck disable=SC2086  # one word per cell
+    if out=$(python3 "$here/ls_reads.py" dontuse $dont); then
+        # shellcheck disable=SC2086
+        if bad=$(python3 "$here/ls_reads.py" dontuse $nols); then
+            echo "FAIL DONT_USE_CELLS gate: the list without the level shifters passes ($bad)"; fail=1
+        else
+            echo "ok   $out (flow/platform/minirail/config.mk); the list without them fails: $bad"
+        fi
+    else
+        echo "FAIL $out (flow/platform/minirail/config.mk)"; fail=1
+    fi
+    # Yosys/ABC as ORFS synth.tcl (abc_speed.script, -dont_use per DONT_USE_CELLS, the platform's ABC driver cell
+    # and load, a 500 ps clock) on one input driving a wide fanout, which ABC buffers: with the platform's list no
+    # level shifter is used (ABC takes the buffers); with the level shifters taken off the list and the buffers
+    # put on it instead (the fault), ABC does buffer with a level shifter, so the design exercises the gate
+    bl=$(python3 "$here/ls_reads.py" buffers "$lib") || { echo "FAIL $bl"; fail=1; }
+    bufs=$(echo "$bl" | sed -n 1p); inv=$(echo "$bl" | sed -n 2p)
+    drv=$(make -s --no-print-directory -f "$root/flow/signoff/print_var.mk" PLATFORM_DIR="$root/flow/platform/minirail" print-ABC_DRIVER_CELL)
+    load=$(make -s --no-print-directory -f "$root/flow/signoff/print_var.mk" PLATFORM_DIR="$root/flow/platform/minirail" print-ABC_LOAD_IN_FF)
+    for variant in platform fault; do
+        args=""; list=$dont; d=$drv
+        [ $variant = fault ] && { list="$nols $bufs"; d=$inv; }
+        for c in $list; do args="$args -dont_use $c"; done
+        printf 'set_driving_cell %s\nset_load %s\n' "$d" "$load" > "$tmp/ls_$variant.constr"
+        printf '%s\n' "read_liberty -lib $lib" "read_verilog $tmp/ls_yosys.v" "synth -top lsabc -flatten -run :fine" \
+            techmap "opt -purge" "abc -script $abcscr -liberty $lib$args -constr $tmp/ls_$variant.constr -D 500" \
+            "opt_clean -purge" "stat -liberty $lib" "check -assert -mapped" "write_verilog -noattr $tmp/ls_yosys_$variant.v" \
+            > "$tmp/ls_$variant.ys"
+        yosys -q -l "$tmp/ls_y_$variant.log" "$tmp/ls_$variant.ys" > /dev/null 2>&1; echo $? > "$tmp/ls_y_$variant.rc"
+    done
+    if [ ! -f "$abcscr" ]; then
+        echo "FAIL yosys abc: no ORFS ABC script at $abcscr (FLOW_HOME)"; fail=1
+    elif [ "$(cat "$tmp/ls_y_platform.rc")" -ne 0 ] || [ "$(cat "$tmp/ls_y_fault.rc")" -ne 0 ]; then
+        echo "FAIL yosys abc on the wide net:"; grep -hi 'error' "$tmp/ls_y_platform.log" "$tmp/ls_y_fault.log" | head -5; fail=1
+    else
+        used=$(python3 "$here/ls_reads.py" yosys "$tmp/ls_yosys_platform.v" "$lib"); rc=$?
+        if echo "$used" | grep -q ', 0 buffers'; then
+            echo "FAIL yosys abc: ABC inserted no buffer on the wide net ($used), so the design proves nothing"; fail=1
+        elif ! faulty=$(python3 "$here/ls_reads.py" yosys "$tmp/ls_yosys_fault.v" "$lib"); then
+            echo "$used; fault (level shifters off DONT_USE_CELLS, buffers on it): $faulty" >> "$tmp/ls_y_platform.log"
+            step "yosys abc -dont_use (DONT_USE_CELLS of flow/platform/minirail) buffers the wide net without a level shifter" \
+                "$tmp/ls_y_platform.log" $rc
+            echo "     platform: $used; fault (level shifters off the list, the buffers on it): $faulty"
+        else
+            echo "FAIL yosys abc: with the level shifters the only buffers ABC may take it still does not use them" \
+                "($faulty), so the design proves nothing"; fail=1
+        fi
+    fi
+    # OpenROAD: the tech and cell LEF (placeholder macros for a pre-layout library), the Liberty and ls_sta.v linked,
+    # timed and its power reported; each level shifter's master double height on minirail_dbl_site with VDDL a
+    # POWER terminal. A LEF with the first level shifter single height and VDDL a SIGNAL (the fault) must fail.
+    missing=$(python3 "$here/tie_reads.py" placeholder "$lib" "$cl" "$tmp/placeholder_ls.lef")
+    if [ "$missing" != none ] && [ "${PRELAYOUT:-0}" != 1 ]; then
+        echo "FAIL openroad: $missing in the Liberty but not in $cl"; fail=1
+    else
+        first=$(echo "$lscells" | head -1); sup=$(echo "$ls" | head -1 | awk '{print $3}')
+        src=$cl; echo "$missing" | grep -qw "$first" && src=$tmp/placeholder_ls.lef
+        # the fault: the first level shifter's macro from $src with one row's height on minirail_site, its supply a signal
+        awk -v m="$first" -v s="$sup" '
+            $1 == "MACRO" { inm = ($2 == m) } $1 == "END" && $2 == m { inm = 0 }
+            inm && $1 == "SIZE" { $4 = "2.38" } inm && $1 == "SITE" { $2 = "minirail_site" }
+            inm && $1 == "PIN" { inp = ($2 == s) } inm && inp && $1 == "USE" { $2 = "SIGNAL" }
+            { print }' "$src" > "$tmp/ls_fault.lef"
+        for v in clean fault; do
+            {
+                echo "read_lef $tech"
+                if [ $v = fault ] && [ "$src" = "$cl" ]; then echo "read_lef $tmp/ls_fault.lef"; else echo "read_lef $cl"; fi
+                if [ "$missing" != none ]; then
+                    [ $v = fault ] && [ "$src" != "$cl" ] && echo "read_lef $tmp/ls_fault.lef" || echo "read_lef $tmp/placeholder_ls.lef"
+                fi
+                cat <<EOT
+read_liberty $lib
+read_verilog $tmp/ls_sta.v
+link_design lschain
+set db [ord::get_db]
+set dbu [[\$db getTech] getDbUnitsPerMicron]
+foreach name {$lscells} {
+  set m [\$db findMaster \$name]
+  puts "MASTER \$name [expr {[\$m getHeight] / double(\$dbu)}] [[\$m getSite] getName]"
+  foreach mt [\$m getMTerms] { puts "MTERM \$name [\$mt getName] [\$mt getSigType]" }
+}
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [get_ports a]
+set_output_delay 0 -clock vclk [get_ports y]
+set_input_transition 0.04 [get_ports a]
+set_load 0.005 [get_ports y]
+report_checks -path_delay max -digits 4
+report_power
+exit
+EOT
+            } > "$tmp/ls_or_$v.tcl"
+            openroad -no_init -exit "$tmp/ls_or_$v.tcl" > "$tmp/ls_or_$v.log" 2>&1; echo $? > "$tmp/ls_or_$v.rc"
+        done
+        rc=$(cat "$tmp/ls_or_clean.rc")
+        out=$(python3 "$here/ls_reads.py" openroad "$tmp/ls_or_clean.log" "$lib") || rc=1
+        grep -q 'data arrival time' "$tmp/ls_or_clean.log" || { rc=1; out="$out; no path a -> y"; }
+        if faulty=$(python3 "$here/ls_reads.py" openroad "$tmp/ls_or_fault.log" "$lib"); then
+            echo "FAIL openroad: the LEF with $first single height and $sup a signal passes ($faulty)"; fail=1
+        else
+            what="openroad read_lef + read_liberty, a -> $first -> y timed and its power reported"
+            [ "$missing" != none ] && what="$what (pre-layout: placeholder LEF macros for $missing)"
+            step "$what" "$tmp/ls_or_clean.log" "$rc"
+            echo "     $out; fault ($first single height, $sup a signal): $faulty"
+        fi
     fi
 fi
 [ -n "${KEEP:-}" ] && cp "$tmp/sta.log" "$KEEP" && cp "$tmp/sta2.log" "$KEEP.cells"

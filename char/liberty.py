@@ -7,9 +7,18 @@ Logic and tie cells come from the JSON files of characterize.py; every cells.jso
 entry with kind tap/fill becomes a physical-only cell (area + pg_pins).
 Corner, temperature and supply (library name, operating_conditions, voltage_map)
 come from the results, which must agree.  Area: the cell's SIZE in a LEF given
-with --lef (the generated library LEF), else cells.json sites x site x row.
+with --lef (the generated library LEF), else cells.json sites x site x rows x row (rows: 1, a double-height
+level shifter 2).
 Isolation cells (cells.json "isolation"): is_isolation_cell on the cell, isolation_cell_enable_pin and
 isolation_cell_data_pin on its enable and data pins; every pin names VPWR / VGND as its related supplies.
+Level shifters (cells.json "level_shifter", as the kit's lpflow_lsbuf_lh cells): is_level_shifter,
+level_shifter_type and the input/output_voltage_range on the cell; a pg_pin for the input supply (VDDL,
+primary_power, its voltage_map from the entry); on the input pins level_shifter_data_pin,
+input_signal_level and related_power_pin the input supply, input_voltage_range; on the output
+related_power_pin VPWR, output_voltage_range and a power_down_function naming both supplies; per arc one
+internal_power group per supply with its related_pg_pin (VPWR: VPWR + VPB; VDDL), which OpenSTA adds up
+(it averages the groups of one related_pg_pin).  pg_pins as cells.json "pg_pins" lists them (default VPWR VGND
+VPB VNB; a cell without VPB has no related_bias_pin on VPWR).
 Each distinct load index (characterize.py: BASE_LOADS x drive) gets its own
 lu_table_template / power_lut_template pair, named after its largest load.
 Units: ns, pF, V, mA, kohm; internal power tables in pJ; leakage in uW.
@@ -30,6 +39,7 @@ PG = {  # kit (sky130_fd_sc_hd) style pg_pin groups
     "VPB": ('nwell', 'physical_connection : "device_layer";'),
     "VNB": ('pwell', 'physical_connection : "device_layer";'),
 }
+LS_PG = ('primary_power', '')   # a level shifter's input supply (VDDL): its well is tied inside the cell
 
 
 def lib_name(corner, temp, vdd):
@@ -58,15 +68,17 @@ def lef_sizes(paths):
 
 def area_of(cell, spec, sizes):
     name = "minirail__" + cell
+    rows = spec.get("rows", 1)   # a double-height cell (level shifter) spans two rows
     if name in sizes:
         w, h = sizes[name]
-        if abs(w * h - spec["sites"] * SITE_W * ROW_H) > 1e-6:
+        if abs(w * h - spec["sites"] * SITE_W * rows * ROW_H) > 1e-6:
             print(f"liberty.py: {cell}: area from the LEF ({w:g} x {h:g}), cells.json says "
-                  f"{spec['sites']} sites", file=sys.stderr)
+                  f"{spec['sites']} sites x {rows} row{'s' if rows > 1 else ''}", file=sys.stderr)
         return w * h
     if sizes and spec.get("kind") not in ("tap", "fill"):
-        print(f"liberty.py: {cell}: not in the LEF, area from cells.json ({spec['sites']} sites)", file=sys.stderr)
-    return spec["sites"] * SITE_W * ROW_H
+        print(f"liberty.py: {cell}: not in the LEF, area from cells.json ({spec['sites']} sites x {rows} "
+              f"row{'s' if rows > 1 else ''})", file=sys.stderr)
+    return spec["sites"] * SITE_W * rows * ROW_H
 
 
 def num(x):
@@ -85,9 +97,11 @@ def table(name, tmpl, rows, ind):
 def pg_pins(names, ind, tap=False):
     s = ""
     for n in names:
-        typ, extra = PG[n]
+        typ, extra = PG.get(n, LS_PG)
         if tap and n in ("VPWR", "VGND"):
             extra = ""  # tap cell: wells are tied inside, no separate bias pins
+        if (n == "VPWR" and "VPB" not in names) or (n == "VGND" and "VNB" not in names):
+            extra = ""  # a cell that ties the well inside (lsbuf_lh_1: no VPB pin) names no bias pin for it
         s += f'{ind}pg_pin ({n}) {{\n{ind}    pg_type : {typ};\n{ind}    voltage_name : "{n}";\n'
         s += (f"{ind}    {extra}\n" if extra else "") + f"{ind}}}\n"
     return s
@@ -110,11 +124,24 @@ def isolation(r, spec):
     return iso
 
 
+def level_shifter(r, spec):
+    """The level-shifter entry of a logic cell (None for others), the same in cells.json and the result."""
+    ls = characterize.level_shifter_of(r["cell"], spec, os.path.join(HERE, "cells.json"), r["vdd"])
+    if ls != r.get("level_shifter"):
+        raise SystemExit(f"{r['cell']}: characterized with level_shifter {r.get('level_shifter')}, cells.json says {ls}")
+    return ls
+
+
+def vrange(v):
+    return f"({num(v[0])}, {num(v[1])})"
+
+
 def logic_cell(r, spec, area):
     name = "minirail__" + r["cell"]
     ins, out = spec["inputs"], spec["output"]
     leak = r["leakage"]
     iso = isolation(r, spec)
+    ls = level_shifter(r, spec)
     mc = r["max_capacitance"][out]
     if mc["capped"]:
         print(f"liberty.py: {r['cell']}: max_capacitance capped at the table end ({mc['value'] * 1e3:g} fF): "
@@ -125,10 +152,16 @@ def logic_cell(r, spec, area):
         # an isolation cell (the kit's lpflow_inputiso* style): the power-intent flow inserts it and finds its
         # enable and data pins by these attributes, the clamp from the output's function
         s += "    is_isolation_cell : true;\n"
+    if ls:
+        # a level shifter (the kit's lpflow_lsbuf_lh style): the power-intent tools find it by these, and the
+        # supplies it works between by the voltage ranges
+        s += (f"    is_level_shifter : true;\n    level_shifter_type : {ls['type']};\n"
+              f"    input_voltage_range {vrange(ls['input_voltage_range'])};\n"
+              f"    output_voltage_range {vrange(ls['output_voltage_range'])};\n")
     s += f"    cell_leakage_power : {num(sum(x['power_uW'] for x in leak) / len(leak))};\n"
     for x in leak:
         s += f'    leakage_power () {{\n      when : "{when(x["when"])}";\n      value : {num(x["power_uW"])};\n    }}\n'
-    s += pg_pins(["VPWR", "VGND", "VPB", "VNB"], "    ")
+    s += pg_pins(characterize.pg_pins_of(r["cell"], spec, os.path.join(HERE, "cells.json"), ls), "    ")
     for q in ins:
         c = r["pins"][q]
         s += (f"    pin ({q}) {{\n      direction : input;\n"
@@ -140,15 +173,23 @@ def logic_cell(r, spec, area):
             s += "      isolation_cell_enable_pin : true;\n"
         if iso and q == iso["data"]:
             s += "      isolation_cell_data_pin : true;\n"
-        s += '      related_power_pin : "VPWR";\n      related_ground_pin : "VGND";\n    }\n'
+        if ls:   # the input swings the input supply's voltage
+            s += (f"      level_shifter_data_pin : true;\n"
+                  f'      input_signal_level : "{ls["input_supply"]}";\n'
+                  f"      input_voltage_range {vrange(ls['input_voltage_range'])};\n")
+        s += (f'      related_power_pin : "{ls["input_supply"] if ls else "VPWR"}";\n'
+              '      related_ground_pin : "VGND";\n    }\n')
     # max_capacitance: the load at which the output transition at the largest input slew reaches
     # max_transition (characterize.py); the table reaches past it, so no legal load extrapolates
     s += (f"    pin ({out}) {{\n      direction : output;\n"
           f'      function : "{spec["function"]}";\n'
           f"      max_capacitance : {num(mc['value'])};\n"
           f"      max_transition : {num(r['max_transition'])};\n"
-          f'      power_down_function : "!VPWR + VGND";\n'
+          # a level shifter's output is known only while both supplies are up
+          f'      power_down_function : "{"!" + ls["input_supply"] + " + " if ls else ""}!VPWR + VGND";\n'
           f'      related_power_pin : "VPWR";\n      related_ground_pin : "VGND";\n')
+    if ls:
+        s += f"      output_voltage_range {vrange(ls['output_voltage_range'])};\n"
     dt, pt = tmpl_name("del", r), tmpl_name("pwr", r)
     for a in r["arcs"]:
         t = a["tables"]
@@ -162,12 +203,17 @@ def logic_cell(r, spec, area):
         for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
             s += table(k, dt, t[k], "        ")
         s += "      }\n"
-        s += f'      internal_power () {{\n        related_pin : "{a["pin"]}";\n'
-        if cond:
-            s += f'        when : "{cond}";\n'
-        for k in ("rise_power", "fall_power"):
-            s += table(k, pt, t[k], "        ")
-        s += "      }\n"
+        # one group for a single-supply cell; a level shifter one per supply, each with its related_pg_pin
+        groups = [(None, t)] if not ls else [("VPWR", t)] + list(a["pg_power"].items())
+        for pg, tt in groups:
+            s += f'      internal_power () {{\n        related_pin : "{a["pin"]}";\n'
+            if pg:
+                s += f'        related_pg_pin : "{pg}";\n'
+            if cond:
+                s += f'        when : "{cond}";\n'
+            for k in ("rise_power", "fall_power"):
+                s += table(k, pt, tt[k], "        ")
+            s += "      }\n"
     s += "    }\n  }\n"
     return s
 
@@ -256,6 +302,15 @@ def main():
             continue
         seen.add(tmpl_name("del", r))
         tmpls += templates(r)
+    lsup = {}
+    for r in logic:
+        ls = r.get("level_shifter")
+        if ls and lsup.setdefault(ls["input_supply"], ls["input_voltage"]) != ls["input_voltage"]:
+            raise SystemExit(f"{r['cell']}: {ls['input_supply']} at {ls['input_voltage']} V, another level shifter has "
+                             f"{lsup[ls['input_supply']]} V (one voltage_map per supply)")
+    ls_map = "".join(f"  voltage_map ({k}, {v:g});\n" for k, v in sorted(lsup.items()))
+    ls_note = ("\n   Level shifters: the input swings its input supply (" + ", ".join(f"{k} {v:g} V" for k, v in sorted(lsup.items()))
+               + "); percentages of each pin's own swing;\n   internal power per supply (related_pg_pin)." if lsup else "")
     tie_note = ("\n   Tie cells: constant outputs, no arcs; static power from a DC operating point, one under "
                 "1 fW (the DC\n   solution's resolution) written as 0." if ties else "")
     s = f"""/* {name}: minirail 7-track (2.38 um) low-energy cells, sky130A.
@@ -263,7 +318,7 @@ def main():
    Netlists: {", ".join(os.path.relpath(r["netlist"], os.path.dirname(os.path.abspath(out))) for r in res)}
    Slew 20-80 %, delay 50 %, internal power in pJ (load C*V^2 excluded).
    Output max_capacitance: the load at which the output transition at the largest input slew
-   reaches max_transition; each cell's load index reaches past it.{tie_note} */
+   reaches max_transition; each cell's load index reaches past it.{tie_note}{ls_note} */
 library ({name}) {{
   technology (cmos);
   delay_model : table_lookup;
@@ -296,7 +351,7 @@ library ({name}) {{
   voltage_map (VGND, 0);
   voltage_map (VPB, {vdd:g});
   voltage_map (VNB, 0);
-  operating_conditions ({name[len("minirail_"):]}) {{
+{ls_map}  operating_conditions ({name[len("minirail_"):]}) {{
     process : 1;
     temperature : {temp:g};
     voltage : {vdd:g};

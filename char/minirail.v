@@ -202,6 +202,24 @@ module minirail__iso1_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module minirail__lsbuf_lh_1 (
+`ifdef USE_POWER_PINS
+  VDDL, VPWR, VGND, VNB,
+`endif
+  X, A);
+  output X;
+  input A;
+`ifdef USE_POWER_PINS
+  inout VDDL, VPWR, VGND, VNB;
+`endif
+  assign X = A;
+  specify
+    (A => X) = (161, 539);
+  endspecify
+endmodule
+`endcelldefine
+
 (* blackbox *)
 module minirail__tap_1 (VPWR, VGND);
   inout VPWR, VGND;

@@ -3,7 +3,8 @@
 #   char/run_char.sh RUN_DIR [NETLIST_PATTERN [OUT_DIR]]
 # NETLIST_PATTERN: path with {cell}, default cells/{cell}/{cell}.cdl (hand
 # schematic, pre-layout); for the final library pass the extracted netlists,
-# e.g. 'layout/{cell}/{cell}.pex.spice'. Ports are bound by name.
+# e.g. 'layout/{cell}/{cell}.pex.spice'. Ports are bound by name. A level shifter (cells.json
+# "level_shifter") takes nothing more: characterize.py puts its input supply (VDDL) on a source of its own.
 # One ngspice run per cell (one thread), all of it in RUN_DIR/<cell>/.
 # JOBS=n runs n cells at a time (default 1; each ngspice run uses one core).
 # Writes OUT_DIR (default char/) minirail_tt_025C_1v80.lib, minirail.v and

@@ -14,8 +14,11 @@ what the tools made of them.
                                         to 1'b0 / 1'b1, for insert_tiecells and repair_tie_fanout)
   tie_reads.py placeholder LIB LEF OUT  writes OUT: a LEF macro for each Liberty cell that LEF lacks
                                         (SIZE from the Liberty area on minirail_site, met1 rails, each
-                                        signal pin a 0.17 um li1 square on its own track crossing), for a
-                                        pre-layout library; prints the cells
+                                        signal pin a 0.17 um li1 square on its own track crossing; a cell
+                                        with cells.json "rows": 2 double height on minirail_dbl_site with
+                                        VGND on both outer rails and VPWR in the middle, any other
+                                        primary_power pg_pin (a level shifter's VDDL) a met2 strip on the
+                                        y = 1.19 um track), for a pre-layout library; prints the cells
   tie_reads.py yosys NETLIST LIB        checks the netlist Yosys wrote after hilomap -singleton: one
                                         tie instance drives every constant 1 through the "1" port, one
                                         every constant 0 through the "0" port, and no constant is left
@@ -118,20 +121,32 @@ def lef_macros(path):
 def placeholder(libf, lef, out):
     lib = L.parse(open(libf).read())
     have = lef_macros(lef)
+    specs = json.load(open(os.path.join(HERE, "cells.json")))
     s = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;']
     made = []
     for c in lib.find("cell"):
         name = c.args[0]
         if name in have:
             continue
-        sites = round(float(c.attrs["area"]) / (SITE_W * ROW_H))
+        rows = specs.get(name.removeprefix("minirail__"), {}).get("rows", 1)
+        h = rows * ROW_H
+        sites = round(float(c.attrs["area"]) / (SITE_W * h))
         w = sites * SITE_W
         s += [f"MACRO {name}", "    CLASS CORE ;", f"    FOREIGN {name} 0 0 ;", "    ORIGIN 0 0 ;",
-              f"    SIZE {w:.2f} BY {ROW_H:.2f} ;", "    SYMMETRY X Y ;", "    SITE minirail_site ;"]
-        for pg, use, y in (("VGND", "GROUND", (-0.24, 0.24)), ("VPWR", "POWER", (ROW_H - 0.24, ROW_H + 0.24))):
+              f"    SIZE {w:.2f} BY {h:.2f} ;", "    SYMMETRY X Y ;",
+              f"    SITE {'minirail_dbl_site' if rows == 2 else 'minirail_site'} ;"]
+        # rails: VGND at the bottom, VPWR at the top; two rows: VGND at both outer edges, VPWR in the middle
+        rails = [("VGND", "GROUND", [0.0] + ([h] if rows == 2 else [])), ("VPWR", "POWER", [ROW_H])]
+        for pg, use, ys in rails:
             s += [f"    PIN {pg}", "        DIRECTION INOUT ;", f"        USE {use} ;", "        SHAPE ABUTMENT ;",
-                  "        PORT", "            LAYER met1 ;", f"                RECT 0 {y[0]:.2f} {w:.2f} {y[1]:.2f} ;",
-                  "        END", f"    END {pg}"]
+                  "        PORT", "            LAYER met1 ;"]
+            s += [f"                RECT 0 {y - 0.24:.2f} {w:.2f} {y + 0.24:.2f} ;" for y in ys]
+            s += ["        END", f"    END {pg}"]
+        for g in c.find("pg_pin"):   # another supply (a level shifter's VDDL): met2 on its own track
+            if g.attrs.get("pg_type") == "primary_power" and g.args[0] != "VPWR":
+                s += [f"    PIN {g.args[0]}", "        DIRECTION INOUT ;", "        USE POWER ;", "        PORT",
+                      "            LAYER met2 ;", f"                RECT 0 1.12 {w:.2f} 1.26 ;", "        END",
+                      f"    END {g.args[0]}"]
         for k, p in enumerate(c.find("pin")):
             x, y = 0.23 + (k % sites) * SITE_W, 0.17 + (2 + k // sites) * 0.34
             d = {"input": "INPUT", "output": "OUTPUT"}.get(p.attrs.get("direction"), "INOUT")

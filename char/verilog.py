@@ -8,7 +8,8 @@ Path delays are the Liberty values at 40 ps input slew and 5 fF load
 between table points as STA does (5 fF lies between points of an x2/x4 cell's
 load index).  An arc with a `when` becomes `if (when) (pin => out)`.  Tie cells (constant outputs) are
 `assign HI = 1'b1;` style models without a specify block.  Tap/fill cells are empty blackbox modules.
-Power pins are on the port list when USE_POWER_PINS is defined (kit style).
+Power pins are on the port list when USE_POWER_PINS is defined (kit style): VPWR VGND VPB VNB, or cells.json
+"pg_pins" (lsbuf_lh_1: VDDL VPWR VGND VNB, its CDL's order; the Liberty's pg_pins must agree).
 """
 import json
 import os
@@ -73,13 +74,19 @@ def main():
             continue
         ins, out_pin = spec["inputs"], spec["output"]
         f = spec["function"]
+        pg = spec.get("pg_pins", ["VPWR", "VGND", "VPB", "VNB"])   # cells.json: the CDL's supply pins
+        if [g.args[0] for g in c.find("pg_pin")] != pg:
+            raise SystemExit(f"verilog.py: {name} in {libf} has pg_pins {[g.args[0] for g in c.find('pg_pin')]}, "
+                             f"cells.json {pg}")
+        if "level_shifter" in spec and c.attrs.get("is_level_shifter") != "true":
+            raise SystemExit(f"verilog.py: {name} in {libf} is no level shifter (cells.json)")
         for k, v in OPS.items():
             f = f.replace(k, v)
         ports = ", ".join([out_pin] + ins)
         s += ["`celldefine", f"module {name} (",
-              "`ifdef USE_POWER_PINS", "  VPWR, VGND, VPB, VNB,", "`endif",
+              "`ifdef USE_POWER_PINS", f"  {', '.join(pg)},", "`endif",
               f"  {ports});", f"  output {out_pin};", f"  input {', '.join(ins)};",
-              "`ifdef USE_POWER_PINS", "  inout VPWR, VGND, VPB, VNB;", "`endif",
+              "`ifdef USE_POWER_PINS", f"  inout {', '.join(pg)};", "`endif",
               f"  assign {out_pin} = {f};", "  specify"]
         for t in c.one("pin", out_pin).find("timing"):
             rp = t.attrs["related_pin"]

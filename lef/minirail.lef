@@ -722,6 +722,129 @@ MACRO minirail__iso1_1
             RECT 2.535 1.105 2.705 1.615 ;
     END
 END minirail__iso1_1
+MACRO minirail__lsbuf_lh_1
+    CLASS CORE  ;
+    FOREIGN minirail__lsbuf_lh_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 8.74 BY 4.76 ;
+    SYMMETRY X Y ;
+    SITE minirail_dbl_site ;
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 8.74 2.62 ;
+        END
+    END VPWR
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 8.74 0.24 ;
+                RECT 0 4.52 8.74 5 ;
+        END
+    END VGND
+    PIN VDDL
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER met2 ;
+                RECT 0 1.05 8.74 1.33 ;
+        END
+    END VDDL
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 8.74 1.1 ;
+        END
+    END VNB
+    PIN A
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 2.32 1.105 2.65 1.275 ;
+        END
+    END A
+    PIN X
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER li1 ;
+                RECT 8.215 0.33 8.545 0.5 ;
+                RECT 8.295 1.665 8.465 1.995 ;
+                RECT 8.295 0.415 8.465 0.595 ;
+                RECT 8.295 0.425 8.465 1.83 ;
+                RECT 8.265 0.425 8.595 0.595 ;
+        END
+    END X
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 8.74 0.085 ;
+            RECT 0 4.675 8.74 4.845 ;
+            RECT 1.56 2.635 3.155 2.805 ;
+            RECT 1.6 1.85 1.93 2.02 ;
+            RECT 1.64 1.105 1.81 2.805 ;
+            RECT 1.68 1.935 1.85 2.805 ;
+            RECT 1.9 0.33 2.23 0.5 ;
+            RECT 1.98 0.415 2.15 1.615 ;
+            RECT 1.98 1.445 4.595 1.615 ;
+            RECT 2.41 0 2.58 0.415 ;
+            RECT 2.41 0.25 2.58 0.58 ;
+            RECT 2.41 1.445 2.58 1.935 ;
+            RECT 2.41 1.77 2.58 2.1 ;
+            RECT 2.805 1.85 3.135 2.02 ;
+            RECT 2.885 0.32 3.055 0.65 ;
+            RECT 2.885 0.485 3.055 0.935 ;
+            RECT 2.885 1.935 3.055 2.805 ;
+            RECT 3.315 0 3.485 0.485 ;
+            RECT 3.315 0.32 3.485 0.65 ;
+            RECT 3.745 0.32 3.915 0.65 ;
+            RECT 3.745 0.485 3.915 0.935 ;
+            RECT 4.425 1.025 4.595 1.355 ;
+            RECT 4.425 1.105 4.595 1.615 ;
+            RECT 4.545 2.295 8.74 2.465 ;
+            RECT 4.595 0.4 4.925 0.57 ;
+            RECT 4.675 0 4.845 0.485 ;
+            RECT 4.685 1.85 5.015 2.02 ;
+            RECT 4.765 0.765 4.935 1.935 ;
+            RECT 5.105 0.32 5.275 0.65 ;
+            RECT 5.105 0.485 5.275 1.275 ;
+            RECT 5.105 1.105 7.515 1.275 ;
+            RECT 5.535 0 5.705 0.485 ;
+            RECT 5.535 0.32 5.705 0.65 ;
+            RECT 5.885 0.4 6.215 0.57 ;
+            RECT 5.965 0.485 6.135 1.275 ;
+            RECT 6.405 0.33 6.735 0.5 ;
+            RECT 6.485 0.415 6.655 0.935 ;
+            RECT 6.56 1.105 6.89 1.275 ;
+            RECT 6.64 1.105 6.81 1.275 ;
+            RECT 6.915 0 7.085 0.415 ;
+            RECT 6.915 0.25 7.085 0.58 ;
+            RECT 6.915 1.77 7.085 2.1 ;
+            RECT 6.915 1.935 7.085 2.38 ;
+            RECT 7.265 0.33 7.595 0.5 ;
+            RECT 7.265 1.85 7.595 2.02 ;
+            RECT 7.345 0.415 7.515 1.275 ;
+            RECT 7.345 1.105 7.515 1.935 ;
+            RECT 7.685 0.765 7.855 1.275 ;
+            RECT 7.685 1.025 7.855 1.355 ;
+            RECT 7.865 0 8.035 0.415 ;
+            RECT 7.865 0.25 8.035 0.58 ;
+            RECT 7.865 1.665 8.035 1.995 ;
+            RECT 7.865 1.83 8.035 2.38 ;
+            RECT 8.425 2.38 8.595 2.885 ;
+        LAYER met1 ;
+            RECT 1.215 1.06 1.87 1.32 ;
+            RECT 2.825 0.735 7.915 0.965 ;
+    END
+END minirail__lsbuf_lh_1
 MACRO minirail__nand2_1
     CLASS CORE  ;
     FOREIGN minirail__nand2_1 0 0 ;

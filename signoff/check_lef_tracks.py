@@ -1,6 +1,7 @@
 # Check cell LEF pin access and size against the row template (tech/sky130/template.txt).
 # Usage: $PYTHON_EXE check_lef_tracks.py <cell.lef> [more.lef ...] [--template tech/sky130/template.txt]
-# Per MACRO: SITE = site_name, SIZE = k*site_width BY row_height, and every signal PIN with li1 shapes holds a
+# Per MACRO: SITE = site_name with SIZE = k*site_width BY row_height, or SITE = dbl_site_name with BY dbl_row_height
+# (a double-height cell), and every signal PIN with li1 shapes holds a
 # 0.17 x 0.17 um square centred on an li1 track crossing inside the union of its li1 RECT/POLYGONs.
 # Prints "LEF_TRACKS PASS|FAIL <n> macros" and one line per miss ("<file>: <macro> pin <pin>: ..."); exit 1 on a miss.
 import argparse, os, sys
@@ -17,6 +18,7 @@ for line in open(a.template):
         T[k.strip()] = v.strip()
 nm = lambda v: int(round(float(v) * 1000))      # um -> integer nm
 sw, rh = nm(T["site_width"]), nm(T["row_height"])
+HEIGHTS = {T["site_name"]: rh, T["dbl_site_name"]: nm(T["dbl_row_height"])}   # each site and the height it gives
 xp, xo, yp, yo = (nm(T[k]) for k in ("li1_track_x_pitch", "li1_track_x_offset", "li1_track_y_pitch", "li1_track_y_offset"))
 HALF = 85                                          # half of the 0.17 um access square
 
@@ -65,10 +67,12 @@ for path in a.lef:
     for m in macros(path):
         count += 1
         where = f"{path}: {m['name']}"
-        if m["site"] != T["site_name"]:
-            misses.append(f"{where}: SITE {m['site']} is not {T['site_name']}")
-        if m["size"] is None or m["size"][0] <= 0 or m["size"][0] % sw or m["size"][1] != rh:
-            misses.append(f"{where}: SIZE {m['size'] and tuple(x / 1000 for x in m['size'])} is not k*{T['site_width']} BY {T['row_height']}")
+        if m["site"] not in HEIGHTS:
+            misses.append(f"{where}: SITE {m['site']} is not {' or '.join(HEIGHTS)}")
+            continue
+        want_h = HEIGHTS[m["site"]]
+        if m["size"] is None or m["size"][0] <= 0 or m["size"][0] % sw or m["size"][1] != want_h:
+            misses.append(f"{where}: SIZE {m['size'] and tuple(x / 1000 for x in m['size'])} is not k*{T['site_width']} BY {want_h / 1000} (SITE {m['site']})")
             continue
         w, h = m["size"]
         for pin, (use, polys) in m["pins"].items():

@@ -2,7 +2,8 @@
 """Function after extraction = the Verilog model: one cell, one corner.
 
 usage: function_check.py CELL NETLIST VERILOG RUN_DIR [--corner tt] [--temp 25] [--vdd 1.80]
-                         [--liberty LIB] [--supply NAME=V ...] [--step NS] [--edge PS] [--load FF]
+                         [--liberty LIB] [--supply NAME=V ...] [--related PIN=SUPPLY ...] [--step NS] [--edge PS]
+                         [--load FF]
 
 CELL     cell name without prefix (inv_1); the module and subckt are minirail__CELL
 NETLIST  SPICE netlist holding .subckt minirail__CELL (extracted or CDL); ports bound by NAME
@@ -13,8 +14,9 @@ Inputs and outputs are the module's input/output declarations. Every other port 
 supply: VPWR and VPB at --vdd, VGND and VNB at 0 V, any other (e.g. VDDL) at its voltage from the
 Liberty (pg_pin voltage_name -> voltage_map; --liberty, default the .lib next to VERILOG) or from
 --supply NAME=V; a supply with neither is an error. An input swings 0 .. the voltage of its Liberty
-related_power_pin (VPWR when the Liberty has no such cell); an output's logic levels are 90 % / 10 %
-of its related_power_pin's voltage.
+related_power_pin (VPWR when the Liberty has no such cell, or --related PIN=SUPPLY: a level shifter's A on
+VDDL before the Liberty holds it; a Liberty that names another supply for that pin is an error); an
+output's logic levels are 90 % / 10 % of its related_power_pin's voltage.
 
 Sequence: an Eulerian circuit of the directed n-cube from the all-zero vector: every input vector, and
 every one-bit transition between vectors in both directions, n * 2^n + 1 steps (step 0 = the start).
@@ -316,6 +318,13 @@ def check(a):
             raise ToolError(f"--supply {s}: want NAME=VOLTS")
     volts = supply_voltages(supplies, a.vdd, lib_supplies, overrides)
     vdd_of = {s.upper(): v for s, v in volts.items()}
+    for r in a.related:
+        pin, _, sup = r.partition("=")
+        if not sup or pin not in inputs + outputs:
+            raise ToolError(f"--related {r}: want PIN=SUPPLY with PIN one of {inputs + outputs}")
+        if pin in related and related[pin].upper() != sup.upper():
+            raise ToolError(f"--related {r}: the Liberty {lib} gives {pin} related_power_pin {related[pin]}")
+        related[pin] = sup
 
     def level(pin):
         rp = related.get(pin, "VPWR")
@@ -387,6 +396,7 @@ def main():
     ap.add_argument("--liberty", default=None,
                     help="for other supplies and related_power_pin (default: the .lib next to VERILOG)")
     ap.add_argument("--supply", action="append", default=[], metavar="NAME=V", help="voltage of a supply port")
+    ap.add_argument("--related", action="append", default=[], metavar="PIN=SUPPLY", help="the supply of a pin's levels")
     ap.add_argument("--step", type=float, default=4.0, help="ns per step (default 4)")
     ap.add_argument("--edge", type=float, default=50.0, help="input 20-80 %% edge in ps (default 50)")
     ap.add_argument("--load", type=float, default=5.0, help="fF on each output (default 5)")

@@ -10,6 +10,7 @@ pub fn pin_layers(pin: &Pin) -> ((i16, i16), (i16, i16)) {
         ("VNB", _) => ((122, 16), (64, 59)),
         (_, Layer::Nwell) => ((64, 16), (64, 5)),
         (_, Layer::Met1) => ((68, 16), (68, 5)),
+        (_, Layer::Met2) => ((69, 16), (69, 5)),
         _ => ((67, 16), (67, 5)),
     }
 }
@@ -41,13 +42,15 @@ pub fn cell_struct(c: &CellLayout) -> GdsStruct {
         for r in &pin.rects {
             s.elems.push(boundary(shape_layer, r));
         }
-        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: pin.name.clone(),
-            layer: text_layer.0,
-            texttype: text_layer.1,
-            xy: GdsPoint::new(pin.label_at.0 as i32, pin.label_at.1 as i32),
-            ..Default::default()
-        }));
+        for (x, y) in pin.labels() {
+            s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: pin.name.clone(),
+                layer: text_layer.0,
+                texttype: text_layer.1,
+                xy: GdsPoint::new(x as i32, y as i32),
+                ..Default::default()
+            }));
+        }
     }
     s
 }

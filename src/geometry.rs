@@ -15,6 +15,8 @@ pub enum Layer {
     Li1,
     Mcon,
     Met1,
+    Via1,
+    Met2,
     Nsdm,
     Psdm,
     Hvtp,
@@ -35,6 +37,8 @@ impl Layer {
             Layer::Li1 => (67, 20),
             Layer::Mcon => (67, 44),
             Layer::Met1 => (68, 20),
+            Layer::Via1 => (68, 44),
+            Layer::Met2 => (69, 20),
             Layer::Nsdm => (93, 44),
             Layer::Psdm => (94, 20),
             Layer::Hvtp => (78, 44),
@@ -88,6 +92,18 @@ pub struct Pin {
     pub rects: Vec<Rect>,
     /// where the text label goes
     pub label_at: (i64, i64),
+}
+
+impl Pin {
+    /// Where its labels go: `label_at`, and the middle of each further rail of a rail pin (a
+    /// double-height cell's second VGND rail is a net of its own inside the cell).
+    pub fn labels(&self) -> Vec<(i64, i64)> {
+        let mut out = vec![self.label_at];
+        if self.layer == Layer::Met1 {
+            out.extend(self.rects.iter().skip(1).map(|r| ((r.x0 + r.x1) / 2 / GRID_NM * GRID_NM, (r.y0 + r.y1) / 2)));
+        }
+        out
+    }
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -162,6 +178,87 @@ pub fn background(name: &str, class: CellClass, width: i64, t: &Template, r: &Ru
     Ok(c)
 }
 
+/// A double-height cell with a second supply's well (a level shifter): the lower row as
+/// `background` draws it, the upper row flipped onto it (VGND on both outer rails, VPWR in the
+/// middle), the VPWR well and middle li1 rail starting right of the second well, that well and its
+/// ntap (in the upper row, under an nsdm island), and the supply's mcon, met1 pad, via1 and met2 pin.
+fn double_background(name: &str, width: i64, w: &crate::model::WellVars, values: &[i64], t: &Template, r: &Rules) -> Result<CellLayout> {
+    let (h, h2) = (t.row_h, t.dbl_row_h);
+    let v = |x: usize| nm(values[x]);
+    let plan = crate::model::WellPlan::new(t, r)?;
+    let (wl, wr, vl, tx) = (v(w.left), v(w.right), v(w.vpwr_left), v(w.tap_x));
+    let mut c = CellLayout { name: name.to_string(), class: CellClass::Core, width, height: h2, shapes: vec![], pins: vec![] };
+    let (m1, li, ct) = (t.rail_m1_w / 2, t.rail_li_w / 2, r.nm("ct.1")? / 2);
+    let mut vgnd = Vec::new();
+    for (net, y, li_from) in [("VGND", 0, 0), ("VPWR", h, vl), ("VGND", h2, 0)] {
+        c.add(Layer::Met1, Rect::new(0, y - m1, width, y + m1), Some(net));
+        c.add(Layer::Li1, Rect::new(li_from, y - li, width, y + li), Some(net));
+        let mut x = t.rail_mcon_offset;
+        while x + ct <= width {
+            if x - ct >= li_from {
+                c.add(Layer::Mcon, Rect::square(x, y, ct), Some(net));
+            }
+            x += t.rail_mcon_pitch;
+        }
+        let rail = Rect::new(0, y - m1, width, y + m1);
+        if net == "VGND" {
+            vgnd.push(rail);
+        } else {
+            c.pins.push(Pin { name: net.into(), dir: Dir::Power, layer: Layer::Met1, rects: vec![rail], label_at: (width / 2 / GRID_NM * GRID_NM, y) });
+        }
+    }
+    c.pins.push(Pin { name: "VGND".into(), dir: Dir::Ground, layer: Layer::Met1, rects: vgnd, label_at: (width / 2 / GRID_NM * GRID_NM, 0) });
+    // wells: VPWR's across the middle, the second supply's left of it
+    let vpwr_well = Rect::new(vl, t.nwell_y, width + t.nwell_overhang, h2 - t.nwell_y);
+    c.add(Layer::Nwell, vpwr_well, Some("VPWR"));
+    c.add(Layer::Nwell, Rect::new(wl, plan.well_y.0, wr, plan.well_y.1), Some(&w.supply));
+    c.add(Layer::Hvtp, Rect::new(0, t.hvtp_y, width, h2 - t.hvtp_y), None);
+    // two ntaps in the upper row: the second well's, and the VPWR well's in the last site (the
+    // second well cuts this cell's VPWR well off from its left neighbour's, and a row of abutted
+    // shifters would leave each one's VPWR well without a tap)
+    let vtx = width - t.site_w / 2;
+    // implants: nsdm along both outer rails, psdm across the middle around each tap's nsdm island
+    let (iy, top) = (t.implant_y, h2 - t.implant_y);
+    c.add(Layer::Nsdm, Rect::new(0, 0, width, iy), None);
+    c.add(Layer::Nsdm, Rect::new(0, top, width, h2), None);
+    let mut x = 0;
+    for (il, ir) in [(tx - plan.island_half_w, tx + plan.island_half_w), (vtx - plan.island_half_w, vtx + plan.island_half_w)] {
+        c.add(Layer::Nsdm, Rect::new(il, plan.island_y.0, ir, plan.island_y.1), None);
+        c.add(Layer::Psdm, Rect::new(x, iy, il, top), None);
+        c.add(Layer::Psdm, Rect::new(il, iy, ir, plan.island_y.0), None);
+        c.add(Layer::Psdm, Rect::new(il, plan.island_y.1, ir, top), None);
+        x = ir;
+    }
+    if x < width {
+        c.add(Layer::Psdm, Rect::new(x, iy, width, top), None);
+    }
+    let li_half = r.nm("li.1")? / 2;
+    let licon_half = r.nm("licon.1")? / 2;
+    c.add(Layer::Tap, Rect::new(vtx - plan.tap_half_w, plan.tap_y.0, vtx + plan.tap_half_w, plan.tap_y.1), Some("VPWR"));
+    c.add(Layer::Licon, Rect::square(vtx, plan.tap_contact_y, licon_half), Some("VPWR"));
+    c.add(Layer::Li1, Rect::new(vtx - li_half, h, vtx + li_half, plan.tap_contact_y + licon_half + r.nm("li.5")?), Some("VPWR"));
+    c.add(Layer::AreaidSc, Rect::new(0, 0, width, h2), None);
+    c.add(Layer::Boundary, Rect::new(0, 0, width, h2), None);
+    // the tap under the supply's li1 rail (the model's bar runs from the rail down to the met2
+    // track), then mcon, met1 pad and via1 on that track, and the met2 pin
+    let sup = Some(w.supply.as_str());
+    c.add(Layer::Tap, Rect::new(tx - plan.tap_half_w, plan.tap_y.0, tx + plan.tap_half_w, plan.tap_y.1), sup);
+    c.add(Layer::Licon, Rect::square(tx, plan.tap_contact_y, licon_half), sup);
+    c.add(Layer::Li1, Rect::new(v(w.rail.l), plan.rail_y.0, v(w.rail.r), plan.rail_y.1), sup);
+    let y = plan.pin_y;
+    c.add(Layer::Mcon, Rect::square(tx, y, ct), sup);
+    c.add(Layer::Met1, Rect::new(tx - plan.pad_left, y - plan.pad_half_h, tx + plan.pad_right, y + plan.pad_half_h), sup);
+    let vx = tx + plan.via_dx;
+    c.add(Layer::Via1, Rect::square(vx, y, r.nm("via.1a")? / 2), sup);
+    let pin = Rect::new(0, y - plan.pin_half_w, width, y + plan.pin_half_w);
+    c.add(Layer::Met2, pin, sup);
+    c.pins.push(Pin { name: w.supply.clone(), dir: Dir::Power, layer: Layer::Met2, rects: vec![pin], label_at: (vx, y) });
+    // the substrate's body pin (a label in the lower row's nsdm band); the VPWR well is VPWR's
+    let mid = (width / 2) / GRID_NM * GRID_NM;
+    c.pins.push(Pin { name: "VNB".into(), dir: Dir::Ground, layer: Layer::Nsdm, rects: vec![Rect::new(0, 0, width, t.nwell_y)], label_at: (mid, t.rail_m1_w / 2 + GRID_NM * 10) });
+    Ok(c)
+}
+
 /// The tap cell: a ptap under VGND and an ntap under VPWR, each strapped to its rail.
 pub fn tap_cell(name: &str, t: &Template, r: &Rules) -> Result<CellLayout> {
     let w = t.site_w;
@@ -200,7 +297,10 @@ pub fn logic_cell(
 ) -> Result<CellLayout> {
     let v = |x: usize| nm(values[x]);
     let width = v(gv.width);
-    let mut c = background(&net.name, CellClass::Core, width, t, r)?;
+    let mut c = match &gv.well {
+        Some(w) => double_background(&net.name, width, w, values, t, r)?,
+        None => background(&net.name, CellClass::Core, width, t, r)?,
+    };
     let hl = t.gate_l / 2;
     let half = r.nm("licon.1")? / 2;
     let dev = |k: usize, row: usize| &net.devices[topo.cols[k].dev(row)];

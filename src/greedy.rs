@@ -88,7 +88,7 @@ pub fn topology(net: &Netlist, devs: &[DeviceFingers], d: &Dist) -> Option<Topol
 }
 
 /// Places a fixed topology greedily and returns values for every model variable.
-pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64> {
+pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64> {
     let mut v: Vec<Option<i64>> = vec![None; m.var_names.len()];
     let n = gv.gate_x.len();
     let hl = d.gate_l / 2;
@@ -96,6 +96,11 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
     // a signal contact's riser must clear the gate pads beside it: pad, li.3, riser
     let riser_clear = d.li1 / 2 + d.li3 + d.li1 / 2;
     let signal = |name: &str| !Netlist::is_supply(name);
+    // a second supply's well (model/wells.rs): its pfet pieces start past the neighbour's well
+    // and nwell.2a; the VPWR pfet pieces start nwell.2a past the second well
+    let wells = gv.well.as_ref().map(|_| WellFloors::new(m, d));
+    let mut second_span: Option<(i64, i64)> = None; // the second well's pfet pieces, left and right
+    let in_second = |k: usize| topo.cols[k].has(1) && net.in_second_well(topo.cols[k].dev(1));
     // ---- x: left to right
     let mut x_floor = 0i64;
     for k in 0..n {
@@ -114,7 +119,15 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
             let cx = if k == 0 || c.side == 1 {
                 // the previous piece of this row, if any, ends; keep difftap.3
                 let prev = gv.pieces.iter().filter(|p| p.row == c.row && p.last < k).max_by_key(|p| p.last);
-                let left = prev.map(|p| v[p.right].unwrap() + d.difftap3).unwrap_or(d.difftap3_half);
+                let mut left = prev.map(|p| v[p.right].unwrap() + d.difftap3).unwrap_or(d.difftap3_half);
+                if let Some(f) = &wells {
+                    if in_second(k) {
+                        // an nfet under a second-well pfet starts with it, clear of the tap's bar and pad
+                        left = left.max(f.second_piece_left());
+                    } else if c.row == 1 {
+                        left = left.max(f.vpwr_piece_left(second_span));
+                    }
+                }
                 snap(left + d.licon5a + d.licon / 2)
             } else {
                 snap(v[gv.gate_x[k - 1]].unwrap() + need)
@@ -131,6 +144,13 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
             v[c.x] = Some(snap(gx + need));
             let p = gv.pieces.iter().find(|p| p.row == c.row && p.last == k).unwrap();
             v[p.right] = Some((v[c.x].unwrap() + d.licon / 2 + d.licon5a).max(gx + hl + d.poly7));
+            if c.row == 1 && in_second(k) {
+                let first = v[gv.gate_x[p.first]].unwrap();
+                let cl = gv.contacts.iter().find(|q| q.row == 1 && q.boundary == p.first && q.side == 1).map(|q| v[q.x].unwrap()).unwrap();
+                let left = (cl - d.licon / 2 - d.licon5a).min(first - hl - d.poly7);
+                let span = second_span.get_or_insert((left, left));
+                *span = (span.0.min(left), span.1.max(v[p.right].unwrap()));
+            }
         }
         x_floor = gx;
     }
@@ -141,6 +161,22 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
         if v[p.right].is_none() {
             v[p.right] = Some(v[gv.gate_x[p.last]].unwrap() + hl + d.poly7);
         }
+    }
+    if let (Some(w), Some(f), Some((_, r))) = (&gv.well, &wells, second_span) {
+        // the well from its least left edge around its pieces (nwell.1 wide at least), the tap and
+        // its bar at the well's left, the VPWR well nwell.2a to the right
+        let left = f.left_min;
+        let right = (r + f.d8).max(left + f.n1);
+        v[w.left] = Some(left);
+        v[w.right] = Some(right);
+        v[w.vpwr_left] = Some(right + f.n2a);
+        let tap = left + f.tap_off;
+        v[w.tap_x] = Some(tap);
+        // the supply's rail over the tap and every strap
+        let straps: Vec<i64> = gv.contacts.iter().filter(|c| c.net == w.supply).filter_map(|c| v[c.x]).collect();
+        let (lo, hi) = supply_rail(&straps, tap, d);
+        v[w.rail.l] = Some(lo);
+        v[w.rail.r] = Some(hi);
     }
     // ---- poly contacts on the lowest legal track, over the run's first gate to begin with
     let track_ok = |name: &str, y: i64| {
@@ -157,6 +193,7 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
     }
     // first fit, judged by the model: pad styles; each poly contact at the first of its gates and
     // contacts that leaves the layout legal so far; each trunk on the lowest such track
+    let styles = |v: &Vec<Option<i64>>| -> (usize, Vec<i64>) {
     let mut best: Option<(usize, Vec<i64>)> = None;
     for style in 0..4 {
         let pads_on_x = style & 1 == 1;
@@ -164,14 +201,18 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
         let mut v = v.clone();
         let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
         let mut tracks: Vec<Trunk> = Vec::new();
-        for (ri, run) in gv.runs.iter().enumerate() {
-            // grid points between the neighbouring runs' gates, nearest the run's first gate first
+        // grid points for a run's poly contact between the neighbouring runs' gates, nearest the run's first gate first
+        let pad_xs = |v: &Vec<Option<i64>>, run: &crate::model::PolyRun| {
             let pad_half = d.licon / 2 + d.licon8;
             let lo = if run.first > 0 { v[gv.gate_x[run.first - 1]].unwrap() + hl + d.poly2 + pad_half } else { pad_half + d.poly2_half };
             let hi = if run.last + 1 < n { v[gv.gate_x[run.last + 1]].unwrap() - hl - d.poly2 - pad_half } else { i64::MAX };
             let g0 = v[gv.gate_x[run.first]].unwrap();
             let mut xs: Vec<i64> = (0..).map(|i| snap(lo) + i * GRID_UNITS).take_while(|&x| x <= hi.min(g0 + 4 * d.site)).collect();
             xs.sort_by_key(|&x| ((x - g0).abs(), x));
+            xs
+        };
+        for (ri, run) in gv.runs.iter().enumerate() {
+            let xs = pad_xs(&v, run);
             let mut pick = (usize::MAX, xs[0]);
             for x in xs {
                 v[run.x] = Some(x);
@@ -198,13 +239,153 @@ pub fn place(topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64
             }
             tracks.push(pick.1);
         }
+        // where that left violations, one more pass: each net's track and layer again with every
+        // other net's in place (a net picked early may block the risers of one picked later)
+        for _round in 0..3 {
+            if judge(&v, &tracks) == 0 {
+                break;
+            }
+            for i in 0..tracks.len() {
+                let (tv, _, _) = tracks[i];
+                let name = gv.trunk_track.iter().find(|(_, x)| **x == tv).map(|(n, _)| n.clone()).unwrap();
+                let layers = if gv.met1.iter().any(|t| t.net == name) { vec![false, true] } else { vec![false] };
+                let mut pick = (judge(&v, &tracks), tracks[i], None);
+                for on_met1 in layers {
+                    for t in 0..d.ntracks() {
+                        let mut trial = tracks.clone();
+                        trial[i] = (tv, t, on_met1);
+                        let bad = judge(&v, &trial);
+                        if bad < pick.0 {
+                            pick = (bad, trial[i], None);
+                        }
+                        // on met1 the net's poly contacts are placed again, first fit: their mcons
+                        // must share a place with, or keep ct.2 from, the diffusion contacts' mcons
+                        if on_met1 && bad > 0 {
+                            let mut moved = v.clone();
+                            for run in gv.runs.iter().filter(|r| r.net == name) {
+                                let mut best_x = (judge(&moved, &trial), moved[run.x]);
+                                for x in pad_xs(&moved, run) {
+                                    moved[run.x] = Some(x);
+                                    let b = judge(&moved, &trial);
+                                    if b < best_x.0 {
+                                        best_x = (b, Some(x));
+                                    }
+                                }
+                                moved[run.x] = best_x.1;
+                            }
+                            let b = judge(&moved, &trial);
+                            if b < pick.0 {
+                                pick = (b, trial[i], Some(moved));
+                            }
+                        }
+                    }
+                }
+                tracks[i] = pick.1;
+                if let Some(moved) = pick.2 {
+                    v = moved;
+                }
+            }
+        }
         let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
         let bad = m.violations(&values).len();
         if best.as_ref().map(|b| bad < b.0).unwrap_or(true) {
             best = Some((bad, values));
         }
     }
-    best.unwrap().1
+    best.unwrap()
+    };
+    let mut best = styles(&v);
+    // a second well's tap (and its bar down to the pin track) goes where it leaves the fewest
+    // violations, judged on the layout as placed (then placed again around the best spot)
+    if let (Some(w), true) = (&gv.well, best.0 > 0) {
+        let (left, right) = (v[w.left].unwrap(), v[w.right].unwrap());
+        let off = wells.as_ref().unwrap().tap_off;
+        let straps: Vec<i64> = gv.contacts.iter().filter(|c| c.net == w.supply).filter_map(|c| v[c.x]).collect();
+        let bar = gv.li.iter().find(|s| s.role == LiRole::SupplyBar).expect("a second well has its bar");
+        let at = |x: i64, t: &mut Vec<i64>| {
+            let (lo, hi) = supply_rail(&straps, x, d);
+            t[w.tap_x] = x;
+            t[w.rail.l] = lo;
+            t[w.rail.r] = hi;
+            t[bar.rect.l] = x - d.li1 / 2;
+            t[bar.rect.r] = x + d.li1 / 2;
+        };
+        let mut pick = (best.0, v[w.tap_x].unwrap());
+        let mut x = left + off;
+        while x <= right - off {
+            let mut t = best.1.clone();
+            at(x, &mut t);
+            // the li.3 disjunctions are chosen again for the moved bar
+            let free = t.iter().enumerate().map(|(i, &q)| if m.var_names[i].starts_with("li3[") { None } else { Some(q) }).collect();
+            let bad = m.violations(&complete(m, free)).len();
+            if bad < pick.0 {
+                pick = (bad, x);
+            }
+            x += GRID_UNITS;
+        }
+        if pick.1 != v[w.tap_x].unwrap() {
+            let mut t = v.clone();
+            t[w.tap_x] = Some(pick.1);
+            let (lo, hi) = supply_rail(&straps, pick.1, d);
+            t[w.rail.l] = Some(lo);
+            t[w.rail.r] = Some(hi);
+            let tried = styles(&t);
+            if tried.0 < best.0 {
+                best = tried;
+            }
+        }
+    }
+    best.1
+
+}
+
+/// The second supply's li1 rail: over every strap, and li.5 past the tap's licon on both sides.
+fn supply_rail(straps: &[i64], tap: i64, d: &Dist) -> (i64, i64) {
+    let reach = d.licon / 2 + d.li5;
+    let lo = straps.iter().map(|x| x - d.li1 / 2).chain([tap - reach]).min().unwrap();
+    let hi = straps.iter().map(|x| x + d.li1 / 2).chain([tap + reach]).max().unwrap();
+    (lo, hi.max(lo + d.li6_len))
+}
+
+/// The second well's bounds the greedy placer must respect, read off the model's own constraints.
+struct WellFloors {
+    /// least left edge of the second well (a neighbour's well plus nwell.2a)
+    left_min: i64,
+    /// the tap's centre from the well's left edge (difftap.10)
+    tap_off: i64,
+    /// from the tap's centre to the first pfet piece's left edge: the bar over the tap keeps li.3
+    /// from the first contact's pad
+    bar_clear: i64,
+    n2a: i64,
+    n1: i64,
+    d8: i64,
+}
+
+impl WellFloors {
+    fn new(m: &Model, d: &Dist) -> WellFloors {
+        let bound = |rule: &str, one_var: bool| {
+            m.linear.iter().filter(|c| c.rule == rule && (c.terms.len() == 1) == one_var).map(|c| c.lb).max().unwrap_or(0)
+        };
+        WellFloors {
+            left_min: bound("nwell.2a", true),
+            tap_off: bound("difftap.10", false),
+            // li1: the bar, li.3, a pad with li.5; met1: the supply's pad, m1.2, a trunk's reach past its mcon
+            bar_clear: (d.li1 + d.li3 + d.li5).max(2 * (d.ct1 / 2 + d.m1_5) + d.m1_2) - d.licon5a - d.licon / 2,
+            n2a: bound("nwell.2a", false),
+            n1: bound("nwell.1", false).max(0),
+            d8: bound("difftap.8", false),
+        }
+    }
+    fn second_piece_left(&self) -> i64 {
+        (self.left_min + self.d8).max(self.left_min + self.tap_off + self.bar_clear)
+    }
+    /// a VPWR pfet piece: past the second well's pieces (or its least width) and nwell.2a
+    fn vpwr_piece_left(&self, second: Option<(i64, i64)>) -> i64 {
+        match second {
+            Some((_, r)) => (r + self.d8).max(self.left_min + self.n1) + self.n2a + self.d8,
+            None => 0,
+        }
+    }
 }
 
 /// A net's trunk: its track variable, the track, and whether it runs on met1.
@@ -253,12 +434,18 @@ fn finish(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, pads_
                 (l, r) = xmid(v[c.x].unwrap());
                 let cy = u(c.y_nm);
                 let end = if s.role == LiRole::Strap {
-                    if c.row == 0 { 0 } else { d.row }
+                    let second = gv.well.as_ref().filter(|w| w.supply == c.net).map(|w| w.rail_top);
+                    if c.row == 0 { 0 } else { second.unwrap_or(d.row) }
                 } else {
                     trunk_y(&v, &s.net) + if c.row == 0 { d.li1 / 2 } else { -d.li1 / 2 }
                 };
                 b = cy.min(end);
                 t = cy.max(end);
+            }
+            LiRole::SupplyBar => {
+                let w = gv.well.as_ref().expect("a supply bar belongs to a second well");
+                (l, r) = xmid(v[w.tap_x].unwrap());
+                (b, t) = (w.bar_bottom, w.rail_top);
             }
             LiRole::Drop => {
                 let ri = s.owner.unwrap();

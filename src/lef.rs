@@ -19,6 +19,7 @@ fn layer_name(l: Layer, pin: &str) -> &'static str {
         (_, "VNB") => "pwell",
         (Layer::Nwell, _) => "nwell",
         (Layer::Met1, _) => "met1",
+        (Layer::Met2, _) => "met2",
         _ => "li1",
     }
 }
@@ -51,7 +52,8 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
     m.origin = Some(LefPoint::new(dec(0), dec(0)));
     m.size = Some((dec(c.width), dec(c.height)));
     m.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-    m.site = Some(t.site_name.clone());
+    // a double-height cell (a level shifter) stands on the double-height site
+    m.site = Some(if c.height == t.dbl_row_h { t.dbl_site_name.clone() } else { t.site_name.clone() });
     let mut pin_li: Vec<Rect> = Vec::new();
     for p in &c.pins {
         let (direction, use_) = match p.dir {

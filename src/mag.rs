@@ -33,8 +33,29 @@ fn locali_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
 }
 
 fn metal1_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
-    if has(Layer::Met1) && !has(Layer::Mcon) { Some("metal1") } else { None }
+    match () {
+        _ if has(Layer::Via1) => Some("via1"), // Magic's via1 is the cut with its enclosure, on the metal1 plane
+        _ if has(Layer::Met1) && !has(Layer::Mcon) => Some("metal1"),
+        _ => None,
+    }
 }
+
+fn metal2_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
+    if has(Layer::Met2) && !has(Layer::Via1) { Some("metal2") } else { None }
+}
+
+/// Magic draws a via1 as its cut grown by the metals' least enclosure (via.4a), the size its
+/// width rule checks; the GDS carries the cut itself.
+fn magic_contacts(c: &CellLayout) -> CellLayout {
+    let mut out = c.clone();
+    for s in out.shapes.iter_mut().filter(|s| s.layer == Layer::Via1) {
+        s.rect = Rect::new(s.rect.x0 - VIA1_GROW, s.rect.y0 - VIA1_GROW, s.rect.x1 + VIA1_GROW, s.rect.y1 + VIA1_GROW);
+    }
+    out
+}
+
+/// via.4a of the rule table (0.055 um): what Magic's via1 type adds around the cut.
+const VIA1_GROW: i64 = 55;
 
 /// Rasterises the shapes on compressed coordinates and emits each type's strips.
 fn plane(c: &CellLayout, layers: &[Layer], classify: &dyn Fn(&dyn Fn(Layer) -> bool, bool) -> Option<&'static str>, out: &mut BTreeMap<&'static str, Vec<Rect>>) {
@@ -84,11 +105,14 @@ fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
 }
 
 pub fn text(c: &CellLayout) -> String {
+    let grown = magic_contacts(c);
+    let c = &grown;
     let mut types: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
     plane(c, &[Layer::Nwell], &|has, _| if has(Layer::Nwell) { Some("nwell") } else { None }, &mut types);
     plane(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon], &|has, p| active_type(has, p), &mut types);
     plane(c, &[Layer::Li1, Layer::Licon, Layer::Mcon], &|has, _| locali_type(has), &mut types);
-    plane(c, &[Layer::Met1, Layer::Mcon], &|has, _| metal1_type(has), &mut types);
+    plane(c, &[Layer::Met1, Layer::Mcon, Layer::Via1], &|has, _| metal1_type(has), &mut types);
+    plane(c, &[Layer::Met2, Layer::Via1], &|has, _| metal2_type(has), &mut types);
     let u = |v: i64| v / GRID_NM;
     let mut s = String::from("magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n");
     // the substrate label needs a speck of pwell under it
@@ -98,7 +122,7 @@ pub fn text(c: &CellLayout) -> String {
     }
     // Magic's own plane order keeps the file stable and familiar
     let order = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc", "psubdiff", "nsubdiff",
-        "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1"];
+        "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1", "via1", "metal2"];
     for ty in order {
         if let Some(rs) = types.remove(ty) {
             let _ = writeln!(s, "<< {ty} >>");
@@ -114,6 +138,7 @@ pub fn text(c: &CellLayout) -> String {
             ("VNB", _) => "pwell",
             (_, Layer::Nwell) => "nwell",
             (_, Layer::Met1) => "metal1",
+            (_, Layer::Met2) => "metal2",
             _ => "locali",
         };
         let (use_, dir) = match p.dir {
@@ -122,9 +147,11 @@ pub fn text(c: &CellLayout) -> String {
             Dir::Power => ("power", "bidirectional"),
             Dir::Ground => ("ground", "bidirectional"),
         };
-        let r = Rect::square(p.label_at.0, p.label_at.1, 85);
-        let _ = writeln!(s, "flabel {layer} s {} {} {} {} 0 FreeSans 200 0 0 0 {}", u(r.x0), u(r.y0), u(r.x1), u(r.y1), p.name);
-        let _ = writeln!(s, "port {} nsew {use_} {dir}", i + 1);
+        for (x, y) in p.labels() {
+            let r = Rect::square(x, y, 85);
+            let _ = writeln!(s, "flabel {layer} s {} {} {} {} 0 FreeSans 200 0 0 0 {}", u(r.x0), u(r.y0), u(r.x1), u(r.y1), p.name);
+            let _ = writeln!(s, "port {} nsew {use_} {dir}", i + 1);
+        }
     }
     let _ = writeln!(s, "<< properties >>");
     let _ = writeln!(s, "string FIXED_BBOX 0 0 {} {}", u(c.width), u(c.height));

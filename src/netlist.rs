@@ -57,8 +57,18 @@ pub const POWER_NETS: &[&str] = &["VPWR", "VPB"];
 pub const GROUND_NETS: &[&str] = &["VGND", "VNB"];
 
 impl Netlist {
+    /// The row's own supplies and bodies, which the template's rails and wells carry.
     pub fn is_supply(net: &str) -> bool {
         POWER_NETS.contains(&net) || GROUND_NETS.contains(&net)
+    }
+    /// A second power supply (a level shifter's VDDL): a power pin the row rails do not carry.
+    /// It enters on a met2 pin and feeds pfets in a well of its own, so the cell is double height.
+    pub fn second_supply(&self) -> Option<&str> {
+        self.pins.iter().find(|p| p.dir == Dir::Power && !POWER_NETS.contains(&p.name.as_str())).map(|p| p.name.as_str())
+    }
+    /// Whether device `d` is a pfet in the second supply's well.
+    pub fn in_second_well(&self, d: usize) -> bool {
+        self.second_supply().map(|s| self.devices[d].body == s).unwrap_or(false)
     }
     pub fn pin(&self, name: &str) -> Option<&Pin> {
         self.pins.iter().find(|p| p.name == name)
@@ -231,10 +241,31 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
         };
         out_pins.push(Pin { name: p.clone(), dir });
     }
+    let seconds: Vec<&Pin> = out_pins.iter().filter(|p| p.dir == Dir::Power && !POWER_NETS.contains(&p.name.as_str())).collect();
+    if seconds.len() > 1 {
+        let names: Vec<&str> = seconds.iter().map(|p| p.name.as_str()).collect();
+        return Err(Error::at(path, subckt_line, format!("power pins {} besides VPWR/VPB: the template has room for one second supply", names.join(", "))));
+    }
+    let second = seconds.first().map(|p| p.name.clone());
     for d in &devices {
-        let want = if d.kind == Kind::N { "VNB" } else { "VPB" };
-        if d.body != want {
-            return Err(Error::at(path, d.line, format!("{} body is {}; this template ties it to {want}", d.name, d.body)));
+        // a double-height cell with a second well taps its own VPWR well (its VPWR well is cut off
+        // on one side by the second well), so its VPWR pfets take VPWR itself as their body
+        let want = match (d.kind, &second) {
+            (Kind::N, _) => "VNB",
+            (Kind::P, Some(_)) => "VPWR",
+            (Kind::P, None) => "VPB",
+        };
+        // a pfet may sit in the second supply's own well, and then takes its source from that supply
+        let in_second = d.kind == Kind::P && second.as_deref() == Some(d.body.as_str());
+        if in_second && d.source != d.body && d.drain != d.body {
+            return Err(Error::at(path, d.line, format!("{} sits in the {} well but neither its source nor drain is {}", d.name, d.body, d.body)));
+        }
+        if second.is_some() && out_pins.iter().any(|p| p.name == "VPB") {
+            return Err(Error::at(path, subckt_line, format!("{name} has a second supply and so taps its own VPWR well: VPB is VPWR, not a pin")));
+        }
+        if d.body != want && !in_second {
+            let also = second.as_deref().filter(|_| d.kind == Kind::P).map(|s| format!(" (or {s}, the second supply's well)")).unwrap_or_default();
+            return Err(Error::at(path, d.line, format!("{} body is {}; this template ties it to {want}{also}", d.name, d.body)));
         }
         for net in [&d.drain, &d.gate, &d.source] {
             if !pins.contains(net) && Netlist::is_supply(net) {
@@ -260,6 +291,27 @@ mod tests {
         assert_eq!(n.devices[1].w_nm, 550);
         assert_eq!(n.pin("Y").unwrap().dir, Dir::Output);
         assert_eq!(n.pin("A").unwrap().dir, Dir::Input);
+    }
+    #[test]
+    fn a_second_supply_has_its_own_pfet_well() {
+        let n = p(".subckt ls A X VDDL VPWR VGND VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VNB:G\n\
+                   XN X A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n\
+                   XQ X A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n\
+                   XP X A VDDL VDDL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n").unwrap();
+        assert_eq!(n.second_supply(), Some("VDDL"));
+        assert!(n.in_second_well(2) && !n.in_second_well(1) && !n.in_second_well(0));
+        // the cell taps its own VPWR well: a VPB pin is refused
+        let e = p(".subckt ls A X VDDL VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VPB:P VNB:G\n\
+                   XP X A VDDL VDDL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("VPB is VPWR"), "{}", e.msg);
+        // an nfet never takes the second supply as its body
+        let e = p(".subckt ls A X VDDL VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VPB:P VNB:G\n\
+                   XN X A VGND VDDL sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();
+        assert_eq!(e.line, 3);
+        // two second supplies do not fit the template
+        let e = p(".subckt ls A X VDDL VX VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VX:P\n\
+                   XN X A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("one second supply"), "{}", e.msg);
     }
     #[test]
     fn unknown_device_names_the_line() {

@@ -148,6 +148,8 @@ pub struct Template {
     pub tap_ntap: (i64, i64),
     pub tap_x: (i64, i64),
     pub tap_pitch_max: i64,
+    pub vddl_m2_y: i64,
+    pub vddl_m2_w: i64,
 }
 
 impl Template {
@@ -184,6 +186,8 @@ impl Template {
             tap_ntap: (k.nm("tap_ntap_y0")?, k.nm("tap_ntap_y1")?),
             tap_x: (k.nm("tap_diff_x0")?, k.nm("tap_diff_x1")?),
             tap_pitch_max: k.nm("tap_pitch_max")?,
+            vddl_m2_y: k.nm("vddl_met2_track_y")?,
+            vddl_m2_w: k.nm("vddl_met2_width")?,
         })
     }
 

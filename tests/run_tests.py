@@ -16,7 +16,7 @@ import time
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from harness import sh, record, results, fresh, cells, gds_of, TEST  # noqa: E402
-from checks import arcs, block, cell, faults, function, generator, kit_table, layout, library, margin, upf  # noqa: E402
+from checks import arcs, block, cell, faults, function, generator, kit_table, layout, library, margin, supply, upf  # noqa: E402
 from checks.common import GEN, MAGVIEW  # noqa: E402
 
 WORKERS = int(os.environ.get("MINIRAIL_TEST_WORKERS", "2"))
@@ -45,6 +45,8 @@ def per_cell(names):
         if logic and name.startswith("iso"):   # isolation cells: clamp hold and no crowbar, 9 corners, and the fault
             tasks.append((f"{name} margins", lambda n=name: margin.check_margins(n)))
             tasks.append((f"{name} margin fault", lambda n=name: margin.check_margin_faults(n)))
+        if logic and name.startswith("lsbuf"):   # level shifters: lowest VDDL, mismatch, static current, VDDL to 0
+            tasks.append((f"{name} margins", lambda n=name: margin.check_ls_margins(n)))
     return tasks
 
 
@@ -57,10 +59,13 @@ def plan():
         ("view gates", library.check_view_gates),
         ("merged LEF against GDS", layout.check_lef_vs_gds_library),
         ("no kit cell", layout.check_no_kit_cell),
+        ("second supply never on a row rail", supply.check_second_supply),
+        ("second supply faults", supply.check_second_supply_faults),
         ("spine faults", faults.check_faults),
         ("DRC gate", faults.check_drc_gate),
         ("solver gate", faults.check_solver_gate),
         ("arc faults", arcs.check_arc_faults),
+        ("level-shifter arc faults", arcs.check_ls_arc_faults),
         ("arc gates", arcs.check_arc_gates),
         ("function faults", function.check_function_faults),
         ("layout faults", layout.check_layout_faults),

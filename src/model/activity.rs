@@ -12,7 +12,7 @@ fn evaluate(net: &Netlist, inputs: &[String], vector: usize) -> BTreeMap<String,
         value.insert(name.clone(), Some(vector >> i & 1 == 1));
     }
     let fixed = |name: &str| -> Option<bool> {
-        if crate::netlist::POWER_NETS.contains(&name) {
+        if crate::netlist::POWER_NETS.contains(&name) || net.second_supply() == Some(name) {
             Some(true)
         } else if crate::netlist::GROUND_NETS.contains(&name) {
             Some(false)

@@ -27,6 +27,8 @@ pub enum LiRole {
     Trunk,
     GatePad,
     Drop,
+    /// a second supply's li1 bar from its rail down to its met2 track (model/wells.rs)
+    SupplyBar,
 }
 
 #[derive(Clone, Debug)]
@@ -109,6 +111,8 @@ pub struct GeometryVars {
     pub pin_track: BTreeMap<String, Var>,
     pub trunk_track: BTreeMap<String, Var>,
     pub met1: Vec<Met1Trunk>,
+    /// a double-height cell's second supply well (level shifters)
+    pub well: Option<super::WellVars>,
 }
 
 pub struct GeometryInput<'a> {
@@ -187,18 +191,23 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
     let zero = m.int("zero", 0, 0);
     let v = GeometryVars {
         sites, width, gate_x: vec![], runs: vec![], pieces: vec![], contacts: vec![], li: vec![],
-        pin_track: BTreeMap::new(), trunk_track: BTreeMap::new(), met1: vec![],
+        pin_track: BTreeMap::new(), trunk_track: BTreeMap::new(), met1: vec![], well: None,
     };
     let mut b = Builder {
         g, d, m, n, wmax, zero, v,
         cap: BTreeMap::new(),
         activity: super::toggle_rates(g.net).into_iter().map(|(k, r)| (k, (r * 100.0).round() as i64)).collect(),
     };
+    if let Some(supply) = g.net.second_supply() {
+        b.second_well(supply)?;
+    }
     b.rails();
     b.gates();
     b.diffusion();
+    b.second_well_devices()?;
     b.poly_contacts();
     b.routes();
+    b.second_well_pad()?;
     b.li_spacing();
     b.met1_spacing();
     // ---- objectives: met1 only where li1 cannot route, then sites, then switched
@@ -219,12 +228,14 @@ pub fn geometry_model(g: &GeometryInput) -> Result<(Model, GeometryVars)> {
 }
 
 impl<'a> Builder<'a> {
-    /// The li1 rails of the template: every other net keeps li.3 from them.
+    /// The li1 rails of the template: every other net keeps li.3 from them. In a double-height
+    /// cell the middle (VPWR) rail starts where the VPWR well does, clear of the second well's tap.
     fn rails(&mut self) {
         for (rail, y) in [("VGND", 0), ("VPWR", self.d.row)] {
             let rect = self.rect(&format!("rail_{rail}"));
             let (zero, width, h) = (self.zero, self.v.width, self.d.rail_li_half);
-            self.m.eq("template", rect.l, zero, 0);
+            let start = if rail == "VPWR" { self.v.well.as_ref().map(|w| w.vpwr_left).unwrap_or(zero) } else { zero };
+            self.m.eq("template", rect.l, start, 0);
             self.m.eq("template", rect.r, width, 0);
             self.m.add("template", vec![(rect.b, 1)], y - h, y - h, vec![]);
             self.m.add("template", vec![(rect.t, 1)], y + h, y + h, vec![]);

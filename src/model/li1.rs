@@ -11,21 +11,24 @@ impl<'a> Builder<'a> {
         let d = self.d.clone();
         let lpu = self.li_per_unit();
         let h = d.li1 / 2;
-        // supply contacts: a strap of li1 straight to the rail
-        let supplies: Vec<(usize, Contact)> = self.v.contacts.iter().cloned().enumerate().filter(|(_, c)| Netlist::is_supply(&c.net)).collect();
+        // supply contacts: a strap of li1 straight to the rail (the second supply's in the upper row)
+        let second = self.v.well.as_ref().map(|w| (w.supply.clone(), w.rail_top));
+        let on_rail = |net: &str| Netlist::is_supply(net) || second.as_ref().map(|s| s.0 == net).unwrap_or(false);
+        let supplies: Vec<(usize, Contact)> = self.v.contacts.iter().cloned().enumerate().filter(|(_, c)| on_rail(&c.net)).collect();
         for (ci, c) in supplies {
             let s = self.rect(&format!("strap[{}][{}]", c.row, c.boundary));
             self.m.ge("li.1", c.x, s.l, h, vec![]);
             self.m.ge("li.1", s.r, c.x, h, vec![]);
             let cy = c.y_nm / crate::rules::GRID_NM;
-            let (b, t) = if c.row == 0 { (0, cy) } else { (cy, d.row) };
+            let top = second.as_ref().filter(|s| s.0 == c.net).map(|s| s.1).unwrap_or(d.row);
+            let (b, t) = if c.row == 0 { (0, cy) } else { (cy, top) };
             self.m.add("strap", vec![(s.b, 1)], b, b, vec![]);
             self.m.add("strap", vec![(s.t, 1)], t, t, vec![]);
             self.v.li.push(LiShape { net: c.net.clone(), role: LiRole::Strap, rect: s, owner: Some(ci), exists: None });
         }
         let mut nets: Vec<String> = Vec::new();
         for name in self.v.contacts.iter().map(|c| c.net.clone()).chain(self.v.runs.iter().map(|r| r.net.clone())) {
-            if !Netlist::is_supply(&name) && !nets.contains(&name) {
+            if !on_rail(&name) && !nets.contains(&name) {
                 nets.push(name);
             }
         }

@@ -14,11 +14,13 @@ mod met1;
 mod pins;
 mod poly;
 mod topology;
+mod wells;
 
 pub use activity::toggle_rates;
-pub use cell::{geometry_model, GeometryInput, GeometryVars, LiRole, Part};
+pub use cell::{geometry_model, GeometryInput, GeometryVars, LiRole, Part, PolyRun};
 pub use fingers::{devices, DeviceFingers};
 pub use topology::{topology_model, Topology};
+pub use wells::{WellPlan, WellVars};
 
 use crate::netlist::Netlist;
 use crate::rules::{Rules, Template, GRID_NM};
@@ -267,6 +269,9 @@ pub struct Dist {
     pub m1_2_half: i64,
     pub m1_6_len: i64,
     pub rail_m1_half: i64,
+    pub nwell2a: i64,
+    pub difftap8: i64,
+    pub nwell_ov: i64,
 }
 
 /// The length (nm, up to the grid) a bar `width_nm` wide needs to meet an area rule.
@@ -323,6 +328,9 @@ impl Dist {
             // a met1 trunk as tall as an mcon and m1.4 must be this long to meet m1.6
             m1_6_len: u(len_for_area(r.area_nm2("m1.6")?, r.nm("ct.1")? + 2 * r.nm("m1.4")?)),
             rail_m1_half: u(t.rail_m1_w) / 2,
+            nwell2a: u(r.nm("nwell.2a")?),
+            difftap8: u(r.nm("difftap.8")?),
+            nwell_ov: u(t.nwell_overhang),
         })
     }
     /// Gate-to-gate pitch over a contacted shared region.

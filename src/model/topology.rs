@@ -180,6 +180,13 @@ pub fn topology_model(net: &Netlist, devs: &[DeviceFingers], d: &Dist, nogoods: 
             m.ge("order", pos[c], pos[c - 1], 1, vec![used[c]]);
         }
     }
+    // a second supply's well stands left of the VPWR well (model/wells.rs): its pfet fingers come first
+    let in_second = |c: usize| net.in_second_well(devs[cand[c].0].dev);
+    for a in (0..nc).filter(|&c| row_of(c) == 1 && in_second(c)) {
+        for b in (0..nc).filter(|&c| row_of(c) == 1 && !in_second(c)) {
+            m.ge("nwell.2a", pos[b], pos[a], 1, vec![used[a], used[b]]);
+        }
+    }
     // ---- split gates: an nfet and a pfet of different gate nets in one column
     let splits: Vec<Lit> = (0..slots).map(|k| m.boolean(format!("split[{k}]"))).collect();
     let any_split = m.boolean("any_split");
@@ -238,10 +245,13 @@ pub fn topology_model(net: &Netlist, devs: &[DeviceFingers], d: &Dist, nogoods: 
     let mut width_terms = Vec::new();
     let mut break_terms = Vec::new();
     let mut gaps = Vec::new();
+    // a second well spreads the columns (below): gaps may then exceed a diffusion break
+    let second = net.second_supply().is_some();
+    let gap_max = if second { 2 * d.pitch_break() + d.nwell2a } else { d.pitch_break() };
     for j in 0..slots.saturating_sub(1) {
         let active = in_use[j + 1];
         let sh = [m.boolean(format!("shareN[{j}]")), m.boolean(format!("shareP[{j}]"))];
-        let gap = m.int(format!("gap[{j}]"), 0, d.pitch_break());
+        let gap = m.int(format!("gap[{j}]"), 0, gap_max);
         m.add("order", vec![(gap, 1)], 0, 0, vec![active.not()]);
         m.add("poly.2", vec![(gap, 1)], d.pitch_plain(), INF, vec![active]);
         width_terms.push((gap, 1));
@@ -288,6 +298,40 @@ pub fn topology_model(net: &Netlist, devs: &[DeviceFingers], d: &Dist, nogoods: 
     for j in 0..gaps.len().saturating_sub(1) {
         for r in 0..2 {
             m.add("difftap.3", vec![(gaps[j], 1), (gaps[j + 1], 1)], d.pitch_break(), INF, vec![occ[r][j], occ[r][j + 1].not(), occ[r][j + 2]]);
+        }
+    }
+    if second {
+        // the second well (model/wells.rs) stands nwell.2a past a neighbour's well, and the VPWR
+        // pfets nwell.2a past it: each column's x is a lead before the first column plus the gaps
+        // before it, so nfet-only columns fill the room between the two wells
+        let far = (slots as i64 + 2) * gap_max;
+        let lead = m.int("lead", 0, far);
+        width_terms.push((lead, 1));
+        let xs: Vec<usize> = (0..slots)
+            .map(|k| {
+                let x = m.int(format!("x[{k}]"), 0, far);
+                let mut terms = vec![(x, 1), (lead, -1)];
+                terms.extend(gaps[..k].iter().map(|&g| (g, -1)));
+                m.add("order", terms, 0, 0, vec![]);
+                x
+            })
+            .collect();
+        let first_gate = d.difftap3_half + d.end_reach();
+        let second_min = d.nwell_ov + d.nwell2a + d.difftap8 + d.end_reach() - first_gate;
+        let apart = 2 * d.end_reach() + 2 * d.difftap8 + d.nwell2a;
+        // nothing left of the second well: a net from there would have to cross the tap's riser
+        let first: Vec<(usize, i64)> = (0..nc).filter(|&c| row_of(c) == 1 && in_second(c)).map(|c| (at[c][0].var, 1)).collect();
+        m.add("nwell.2a", first, 1, INF, vec![]);
+        let second_right = m.int("second_right", 0, far);
+        for c in (0..nc).filter(|&c| row_of(c) == 1) {
+            for k in 0..slots {
+                if in_second(c) {
+                    m.add("nwell.2a", vec![(xs[k], 1)], second_min, INF, vec![at[c][k]]);
+                    m.ge("nwell.2a", second_right, xs[k], 0, vec![at[c][k]]);
+                } else {
+                    m.ge("nwell.2a", xs[k], second_right, apart, vec![at[c][k]]);
+                }
+            }
         }
     }
     for ng in nogoods {

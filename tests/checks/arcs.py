@@ -12,6 +12,13 @@ check_arc_faults()  six faults planted into copies of the built Liberty must eac
                     the Liberty; its two outputs traded in the extracted netlist the check reads (the
                     net names swapped, as swapped labels extract); its static power moved 2 fW up
                     (twice the 1 fW floor: the figure is 0, and 0 doubled plants nothing)
+check_ls_arc_faults()  per level shifter of the built Liberty (is_level_shifter) six faults planted into its
+                    own cell group must each make arc_check.py exit 1 with the entry they break FAIL: A->X
+                    cell_rise and cell_fall swapped, rise_transition halved, the VPWR and VDDL internal_power
+                    groups' related_pg_pin traded (VDDL's energy taken as VPWR's), the VDDL group dropped (its
+                    supply's energy then belongs to no group), its related_pg_pin dropped (two unnamed groups:
+                    ambiguous), A driven at VPWR levels (input_signal_level and related_power_pin VPWR);
+                    run folder build/test/arcs/faults/ls/<cell>/
 check_arc_gates()   arc_check.within() just past and just inside each tolerance, on numbers (a tie
                     output's level: 1 mV, an absolute limit only); char/characterize.py's two tie gates
                     (a level 1 mV off its rail is an error; a static power under 1 fW is written as 0)
@@ -335,6 +342,125 @@ def check_tie_faults(text, run):
 
 
 # ------------------------------------------------------------------------------------------------
+# level shifters: faults planted into the level shifter's own cell group
+
+def level_shifters(text):
+    """[(cell, input supply)] of the Liberty's level shifters: is_level_shifter true, the input pins'
+    input_signal_level naming the supply."""
+    out = []
+    for m in re.finditer(r'\bcell\s*\(\s*"?([\w.]+)"?\s*\)\s*\{', text):
+        grp = text[m.start():_group_end(text, m.start())]
+        if re.search(r"\bis_level_shifter\s*:\s*\"?true", grp):
+            sup = re.search(r'\binput_signal_level\s*:\s*"?(\w+)', grp)
+            out.append((m.group(1), sup.group(1) if sup else None))
+    return out
+
+
+def in_cell(name, plant):
+    """plant applied to the cell group `name` only."""
+    def f(text):
+        a, b = cell_group(text, name)
+        grp = plant(text[a:b])
+        if grp == text[a:b]:
+            raise PlantError(f"{name}: the planting changed nothing")
+        return text[:a] + grp + text[b:]
+    return f
+
+
+def trade_pg(sup):
+    """The related_pg_pin of the VPWR and the sup internal_power groups traded."""
+    def f(grp):
+        n = len(re.findall(rf'related_pg_pin\s*:\s*"(VPWR|{sup})"', grp))
+        if n < 2:
+            raise PlantError(f"{n} internal_power groups name VPWR or {sup}")
+        return re.sub(rf'(related_pg_pin\s*:\s*")(VPWR|{sup})(")', lambda m: m[1] + (sup if m[2] == "VPWR" else "VPWR") + m[3], grp)
+    return f
+
+
+def drop_pg_group(sup, whole):
+    """The internal_power group(s) of sup dropped (whole) or only their related_pg_pin line."""
+    def f(grp):
+        out, pos, n = "", 0, 0
+        for m in re.finditer(r"\binternal_power\s*\(\s*\)\s*\{", grp):
+            if m.start() < pos:
+                continue
+            end = _group_end(grp, m.start())
+            if re.search(rf'related_pg_pin\s*:\s*"{sup}"', grp[m.start():end]):
+                keep = "" if whole else re.sub(rf'\n\s*related_pg_pin\s*:\s*"{sup}"\s*;', "", grp[m.start():end])
+                start = grp.rfind("\n", 0, m.start()) if whole else m.start()
+                out += grp[pos:start] + keep
+                pos, n = end, n + 1
+        if not n:
+            raise PlantError(f"no internal_power group of {sup}")
+        return out + grp[pos:]
+    return f
+
+
+def inputs_at_vpwr(sup):
+    """Every input's input_signal_level and related_power_pin sup made VPWR (A swings 1.8 V)."""
+    def f(grp):
+        return re.sub(rf'\b(input_signal_level|related_power_pin)(\s*:\s*)"{sup}"', r'\1\2"VPWR"', grp)
+    return f
+
+
+def check_ls_arc_faults():
+    """Per level shifter of the built Liberty: six faults planted into its cell group, each must make arc_check.py
+    exit 1 with the entry it breaks FAIL (run folder build/test/arcs/faults/ls/<cell>/)."""
+    text = open(built_lib()).read()
+    lss = level_shifters(text)
+    if not lss:
+        logic = [c for c, lg in cells() if lg and c.startswith("lsbuf")]
+        record("fault caught: level-shifter faults (independent arc check)", not logic,
+               f"no level shifter in the built Liberty (cells/: {logic})" if logic else "no level shifter in cells/")
+        return
+    for name, sup in lss:
+        cell = name.removeprefix("minirail__")
+        run = fresh(os.path.join(RUN, "faults", "ls", cell))
+        cache = os.path.join(run, "sim.json")
+        seed = os.path.join(RUN, "check", cell, "sim.json")   # check_arcs' simulation of it, if it ran
+        if os.path.isfile(seed):
+            shutil.copy(seed, cache)
+        base = os.path.join(run, "base.lib")
+        open(base, "w").write(text)
+        rc, out = run_arc_check(base, os.path.join(run, "sim"), [cell], cache)
+        open(os.path.join(run, "base.log"), "w").write(out)
+        cases = [  # (what, plant, a FAIL line's (object, entry) that proves the catch)
+            (f"{cell} A->X cell_rise and cell_fall swapped", in_cell(name, swap_rise_fall),
+             lambda o, e: e.startswith("cell_")),
+            (f"{cell} rise_transition halved", in_cell(name, lambda g: scale_table(g, "rise_transition", 0.5)),
+             lambda o, e: e == "rise_transition"),
+            (f"{cell} internal power of {sup} taken as VPWR's (related_pg_pin traded)", in_cell(name, trade_pg(sup)),
+             lambda o, e: e.endswith("_power") and "(" in o),
+            (f"{cell} the {sup} internal_power group dropped", in_cell(name, drop_pg_group(sup, True)),
+             lambda o, e: e.endswith("_power") and "no_group" in o),
+            (f"{cell} the {sup} group's related_pg_pin dropped (two unnamed groups)", in_cell(name, drop_pg_group(sup, False)),
+             lambda o, e: e == "internal_power"),
+            (f"{cell} A driven at VPWR levels (input_signal_level and related_power_pin VPWR, not {sup})",
+             in_cell(name, inputs_at_vpwr(sup)), lambda o, e: e.startswith("cell_")),
+        ]
+        for i, (what, plant, proof) in enumerate(cases):
+            rname = f"fault caught: {what} (independent arc check)"
+            if rc != 0:
+                record(rname, False, f"the unmodified Liberty does not pass (exit {rc}): {last(out, '^ARC_CHECK')}")
+                continue
+            try:
+                bad = plant(text)
+            except PlantError as e:
+                record(rname, False, f"planting failed: {e}")
+                continue
+            lib = os.path.join(run, f"fault{i + 1}.lib")
+            open(lib, "w").write(bad)
+            frc, fout = run_arc_check(lib, os.path.join(run, "sim"), [cell], cache)
+            open(os.path.join(run, f"fault{i + 1}.log"), "w").write(fout)
+            fails = fail_lines(fout, 1000)
+            hits = [ln for ln in fails if proof(ln.split()[2], ln.split()[3])]
+            record(rname, frc == 1 and bool(hits),
+                   f"exit {frc}, {len(fails)} comparisons FAIL ({len(hits)} of the kind), simulation "
+                   f"{'reused' if 'reused from the cache' in fout else 're-run'}"
+                   + (f"; e.g. {hits[0]}" if hits else f"; {last(fout, r'^ARC_CHECK')}"))
+
+
+# ------------------------------------------------------------------------------------------------
 
 def check_tie_char_gates():
     """char/characterize.py on a tie cell: an output 1.02 mV off its rail is an error, 0.98 mV is not; a
@@ -357,11 +483,69 @@ def check_tie_char_gates():
            f"1.8 V and 0 V; +-{1.02 * res * 1e9:.3g} fW written, +-{0.98 * res * 1e9:.3g} fW written as 0; NaN level error")
 
 
+def check_ls_char_gates():
+    """char/characterize.py level_shifter_of on the cells.json entry of each level shifter: the input voltage just
+    past either end of input_voltage_range (0.1 %) or above VPWR is an error, just inside is not; VPWR just past an
+    end of output_voltage_range is an error; a type HL, an inverting function, VPWR as the input supply are errors."""
+    import copy
+    import importlib.util
+    import json
+    spec = importlib.util.spec_from_file_location("characterize", os.path.join(os.path.dirname(TESTS), "char", "characterize.py"))
+    ch = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ch)
+    path = os.path.join(os.path.dirname(TESTS), "char", "cells.json")
+    specs = json.load(open(path))
+    vdd = specs["_conditions"]["vdd"]
+    lss = {c: x for c, x in specs.items() if not c.startswith("_") and "level_shifter" in x}
+    if not lss:
+        record("characterizer gates for level shifters", not [c for c, lg in cells() if lg and c.startswith("lsbuf")],
+               "no level_shifter entry in char/cells.json")
+        return
+    wrong, n = [], 0
+    for cell, base in lss.items():
+        ls = base["level_shifter"]
+        lo, hi = ls["input_voltage_range"]
+        olo, ohi = ls["output_voltage_range"]
+        cases = [({"input_voltage": lo * 0.999}, True), ({"input_voltage": lo * 1.001}, False),
+                 ({"input_voltage": min(hi, vdd) * 1.001, "input_voltage_range": [lo, max(hi, vdd) * 1.01]}, True),
+                 ({"input_voltage": vdd * 0.999, "input_voltage_range": [lo, max(hi, vdd) * 1.01]}, False),
+                 ({"input_voltage_range": [lo, ls["input_voltage"] * 0.999]}, True),
+                 ({"input_voltage_range": [lo, ls["input_voltage"] * 1.001]}, False),
+                 ({"output_voltage_range": [vdd * 1.001, ohi]}, True), ({"output_voltage_range": [vdd * 0.999, ohi]}, False),
+                 ({"output_voltage_range": [olo, vdd * 0.999]}, True), ({"output_voltage_range": [olo, vdd * 1.001]}, False),
+                 ({"type": "HL"}, True), ({"input_supply": "VPWR"}, True), ({"output_supply": ls["input_supply"]}, True),
+                 ({}, False)]
+        for edit, err in cases:
+            x = copy.deepcopy(base)
+            x["level_shifter"].update(edit)
+            try:
+                ch.level_shifter_of(cell, x, path, vdd)
+                got = False
+            except SystemExit:
+                got = True
+            n += 1
+            if got != err:
+                wrong.append(f"{cell} {edit}: {'error' if got else 'accepted'}")
+        x = copy.deepcopy(base)
+        x["function"] = "!" + x["inputs"][0]
+        try:
+            ch.level_shifter_of(cell, x, path, vdd)
+            wrong.append(f"{cell}: an inverting function accepted")
+        except SystemExit:
+            pass
+        n += 1
+    record("characterizer gates for level shifters: the input voltage in its range and at most VPWR, VPWR in the "
+           "output range (0.1 % past fails, 0.1 % inside passes), type, supplies and function", not wrong,
+           "; ".join(wrong) if wrong else f"{n} cases on {', '.join(lss)}, each as expected")
+
+
 def check_arc_gates():
-    """within(kind, lib, sim): just past each limit fails (both sides), just inside passes; and the two
-    gates behind a tie cell's Liberty figures in char/characterize.py (check_tie_char_gates)."""
+    """within(kind, lib, sim): just past each limit fails (both sides), just inside passes; and the gates behind a
+    tie cell's Liberty figures and a level shifter's entry in char/characterize.py (check_tie_char_gates,
+    check_ls_char_gates)."""
     import arc_check  # tests/arc_check.py (stdlib only; loads char/libparse.py by path)
     check_tie_char_gates()
+    check_ls_char_gates()
     for kind, (rel, ab) in arc_check.TOL.items():
         w = lambda lv, sv: arc_check.within(kind, lv, sv)  # noqa: E731
         if rel == 0:   # an absolute limit only (level): around 0 V, a 1.8 V rail and a negative value

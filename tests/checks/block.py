@@ -81,10 +81,12 @@ def check_block():
 
 
 def block_cells():
-    """The logic cells the block must use: all but the isolation cells, which only the power-intent
-    flow inserts (the platform's DONT_USE_CELLS; tests/checks/upf.py covers them)."""
+    """The logic cells the block must use: all but the isolation cells and level shifters, which only
+    the power intent places (the platform's DONT_USE_CELLS; tests/checks/upf.py covers the isolation
+    cells; a block with a VDDL island is the next milestone's, GAPS.md)."""
     spec = json.load(open(os.path.join(ROOT, "char", "cells.json")))
-    return [c for c, is_logic in cells() if is_logic and "isolation" not in spec.get(c, {})]
+    interface = ("isolation", "level_shifter")
+    return [c for c, is_logic in cells() if is_logic and not any(k in spec.get(c, {}) for k in interface)]
 
 
 def masters(netlist):

@@ -28,8 +28,10 @@ def rows(kind, cell_gds, run, tag, lib=None):
     """A test layout of cell_gds with the library's tap and fill (signoff/assemble_rows.py)."""
     out = os.path.join(run, f"{tag}.gds")
     lib = lib or GEN
+    # a double-height cell stands between single-height logic cells in both rows it spans
+    single = ["--single", gds_of(lib, "inv_1")] if os.path.isfile(gds_of(lib, "inv_1")) else []
     rc, text = sh([PY, "signoff/assemble_rows.py", kind, "--cell", cell_gds, "--tap", gds_of(lib, "tap_1"),
-                   "--fill", gds_of(lib, "fill_1"), "--out", out, "--top", tag])
+                   "--fill", gds_of(lib, "fill_1"), "--out", out, "--top", tag] + single)
     if rc != 0:
         raise RuntimeError(text)
     return out

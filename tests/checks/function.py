@@ -1,12 +1,16 @@
 """Function after extraction = the Verilog model (signoff/function_check.py), and its planted fault.
 
 check_function([cells])  every logic cell (or those named), Magic-extracted netlist (build/pex) against build/lib/minirail.v,
-                         at tt 25 C 1.80 V and ss 100 C 1.60 V: one record per cell and corner
+                         at tt 25 C 1.80 V and ss 100 C 1.60 V: one record per cell and corner; a low-to-high level
+                         shifter (lsbuf_lh*) with VDDL at 1.2 V and A at VDDL levels (--supply, --related)
 check_function_faults()  two labels swapped in a cell's GDS, re-extracted (signoff/pex.sh): the function check
                          must fail. The swap is picked from the models: two inputs of a cell whose exchange
                          changes its function (decided with Icarus over every vector), else inv_1's input
                          and output (A and Y). Besides, per tie cell (no inputs; signoff/function_check.py
                          powers it up from 0 V): its two outputs of different constants (HI and LO) swapped.
+                         Per level shifter: the cross-coupled node cut off its pull-down nfet's drain in the GDS
+                         (tests/plant_cross.py: a li1 ring around the drain's contacts), re-extracted; the cut is
+                         confirmed on Magic's extraction, then the function check must fail.
 Run folders: build/test/function/ (faults: build/test/function/fault/<cell>/).
 
 The planting is tests/plant.py swap-labels. A small CLI for looking:
@@ -22,6 +26,7 @@ if TESTS not in sys.path:
 from harness import sh, record, fresh, last, TEST, BUILD, ROOT, PY, cells, pex_of  # noqa: E402
 
 CORNERS = [("tt", 25, 1.80), ("ss", 100, 1.60)]
+LS_VDDL = 1.20   # a low-to-high level shifter's input supply in the function check (A swings 0 .. VDDL)
 RUN = os.path.join(TEST, "function")
 PREFIX = "minirail__"
 
@@ -43,10 +48,15 @@ def _fc():
     return mod
 
 
+def supplies(cell):
+    """A level shifter's extra arguments: VDDL and A's levels on it."""
+    return ["--supply", f"VDDL={LS_VDDL:.2f}", "--related", "A=VDDL"] if cell.startswith("lsbuf_lh") else []
+
+
 def function_check(cell, netlist, run, corner, temp, vdd):
     """(exit code, summary line, whole output) of signoff/function_check.py."""
     rc, out = sh([PY, os.path.join(ROOT, "signoff", "function_check.py"), cell, netlist, verilog(), run,
-                  "--corner", corner, "--temp", str(temp), "--vdd", f"{vdd:.2f}"])
+                  "--corner", corner, "--temp", str(temp), "--vdd", f"{vdd:.2f}", *supplies(cell)])
     return rc, last(out, r"^FUNCTION_CHECK (PASS|FAIL|ERROR)"), out
 
 
@@ -61,7 +71,8 @@ def check_function(names=None):
             margins = [l.split("margins ", 1)[1] for l in out.splitlines() if l.startswith("FUNCTION_CHECK margins")]
             if margins:   # every output's (a tie cell has two)
                 detail += "; " + "; ".join(margins)
-            record(f"{cell}: function after extraction = Verilog ({corner} {temp}C {vdd:.2f}V)", rc == 0, detail)
+            vddl = f", VDDL {LS_VDDL:.2f}V" if supplies(cell) else ""
+            record(f"{cell}: function after extraction = Verilog ({corner} {temp}C {vdd:.2f}V{vddl})", rc == 0, detail)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -127,6 +138,44 @@ def check_function_faults():
         return
     for cell, a, b, what in faults:
         plant_and_check(cell, a, b, name.format(what), os.path.join(run, cell))
+    for cell in [c for c in logic if c.startswith("lsbuf_lh")]:
+        cross_cut(cell, name.format(f"{cell} cross-coupled node cut off its pull-down nfet in the GDS"),
+                  os.path.join(run, "cross", cell))
+
+
+def cross_cut(cell, name, run):
+    """tests/plant_cross.py on the cell's GDS, re-extracted: the cut confirmed, then the function check fails."""
+    os.makedirs(run, exist_ok=True)
+    cdl = f"cells/{cell}/{cell}.cdl"
+    rc, out = sh(["signoff/pex.sh", cell_gds(cell), PREFIX + cell, os.path.join(run, "good"), cdl])
+    ext = os.path.join(run, "good", f"{PREFIX}{cell}.ext")
+    if rc != 0 or not os.path.isfile(ext):
+        record(name, False, "extraction of the good cell failed: " + (last(out, "PEX") or out[-300:]))
+        return
+    planted = os.path.join(run, f"{PREFIX}{cell}.gds")
+    rc, out = sh([PY, "tests/plant_cross.py", "cut", ext, cell_gds(cell), planted])
+    if rc != 0 or not os.path.isfile(planted):
+        record(name, False, "planting failed: " + out.strip()[-300:])
+        return
+    cut = last(out, "^PLANT_CROSS CUT").replace("PLANT_CROSS CUT ", "")
+    # LVS sees the cut too (netgen judged from its output text: signoff/lvs.sh exits 1 on a mismatch)
+    rc, out = sh(["signoff/lvs.sh", planted, PREFIX + cell, cdl, os.path.join(run, "lvs")])
+    record(f"fault caught: {cell} cross-coupled node cut off its pull-down nfet in the GDS (LVS)", rc == 1,
+           f"{cut}; {last(out, '^LVS')} (exit {rc})")
+    rc, out = sh(["signoff/pex.sh", planted, PREFIX + cell, os.path.join(run, "pex"), cdl])
+    netlist = os.path.join(run, "pex", f"{PREFIX}{cell}.pex.spice")
+    if rc != 0 or not os.path.isfile(netlist):
+        record(name, False, "re-extraction refused: " + (last(out, "PEX") or out[-300:]))
+        return
+    rc, out = sh([PY, "tests/plant_cross.py", "check", ext, os.path.join(run, "pex", f"{PREFIX}{cell}.ext")])
+    if rc != 0:
+        record(name, False, "the cut left the node connected: " + last(out, "PLANT_CROSS"))
+        return
+    confirmed = last(out, "PLANT_CROSS CHECK OK").replace("PLANT_CROSS CHECK OK: ", "")
+    corner, temp, vdd = CORNERS[0]
+    rc, line, out = function_check(cell, netlist, os.path.join(run, "check"), corner, temp, vdd)
+    seen = last(out, r"MISMATCH")
+    record(name, rc == 1, f"{cut}; {confirmed}; {line}" + (f" (last: {seen.strip()})" if seen else ""))
 
 
 def plant_and_check(cell, a, b, name, run):

@@ -28,6 +28,7 @@ export GDS_FILES = $(MINIRAIL_GDS) $(ADDITIONAL_GDS)
 # Every logic cell (inv_1/2/4, buf_1/2/4, nand2_1, nor2_1) is usable.
 export DONT_USE_CELLS += minirail__tap_1 minirail__fill_1
 export DONT_USE_CELLS += minirail__iso0_1 minirail__iso1_1  # isolation cells: only the power-intent flow (UPF, flow/signoff/upf_iso.sh) inserts them; ABC would take them as and2 / or2b
+export DONT_USE_CELLS += minirail__lsbuf_lh_1  # level shifters: only the power-intent flow inserts them; ABC or the resizer would take one as a buffer (X = A)
 
 export FILL_CELLS ?= minirail__fill_1
 

@@ -5,6 +5,23 @@ One list; CI prints it. No release is cut while it holds a row.
 | figure | target | now |
 |---|---|---|
 | energy per A transition of the isolation cells (iso0_1, iso1_1) | internal energy per A transition ≤ 0.5 × the kit's lpflow_inputiso0p_1 / lpflow_inputiso1p_1 at an A→X tpd ≤ 1.10 × the kit's (the README's table of isolation cells, `signoff/kit_compare_iso.spice`) | iso0_1: E A ours/kit 0.669 (7.07 fJ against 10.56 fJ), tpd ours/kit 0.931; iso1_1: E A ours/kit 0.701 (7.00 fJ against 9.98 fJ), tpd ours/kit 0.971 (its nor's pfets now 0.42 um; 0.732 at 0.63 um). Widths alone cannot close it: with every device at its minimum (iso0_1: XMN1 special_nfet 0.36, XMP3 0.42; iso1_1: XMP3 0.42 as well) the cells reach 0.622 at tpd 0.980 and 0.666 at tpd 1.019 (scratch layouts, same bench). The rest is the switched capacitance of the inner node xb (an effective 2.9 fF in iso0_1 at minimum widths: the output inverter's gates, about 0.8 fF of extracted wiring, junctions, the A→xb and xb→X Miller capacitance counted twice) and of X; 0.5 needs about 0.8 fF (iso0_1) and 1.0 fF (iso1_1) less on xb and X |
-| energy per transition of the level shifters | below the kit's sky130_fd_sc_hd lpflow level shifters | no level shifter exists yet |
+| energy per transition of the level shifters | energy per transition at VDDL 1.2 V (VPWR + VPB + VDDL, the load's C·V² included) ≤ 0.25 × the kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (the README's table of level shifters, `signoff/kit_compare_ls.spice`) | lsbuf_lh_1: E ours/kit 0.459 (PROVISIONAL) |
 | nor2_1 output rise transition at 5 fF, and its max_capacitance | ≤ 120 ps, ≥ 20 fF (the library's targets, cells/nor2_1/spec.md) | 209 ps, 13.5 fF after layout with one 0.63 um finger per series pfet. Split-gate columns now draw two fingers per pfet, but after layout that trades one miss for three: 2 × 0.55 um gives 138 ps rise, 13.3 fJ (kit 12.97), B 2.78 fF (kit 2.35), 6 sites; 2 × 0.63 um gives 126 ps, 14.2 fJ, A 2.89 fF, 8 sites. The next lever is the input capacitance the layout adds (poly strap, pad, li1: +0.5 to 1 fF) |
 | iso1_1 input capacitance | A ≤ 1.46 fF, EN ≤ 1.47 fF (the kit's lpflow_inputiso1p_1 Liberty A and SLEEP; cells/iso1_1/spec.md) | A 1.54 fF, EN 1.55 fF after layout (1.00 fF each on the schematic, the smallest devices a gate can drive): the poly strap, pad and li1 add 0.5 fF per input |
+
+## Milestone items not built yet
+
+Each cell, block, corner and planted fault of the milestones (DEVELOPERS.md) that does not exist yet.
+
+| milestone | item | now |
+|---|---|---|
+| M2 | a block using every cell with a VDDL island (its own rows on VDDL, lsbuf_lh_1 on every crossing, then iso0_1/iso1_1), VDDL strapped on met2/met3 | not built (issue "Milestone 2 closes") |
+| M3 | fill_2, fill_4 | not built |
+| M3 | decap_3, decap_6 | not built |
+| M3 | lsbuf_lh_2 | not built |
+| M3 | lsbuf_hl_1 | not built |
+| M3 | an enable level shifter (lsbuf_lh_en_1) | not built |
+| M3 | an isolation buffer with sleep pull-down (isobuf_1) | not built |
+| M3+ | Liberty at the ss and ff corners (and the shifters at their VDDL points) | only tt 25 °C 1.80 V |
+| M3+ | complex gates (and/or, aoi/oai, xor, mux, full adder) | not built |
+| M3+ | flip-flops and a latch (dfxtp_1, dfrtp_1, dlxtp_1) | not built |

@@ -30,6 +30,19 @@ then switched capacitance:
    how often the net toggles (`src/model/activity.rs`, a switch-level evaluation of the netlist
    over all input vectors).
 
+3. a second supply (`src/model/wells.rs`): a cell with a power pin besides VPWR (a level
+   shifter's VDDL) is double height on `minirail_dbl_site` (VGND on both outer rails, VPWR in the
+   middle). The pfets whose body is that supply stand first in the lower row, in an n-well of their
+   own: nwell.2a from a neighbour's well across the cell side and from the VPWR well, which starts to
+   their right (as does the middle li1 rail), nwell.1 wide, enclosing them (difftap.8) and the
+   well's own ntap (difftap.10) in the upper row. The supply's contacts are strapped up to a short
+   li1 rail over that tap, an li1 bar takes it down to the supply's met2 track (y = 1.19 um) and an
+   mcon, a met1 pad and a via1 reach the met2 pin; nothing of it crosses a row rail's band. The
+   topology model estimates each column's x so that nfet-only columns fill the room between the
+   two wells. Such a cell taps its own VPWR well too (its last site, upper row): the second well
+   cuts that well off from its left neighbour's, so its VPWR pfets take VPWR as their body and VPB
+   is no pin.
+
 It writes `.mag`, GDS and LEF. A greedy grid-snapped placer (fewest fingers, netlist order,
 first fit) is the baseline; CP-SAT also solves the baseline's topology and keeps the better of the
 two, so it is never wider. `build/cells/<cell>/report.txt` gives both widths and output
@@ -59,12 +72,12 @@ at their first failure, then sequential cells, then the rest with the library-wi
 | `solver/` | the thin CP-SAT driver (JSON model in, JSON solution out) |
 | `tech/sky130/` | rule table, row template (`TEMPLATE.md` says why each number), capacitance weights |
 | `cells/<cell>/` | `spec.md`, the hand-drawn `<cell>.cdl`, the bench `tb_<cell>.spice` |
-| `signoff/` | Magic and KLayout DRC, Magic + Netgen LVS, Magic extraction, row assembly, LEF track check, the isolation cells' margin tests at 9 corners (`margin_iso.py`), the benches against the kit (`kit_compare.py`) |
-| `char/` | characterization from our ngspice runs; the committed Liberty, Verilog and datasheet |
+| `signoff/` | Magic and KLayout DRC, Magic + Netgen LVS, Magic extraction, row assembly (a double-height cell between single-height ones in both rows it spans), LEF track check, the second supply never on a row rail (`second_supply_check.py`), the isolation cells' margin tests at 9 corners (`margin_iso.py`), the level shifter's (`margin_ls*.py`: lowest VDDL, mismatch, static current, VDDL ramped to 0), the benches against the kit (`kit_compare.py` and its modules by job: `kit_compare_logic/tie/iso/ls.py`, measuring, README writing, checking) |
+| `char/` | characterization from our ngspice runs (a level shifter's A at VDDL levels, internal power per supply); the committed Liberty, Verilog and datasheet; the ecosystem's reads of the tie, isolation and level-shifter attributes (`tie_reads.py`, `iso_reads.py`, `ls_reads.py`) |
 | `lef/` | the committed library LEF |
 | `flow/` | the OpenROAD platform (with buffers: repair_design, timing-driven placement, port buffering, repair_timing), the `alu8` block that uses every logic cell, the `iso_upf` block whose UPF OpenROAD isolates with our cells, and their sign-off |
 | `setup/` | `rust.sh`: a working cargo on a fresh machine |
-| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/`; the independent arc check (`arc_check.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
+| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/`; the independent arc check (`arc_check.py` with `arc_liberty.py`, `arc_plan.py`, `arc_measure.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
 
 A new cell is a new folder under `cells/`; the tests cover it without further edits. The
 committed views (`lef/minirail.lef`, `char/*.lib`, `char/minirail.v`, `char/datasheet.md`)
@@ -98,6 +111,7 @@ tt, 25 °C, 1.8 V, 20 ps input edges (0-100 %), 5 fF load; tpd = mean 50 % delay
 | inv_4 | 2.300 | 4.140 | 1.40 | 2.81 | OPTIMAL | 86 | 5.474 | 6.256 | 0.875 | 28.5 | 22.4 | 1.274 | 14.45 | 18.17 | 0.795 |
 | iso0_1 | 2.300 | 3.680 | 0.65 | 0.85 | OPTIMAL | 125 | 5.474 | 7.507 | 0.729 | – | – | – | – | – | – |
 | iso1_1 | 3.220 | 4.600 | 0.65 | 0.81 | OPTIMAL | 441 | 7.664 | 6.256 | 1.225 | – | – | – | – | – | – |
+| lsbuf_lh_1 | 7.820 | 11.960 | 0.74 | 0.99 | OPTIMAL | 57912 | 37.223 | 40.038 | 0.930 | – | – | – | – | – | – |
 | nand2_1 | 1.840 | 2.300 | 0.74 | 1.30 | OPTIMAL | 20 | 4.379 | 3.754 | 1.167 | 75.6 | 59.2 | 1.277 | 11.51 | 12.88 | 0.894 |
 | nor2_1 | 1.840 | 2.300 | 0.70 | 1.12 | OPTIMAL | 46 | 4.379 | 3.754 | 1.167 | 108.4 | 80.5 | 1.346 | 11.26 | 12.97 | 0.868 |
 | tie_1 | 1.380 | 2.300 | 0.85 | 1.03 | OPTIMAL | 31 | 3.284 | 3.754 | 0.875 | – | – | – | – | – | – |
@@ -106,6 +120,7 @@ tie_1: a tie cell, against sky130_fd_sc_hd__conb_1 (the kit's tie cell; the tabl
 tie_1: C out is HI+LO summed.
 iso0_1: an isolation cell, against sky130_fd_sc_hd__lpflow_inputiso0p_1 (SLEEP = !EN; the table of isolation cells below).
 iso1_1: an isolation cell, against sky130_fd_sc_hd__lpflow_inputiso1p_1 (SLEEP = !EN; the table of isolation cells below).
+lsbuf_lh_1: a level shifter, against sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (LOWLVPWR = VDDL; the tables of level shifters below).
 
 Tie cells (constant outputs): no delay or switching energy, so the table above leaves those columns empty; here against the kit's tie cell, both Magic-extracted (C) by signoff/pex.sh, tt, 25 °C, 1.8 V, DC: P static = (VPWR + VPB current) · 1.8 V with the outputs unloaded, under 1 fW (the DC solution's resolution) shown as 0; HI drop and LO rise with HI sourcing and LO sinking 1 µA at once.
 
@@ -119,6 +134,22 @@ Isolation cells against the kit's lpflow input isolation cells (the kit's SLEEP 
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
 | iso0_1 | sky130_fd_sc_hd__lpflow_inputiso0p_1 | 5.474 | 7.507 | 0.729 | 130.8 | 137.4 | 124.2 | 140.4 | 127.7 | 153.1 | 0.931 | 7.07 | 10.56 | 0.669 | 0.00 | 4.55 | 7.96 | 14.81 | 3.99 | 6.19 | missed: E |
 | iso1_1 | sky130_fd_sc_hd__lpflow_inputiso1p_1 | 7.664 | 6.256 | 1.225 | 159.5 | 119.6 | 199.5 | 164.2 | 95.4 | 233.1 | 0.971 | 7.00 | 9.98 | 0.701 | 12.00 | 10.79 | 4.11 | 0.06 | 4.86 | 2.92 | missed: E |
+
+Level shifters against the kit's lpflow low-to-high level shifter (its LOWLVPWR = our VDDL), one bench (signoff/kit_compare_ls.spice) on both Magic-extracted (C) cells, tt, 25 °C, VPWR = VPB = 1.8 V, VDDL 1.2 V and 0.9 V, A edges of 20 ps (0-100 %) between 0 and VDDL, 40 ns apart, 5 fF on X: tpd = A→X delay from 50 % of VDDL to 50 % of VPWR, mean of X's rise and fall; E VPWR = energy per transition drawn from VPWR + VPB (mean of X's rising and falling edge, the load's C·V² included: 16.2 fJ, all on the rising edge; a cell that taps its VPWR well itself, without a VPB pin, draws it all from VPWR); E VDDL = the same from VDDL; E = E VPWR + E VDDL; E int = E less half the load's C·V² (8.1 fJ); P leak = static power from VPWR + VPB + VDDL, mean of A = 0 and A = VDDL; goal = E ours/kit ≤ 0.25 at VDDL 1.2 V (GAPS.md holds a row while it is missed). A node of an extracted netlist that only capacitors touch (the kit cell's isolated n-well) is tied to VNB through 1 PΩ for the DC solution.
+
+| cell at VDDL | kit cell | area ours (µm²) | area kit (µm²) | area ours/kit | tpd ours (ps) | tpd kit (ps) | tpd ours/kit | E VPWR ours (fJ) | E VDDL ours (fJ) | E ours (fJ) | E VPWR kit (fJ) | E VDDL kit (fJ) | E kit (fJ) | E ours/kit | E int ours (fJ) | E int kit (fJ) | E int ours/kit | P leak ours (pW) | P leak kit (pW) | goal |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| lsbuf_lh_1 at 1.2 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 37.223 | 40.038 | 0.930 | 307.2 | 377.7 | 0.813 | 35.84 | 3.23 | 39.07 | 80.21 | 4.87 | 85.08 | 0.459 | 30.97 | 76.98 | 0.402 | 5.722 | 10.704 | missed: E |
+| lsbuf_lh_1 at 0.9 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 37.223 | 40.038 | 0.930 | 5961.8 | 9101.9 | 0.655 | 447.47 | 1.79 | 449.26 | 1273.53 | 2.74 | 1276.27 | 0.352 | 441.16 | 1268.17 | 0.348 | 5.706 | 10.695 | – |
+
+Level shifters, each edge (the bench above): the A→X delay of X's rise and fall; the energy of X's rising (↑) and falling (↓) edge from VPWR + VPB (the load's 16.2 fJ in the rising edge's) and from VDDL; E A drv = what a driver on VDDL spends on A per transition (the charge into A on its rising edge times VDDL, halved), not in E; the static power from VPWR + VPB and from VDDL at A = 0 and A = VDDL.
+
+| cell at VDDL | X rise ours (ps) | X fall ours (ps) | X rise kit (ps) | X fall kit (ps) | E VPWR ↑ ours (fJ) | E VPWR ↓ ours (fJ) | E VDDL ↑ ours (fJ) | E VDDL ↓ ours (fJ) | E A drv ours (fJ) | E VPWR ↑ kit (fJ) | E VPWR ↓ kit (fJ) | E VDDL ↑ kit (fJ) | E VDDL ↓ kit (fJ) | E A drv kit (fJ) | P VPWR A=0 ours (pW) | P VPWR A=1 ours (pW) | P VDDL A=0 ours (pW) | P VDDL A=1 ours (pW) | P VPWR A=0 kit (pW) | P VPWR A=1 kit (pW) | P VDDL A=0 kit (pW) | P VDDL A=1 kit (pW) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| lsbuf_lh_1 at 1.2 V | 129.5 | 484.9 | 234.0 | 521.5 | 38.40 | 33.28 | 0.09 | 6.38 | 3.37 | 76.33 | 84.10 | 0.12 | 9.61 | 4.78 | 6.950 | 4.445 | 0.027 | 0.022 | 14.481 | 6.897 | 0.020 | 0.010 |
+| lsbuf_lh_1 at 0.9 V | 4335.3 | 7588.4 | 2137.8 | 16066.0 | 402.95 | 491.99 | 0.16 | 3.42 | 1.86 | 360.80 | 2186.26 | 0.11 | 5.37 | 2.66 | 6.950 | 4.445 | 0.014 | 0.003 | 14.481 | 6.897 | 0.011 | 0.002 |
+
+Lowest VDDL (the level shifters' other goal: ours at most half the kit's at ss, −40 °C, VPWR 1.6 V): signoff/margin_ls.py, not yet in this table.
 
 <!-- kit-table: end -->
 
@@ -173,6 +204,17 @@ inserts them. In the UPF, map each strategy to one with `use_interface_cell` and
 `-isolation_sense low` (the cells isolate while EN is low) and `-location parent` (they sit in the
 always-on domain, on its VPWR); OpenROAD inserts them when `initialize_floorplan` reads the UPF.
 `flow/blocks/iso_upf` is a worked example (`BLOCK=iso_upf flow/signoff/upf_iso.sh <out-dir>`).
+
+The level shifter `minirail__lsbuf_lh_1` (X = A; A from a VDDL island, X on VPWR) is double height
+on `minirail_dbl_site` (0.46 x 4.76 um: VGND on both outer rails, VPWR in the middle, so it stands
+on a row pair whose lower row is not flipped) and carries VDDL as a POWER pin on met2 along its own
+horizontal track (y = 1.19 um), never on a row rail; strap VDDL to that pin on met2/met3. It taps
+its own n-wells (VDDL's and VPWR's), so it has no VPB pin. It is on `DONT_USE_CELLS` as the
+isolation cells are. Its Liberty entry has `is_level_shifter`, `level_shifter_type : LH`, a
+`pg_pin (VDDL)` with `voltage_map (VDDL, 1.2)`, A's `related_power_pin : VDDL` and
+`input_signal_level : VDDL`, the input and output voltage ranges, and internal power per supply
+(`related_pg_pin`); its margins (lowest VDDL per corner, mismatch, VDDL ramped to 0) are in
+`cells/lsbuf_lh_1/spec.md`. Until issue "Milestone 2 closes" there is no block with a VDDL island.
 
 `make block-picture` draws the routed test block `alu8` (running the flow first if needed) with
 KLayout in batch mode into `build/alu8.png` (not committed):
