@@ -8,7 +8,10 @@
 * Every deck: ngspice, one thread; gmin 1e-18 (char/models.sh: the default 1e-12 adds 1.8 pA per
 * junction), abstol 1e-16 A so that sub-pA supply currents are converged figures, gear integration.
 * A swings at VDDL levels: a behavioural source A = v(vddl) * u, u the logic value (0/1) with
-* @T_EDGE@ s edges (0-100 %), so A follows VDDL as an ideal driver of the VDDL domain would.
+* @T_EDGE@ s edges (0-100 %), so A follows VDDL as an ideal driver of the VDDL domain would (the
+* mismatch deck, at one fixed VDDL, drives A with the same wave from a PWL source).
+* An analysis that fails ("Timestep too small", "doAnalyses") is a tool error (margin_ls_sim.py),
+* never a failing sample or step.
 
 *** deck sweep
 * Lowest VDDL: X must follow A both ways. A rises at @E1@ s, falls at @E2@ s and rises again at @E3@ s;
@@ -77,8 +80,9 @@ Vnb vnb 0 0
 Vpwr vpwr 0 @VPWR@
 Vpb vpb 0 @VPWR@
 Vvddl vddl 0 @VDDL@
-Vu u 0 PWL(0 0 @E1@ 0 @E1B@ 1 @E2@ 1 @E2B@ 0 @E3@ 0 @E3B@ 1)
-Ba a 0 V = v(vddl) * v(u)
+* VDDL is fixed here: A is a plain PWL source at VDDL levels, the same wave as the sweep's v(vddl) * u
+* (a behavioural source driving 100 copies can fail ngspice's first time point: "Timestep too small")
+Va a 0 PWL(0 0 @E1@ 0 @E1B@ @VDDL@ @E2@ @VDDL@ @E2B@ 0 @E3@ 0 @E3B@ @VDDL@)
 @COPIES@
 .control
 set num_threads=1

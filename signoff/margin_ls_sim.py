@@ -36,6 +36,7 @@ T_R0, T_R1, T_S0, T_S1, S_STOP = 300e-9, 1.3e-6, 300e-9, 10.0003e-3, 1.0
 
 
 g = "{:.6g}".format   # a number in a deck
+ANALYSIS_FAILED = r"timestep too small|doAnalyses|simulation\(s\) aborted|no convergence|iteration limit reached"
 
 
 # ------------------------------------------------------------------------------------------------
@@ -100,6 +101,9 @@ def ngspice(run, section, deck, dut, timeout=1800):
     if p.returncode != 0 or "MARGIN done" not in log:
         err = [ln for ln in log.splitlines() if re.search(r"error|singular|abort|too small", ln, re.I)][:4]
         raise ToolError(f"ngspice exit {p.returncode}, see {run}/ngspice.log" + (": " + " | ".join(err) if err else ""))
+    failed = [ln.strip() for ln in log.splitlines() if re.search(ANALYSIS_FAILED, ln, re.I)]
+    if failed:   # the control script goes on after a failed analysis and measures nothing: never a figure
+        raise ToolError(f"an analysis failed, see {run}/ngspice.log: {failed[0][:200]}")
     return log, round(time.time() - t0, 2)
 
 

@@ -193,15 +193,7 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
     }
     // first fit, judged by the model: pad styles; each poly contact at the first of its gates and
     // contacts that leaves the layout legal so far; each trunk on the lowest such track
-    let styles = |v: &Vec<Option<i64>>| -> (usize, Vec<i64>) {
-    let mut best: Option<(usize, Vec<i64>)> = None;
-    for style in 0..4 {
-        let pads_on_x = style & 1 == 1;
-        let gate_pads_on_x = style & 2 == 2;
-        let mut v = v.clone();
-        let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
-        let mut tracks: Vec<Trunk> = Vec::new();
-        // grid points for a run's poly contact between the neighbouring runs' gates, nearest the run's first gate first
+    // grid points for a run's poly contact between the neighbouring runs' gates, nearest the run's first gate first
         let pad_xs = |v: &Vec<Option<i64>>, run: &crate::model::PolyRun| {
             let pad_half = d.licon / 2 + d.licon8;
             let lo = if run.first > 0 { v[gv.gate_x[run.first - 1]].unwrap() + hl + d.poly2 + pad_half } else { pad_half + d.poly2_half };
@@ -211,6 +203,14 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
             xs.sort_by_key(|&x| ((x - g0).abs(), x));
             xs
         };
+    let styles = |v: &Vec<Option<i64>>| -> (usize, Vec<i64>) {
+    let mut best: Option<(usize, Vec<i64>, Vec<Option<i64>>, Vec<Trunk>, usize)> = None;
+    for style in 0..4 {
+        let pads_on_x = style & 1 == 1;
+        let gate_pads_on_x = style & 2 == 2;
+        let mut v = v.clone();
+        let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
+        let mut tracks: Vec<Trunk> = Vec::new();
         for (ri, run) in gv.runs.iter().enumerate() {
             let xs = pad_xs(&v, run);
             let mut pick = (usize::MAX, xs[0]);
@@ -239,60 +239,78 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
             }
             tracks.push(pick.1);
         }
-        // where that left violations, one more pass: each net's track and layer again with every
-        // other net's in place (a net picked early may block the risers of one picked later)
-        for _round in 0..3 {
-            if judge(&v, &tracks) == 0 {
-                break;
-            }
-            for i in 0..tracks.len() {
-                let (tv, _, _) = tracks[i];
-                let name = gv.trunk_track.iter().find(|(_, x)| **x == tv).map(|(n, _)| n.clone()).unwrap();
-                let layers = if gv.met1.iter().any(|t| t.net == name) { vec![false, true] } else { vec![false] };
-                let mut pick = (judge(&v, &tracks), tracks[i], None);
-                for on_met1 in layers {
-                    for t in 0..d.ntracks() {
-                        let mut trial = tracks.clone();
-                        trial[i] = (tv, t, on_met1);
-                        let bad = judge(&v, &trial);
-                        if bad < pick.0 {
-                            pick = (bad, trial[i], None);
-                        }
-                        // on met1 the net's poly contacts are placed again, first fit: their mcons
-                        // must share a place with, or keep ct.2 from, the diffusion contacts' mcons
-                        if on_met1 && bad > 0 {
-                            let mut moved = v.clone();
-                            for run in gv.runs.iter().filter(|r| r.net == name) {
-                                let mut best_x = (judge(&moved, &trial), moved[run.x]);
-                                for x in pad_xs(&moved, run) {
-                                    moved[run.x] = Some(x);
-                                    let b = judge(&moved, &trial);
-                                    if b < best_x.0 {
-                                        best_x = (b, Some(x));
-                                    }
-                                }
-                                moved[run.x] = best_x.1;
-                            }
-                            let b = judge(&moved, &trial);
-                            if b < pick.0 {
-                                pick = (b, trial[i], Some(moved));
-                            }
-                        }
-                    }
-                }
-                tracks[i] = pick.1;
-                if let Some(moved) = pick.2 {
-                    v = moved;
-                }
-            }
-        }
         let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
         let bad = m.violations(&values).len();
         if best.as_ref().map(|b| bad < b.0).unwrap_or(true) {
-            best = Some((bad, values));
+            best = Some((bad, values, v, tracks, style));
         }
     }
-    best.unwrap()
+    let (bad, values, mut v, mut tracks, style) = best.unwrap();
+    if bad == 0 {
+        return (bad, values);
+    }
+    // where the best style left violations, more passes over it: each net's track and layer again
+    // with every other net's in place (a net picked early may block the risers of one picked later)
+    let (pads_on_x, gate_pads_on_x) = (style & 1 == 1, style & 2 == 2);
+    let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
+    for _round in 0..3 {
+        let before = judge(&v, &tracks);
+        if before == 0 {
+            break;
+        }
+        for i in 0..tracks.len() {
+            let (tv, _, _) = tracks[i];
+            let name = gv.trunk_track.iter().find(|(_, x)| **x == tv).map(|(n, _)| n.clone()).unwrap();
+            let layers = if gv.met1.iter().any(|t| t.net == name) { vec![false, true] } else { vec![false] };
+            let mut pick = (judge(&v, &tracks), tracks[i], None);
+            let mut met1_best: Option<(usize, Trunk)> = None;
+            for on_met1 in layers {
+                for t in 0..d.ntracks() {
+                    let mut trial = tracks.clone();
+                    trial[i] = (tv, t, on_met1);
+                    let bad = judge(&v, &trial);
+                    if bad < pick.0 {
+                        pick = (bad, trial[i], None);
+                    }
+                    if on_met1 && met1_best.map(|b| bad < b.0).unwrap_or(true) {
+                        met1_best = Some((bad, trial[i]));
+                    }
+                }
+            }
+            // on its best met1 track the net's poly contacts are placed again, first fit: their
+            // mcons must share a place with, or keep ct.2 from, the diffusion contacts' mcons
+            if let Some((b, choice)) = met1_best.filter(|b| b.0 > 0) {
+                let mut trial = tracks.clone();
+                trial[i] = choice;
+                let mut moved = v.clone();
+                let mut now = b;
+                for run in gv.runs.iter().filter(|r| r.net == name) {
+                    let mut best_x = (now, moved[run.x]);
+                    for x in pad_xs(&moved, run) {
+                        moved[run.x] = Some(x);
+                        let c = judge(&moved, &trial);
+                        if c < best_x.0 {
+                            best_x = (c, Some(x));
+                        }
+                    }
+                    moved[run.x] = best_x.1;
+                    now = best_x.0;
+                }
+                if now < pick.0 {
+                    pick = (now, choice, Some(moved));
+                }
+            }
+            tracks[i] = pick.1;
+            if let Some(moved) = pick.2 {
+                v = moved;
+            }
+        }
+        if judge(&v, &tracks) >= before {
+            break;
+        }
+    }
+    let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
+    (m.violations(&values).len(), values)
     };
     let mut best = styles(&v);
     // a second well's tap (and its bar down to the pin track) goes where it leaves the fewest

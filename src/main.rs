@@ -228,19 +228,6 @@ fn generate(dir: &Path, tech: &Tech, args: &Args, scratch: &Path) -> Result<Gene
     let (gmodel, ggv) = model::geometry_model(&ginput)?;
     let gvalues = greedy::place(&net, &gtopo, &gmodel, &ggv, &d);
     let gbroken = gmodel.violations(&gvalues);
-    if std::env::var("MINIRAIL_DEBUG_GREEDY").is_ok() {
-        for (i, sh) in ggv.li.iter().enumerate() {
-            let r = |v: usize| gvalues[v] * 5;
-            eprintln!("li[{i}] {} {:?} x {}..{} y {}..{}", sh.net, sh.role, r(sh.rect.l), r(sh.rect.r), r(sh.rect.b), r(sh.rect.t));
-        }
-        for t in &ggv.met1 {
-            let r = |v: usize| gvalues[v] * 5;
-            eprintln!("met1 {} on {} x {}..{} y {}..{}", t.net, gvalues[t.on.var], r(t.rect.l), r(t.rect.r), r(t.rect.b), r(t.rect.t));
-        }
-        if let Some(w) = &ggv.well {
-            eprintln!("well {}..{} vpwr {} tap {}", gvalues[w.left] * 5, gvalues[w.right] * 5, gvalues[w.vpwr_left] * 5, gvalues[w.tap_x] * 5);
-        }
-    }
     let glayout = geometry::logic_cell(&net, &gtopo, &ggv, &gvalues, &tech.tpl, &tech.rules)?;
     let _ = writeln!(report, "solver geometry {}", status(&sol));
     let _ = writeln!(report, "geometry on {from} topology");

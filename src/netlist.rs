@@ -305,7 +305,7 @@ mod tests {
                    XP X A VDDL VDDL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n").unwrap_err();
         assert!(e.msg.contains("VPB is VPWR"), "{}", e.msg);
         // an nfet never takes the second supply as its body
-        let e = p(".subckt ls A X VDDL VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VPB:P VNB:G\n\
+        let e = p(".subckt ls A X VDDL VPWR VGND VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VNB:G\n\
                    XN X A VGND VDDL sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();
         assert_eq!(e.line, 3);
         // two second supplies do not fit the template

@@ -175,3 +175,30 @@ impl<'a> Builder<'a> {
         Ok(())
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::WellPlan;
+    use crate::rules::{Rules, Template};
+    use std::path::Path;
+
+    #[test]
+    fn the_plan_keeps_its_rules_on_the_kit_template() {
+        let tech = Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sky130");
+        let (r, t) = (Rules::read(&tech.join("rules.csv")).unwrap(), Template::read(&tech.join("template.txt")).unwrap());
+        let p = WellPlan::new(&t, &r).unwrap();
+        // the tap sits in the upper row, clear of the lower row's pfets (difftap.3) and inside its well (difftap.10)
+        assert!(p.tap_y.0 - t.pdiff_top >= r.nm("difftap.3").unwrap());
+        assert_eq!(p.well_y.1 - p.tap_y.1, r.nm("difftap.10").unwrap());
+        // the met1 pad on the pin track keeps m1.2 from both rails of the lower row
+        let m12 = r.nm("m1.2").unwrap();
+        assert!(p.pin_y - p.pad_half_h - t.rail_m1_w / 2 >= m12);
+        assert!(t.row_h - t.rail_m1_w / 2 - (p.pin_y + p.pad_half_h) >= m12);
+        // the via1 sits beside the mcon, not on it, and the pad encloses both
+        assert!(p.via_dx.abs() >= (r.nm("ct.1").unwrap() + r.nm("via.1a").unwrap()) / 2);
+        assert!(p.pad_left >= -p.via_dx + r.nm("via.1a").unwrap() / 2 + r.nm("via.5a").unwrap());
+        // the rail over the tap's licon is li1 wide and centred on it
+        assert_eq!(p.rail_y.1 - p.rail_y.0, r.nm("li.1").unwrap());
+        assert_eq!(p.rail_y.0 + p.rail_y.1, 2 * p.tap_contact_y);
+    }
+}

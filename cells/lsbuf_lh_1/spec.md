@@ -24,12 +24,14 @@ holds the node that is not being pulled down and lets go as the other node falls
 column with the pfet of its gate net, so they cost no width. Once the pair has flipped, no path joins
 VPWR to VGND, and VDDL feeds only the input inverter.
 
-Sizing (pre-layout, the kit's combined models, 5 fF, 20 ps A edges; `cells/lsbuf_lh_1/lsbuf_lh_1.cdl`):
-the fall of X waits on the VDDL inverter's hvt pfet lifting ab, so that pfet sets the lowest VDDL;
-0.84 um (two fingers) and 1.5 um nfets take the lowest VDDL at ss, −40 °C, VPWR 1.60 V from 1.00 V
-(0.42 / 1.0 um) to 0.95 V, and a wider nfet costs energy on ab and on the drains without lowering it
-further. The cell may use only nfet_01v8 and pfet_01v8_hvt: an lvt or regular pfet on VDDL would flip
-lower.
+Sizing (pre-layout, the kit's combined models, 5 fF, 20 ps A edges; `cells/lsbuf_lh_1/lsbuf_lh_1.cdl`;
+lowest VDDL by `signoff/margin_ls.py`'s sweep, 10 mV steps, X past 90 % / below 10 % of VPWR 50 ns after
+each edge): the fall of X waits on the VDDL inverter's hvt pfet lifting ab, so that pfet sets the lowest
+VDDL; 0.84 um (two fingers) and 1.5 um nfets take the lowest VDDL at ss, −40 °C, VPWR 1.60 V from 0.96 V
+(0.42 / 1.0 um) to 0.93 V, and a wider nfet costs energy on ab and on the drains without lowering it
+further (2.0 um: 0.94 V). The keepers lower it by 0.01 V at these sizes (0.94 V without them) and by
+0.03 V at 0.42 / 1.0 um (0.99 V without); at tt, 25 °C they raise it from 0.86 to 0.88 V. The cell may use
+only nfet_01v8 and pfet_01v8_hvt: an lvt or regular pfet on VDDL would flip lower.
 
 ## Layout
 
@@ -64,87 +66,101 @@ below). Bench: `tb_lsbuf_lh_1.spice` (A at VDDL levels, delays from 50 % of VDDL
 per supply, leakage of both input states from every supply). Liberty: `char/characterize.py` with VDDL on
 its own source at the `level_shifter` entry's 1.2 V (`char/cells.json`), A's thresholds and slews in % of
 VDDL, X's in % of VPWR, internal power per supply (related_pg_pin VPWR, which carries its own well; VDDL), read back by
-the independent arc check (`tests/arc_check.py`, 47 comparisons, worst lib/sim 1.0011 on the CDL, 0.9934
+the independent arc check (`tests/arc_check.py`, 47 comparisons, worst lib/sim 1.0010 on the CDL, 0.9976
 on the extraction).
 
 | quantity | target | pre-layout (hand CDL) | after layout (Magic extraction, C) |
 |---|---|---|---|
-| A→X tpd, mean of rise and fall (bench) | — (against the kit: below) | 193.8 ps (rise 95.8 / fall 291.8) | 307.2 ps (rise 129.5 / fall 484.9) |
-| A→X delay, Liberty at 40 ps input slew (20–80 %), 5 fF | — | rise 111.0 ps, fall 303.7 ps | rise 144.7 ps, fall 495.5 ps |
-| output transition 20–80 %, slowest edge | ≤ 120 ps | 89.7 ps (rise; fall 43.6) | 102.4 ps (rise; fall 60.6) |
-| energy per transition, all supplies, mean of X rise and fall (load C·V² included; bench) | — (against the kit: below) | 25.52 fJ: VPWR 23.33 (rise 27.65 / fall 19.01; its well included), VDDL 2.19 (rise −0.43 / fall 4.81) | 39.07 fJ: VPWR 35.84 (rise 38.40 / fall 33.28), VDDL 3.23 (rise 0.09 / fall 6.38) |
-| internal power, Liberty at 40 ps, 5 fF (load C·V² excluded) | — | VPWR: rise 11.54 fJ, fall 18.04 fJ; VDDL: rise −0.45 fJ, fall 4.76 fJ | VPWR: rise 22.21 fJ, fall 32.21 fJ; VDDL: rise 0.07 fJ, fall 6.32 fJ |
-| input capacitance of A (charge through the A source / VDDL) | ≤ 6.01 fF (the kit's A) | 3.55 fF (rise and fall) | 4.68 fF |
-| leakage power, mean over A = 0 / 1, every supply | ≤ 5 pW | 6.40 pW (A = 0: 7.66, VPWR 4.23 pA and VDDL 0.03 pA; A = 1: 5.14, 2.84 / 0.02 pA): missed | 5.72 pW (A = 0: 6.98, VPWR 3.86 / VDDL 0.02 pA; A = 1: 4.47, 2.47 / 0.02 pA): missed |
-| max_capacitance (Liberty): the load at which X's transition reaches max_transition 0.5 ns at 0.5 ns input slew | ≥ 20 fF | 29.7 fF | 29.0 fF |
-| area (double height, 4.76 µm) | — (kit lpflow_lsbuf_lh_isowell_4: 40.04 µm²) | — | 37.22 µm² (7.82 × 4.76, 17 sites) |
+| A→X tpd, mean of rise and fall (bench) | — (against the kit: below) | 198.3 ps (rise 101.0 / fall 295.5) | 334.5 ps (rise 145.6 / fall 523.4) |
+| A→X delay, Liberty at 40 ps input slew (20–80 %), 5 fF | — | rise 116.2 ps, fall 311.3 ps | rise 160.8 ps, fall 538.7 ps |
+| output transition 20–80 %, slowest edge | ≤ 120 ps | 90.4 ps (rise; fall 47.4): met | 103.5 ps (rise; fall 69.6): met |
+| energy per transition, all supplies, mean of X rise and fall (load C·V² included; bench) | — (against the kit: below) | 26.07 fJ: VPWR 23.88 (rise 30.68 / fall 17.08; its well included), VDDL 2.19 (rise −0.43 / fall 4.81) | 44.16 fJ: VPWR 40.83 (rise 47.38 / fall 34.28), VDDL 3.33 (rise 0.17 / fall 6.48) |
+| internal power, Liberty at 40 ps, 5 fF (load C·V² excluded) | — | VPWR: rise 14.61 fJ, fall 17.08 fJ; VDDL: rise −0.45 fJ, fall 4.76 fJ | VPWR: rise 31.19 fJ, fall 34.28 fJ; VDDL: rise 0.15 fJ, fall 6.43 fJ |
+| input capacitance of A (charge through the A source / VDDL) | ≤ 6.01 fF (the kit's A) | 3.55 fF (rise and fall): met | 4.61 fF (rise and fall): met |
+| leakage power, mean over A = 0 / 1, every supply | ≤ 5 pW | 6.49 pW (A = 0: 7.75, VPWR 4.28 pA and VDDL 0.03 pA; A = 1: 5.23, 2.89 / 0.02 pA): missed | 5.80 pW (A = 0: 7.05, VPWR 3.90 / VDDL 0.02 pA; A = 1: 4.54, 2.51 / 0.02 pA): missed |
+| max_capacitance (Liberty): the load at which X's transition reaches max_transition 0.5 ns at 0.5 ns input slew | ≥ 20 fF | 29.7 fF: met | 29.1 fF: met |
+| area (double height, 4.76 µm) | — (kit lpflow_lsbuf_lh_isowell_4: 40.04 µm²) | — | 41.60 µm² (8.74 × 4.76, 19 sites; 1.04 of the kit's) |
 
-After layout: the generator's 17-site layout, extracted by `make pex`
-(`build/pex/lsbuf_lh_1/minirail__lsbuf_lh_1.pex.spice`, a snapshot of the 23:20 build), run through the
-bench and `char/characterize.py`, the area from the generated LEF's SIZE. The extraction costs the cell
-most on the pair's fall (A falling: 292 → 485 ps) and on VPWR's energy (23.3 → 35.8 fJ): what the
-extraction adds is the devices' diffusion areas and perimeters (the CDL states none) and the inner nodes'
-wiring (per node up to about 1.7 fF). The leakage target is missed before and after layout
-(VPWR's current with A = 0, its n-well's junctions included; the kit's lpflow_lsbuf_lh_isowell_4 states
-11.2 pW).
+After layout: the generator's 19-site layout with the keepers, extracted by `make pex`
+(`build/pex/lsbuf_lh_1/minirail__lsbuf_lh_1.pex.spice`, a snapshot of the 00:12 build), run through the
+bench and `char/characterize.py` (`char/minirail_tt_025C_1v80.lib`), the area from the generated LEF's
+SIZE. The extraction costs the cell most on the pair's fall (A falling: 295 → 523 ps) and on VPWR's energy
+(23.9 → 40.8 fJ): what the extraction adds is the devices' diffusion areas and perimeters (the CDL states
+none) and the inner nodes' wiring (summed over each node's extracted capacitors: xn 2.27 fF, ab 1.26 fF,
+xp 1.20 fF, A 0.84 fF). The 17-site layout without keepers (37.22 µm²) took 307.2 ps, 39.07 fJ, 5.72 pW
+and 4.68 fF on A; on the CDL the keepers alone cost 4.5 ps of tpd (193.8 ps without them), 0.55 fJ
+(25.52 fJ) and 0.09 pW (6.40 pW). The leakage target is missed before and after layout (VPWR's current
+with A = 0, its n-well's junctions included; the kit's lpflow_lsbuf_lh_isowell_4 states 11.2 pW).
 
 Supplies the Liberty states (`input_voltage_range (0.95, 1.95)` on the cell and on A, `output_voltage_range
-(1.6, 1.95)` on the cell and on X): VPWR 1.60–1.95 V spans the kit's ss and ff corners; VDDL runs from the
-lowest VDDL the margin tests find at ss, −40 °C (the Circuit section: 0.95 V) up to 1.95 V, the devices'
-limit. At the bottom of the range the cell switches but slowly: on the CDL at ss, −40 °C the fall of X takes
-36 ns at VPWR 1.60 V and 53 ns at 1.95 V with VDDL 0.95 V (12 ns at 1.00 V; 0.78 ns at VDDL 1.2 V,
-VPWR 1.60 V); at VDDL 0.90 V X no longer falls within 300 ns (VPWR 1.60 V), and it no longer rises at
-0.85 V (VPWR 1.60 V) nor at 0.90 V with VPWR 1.95 V: the range's bottom has 0.05 V to spare at ss, −40 °C.
-The Liberty times only tt, 1.2 V.
+(1.6, 1.95)` on the cell and on X): VPWR 1.60–1.95 V spans the kit's ss and ff corners; VDDL runs from
+0.95 V (`char/cells.json`: the lowest VDDL stated for the CDL before the keepers) up to 1.95 V, the devices' limit.
+At the bottom of the range the cell switches but slowly. At ss, −40 °C with A's edges 300 ns apart (scratch
+runs of the sweep's deck), on the CDL the fall of X takes 31.1 ns at VPWR 1.60 V and 36.9 ns at 1.95 V with
+VDDL 0.95 V (11.1 ns at 1.00 V; 0.71 ns at VDDL 1.2 V, VPWR 1.60 V); X still switches both ways at 0.89 V
+with VPWR 1.60 V (fall 125 ns) and at 0.94 V with 1.95 V (fall 52 ns), and neither rises nor falls at 0.88 V
+and 0.93 V: the range's bottom has 0.06 V to spare at VPWR 1.60 V and 0.01 V at 1.95 V. The extraction
+switches down to 0.93 V at VPWR 1.60 V (fall 112 ns; 60.0 ns at 0.95 V, 1.47 ns at 1.2 V), but X no longer
+rises at 0.96 V with VPWR 1.80 V nor at 0.98 V with 1.95 V (it switches at 0.97 and 0.99 V): after layout
+the range's bottom is not met at ss, −40 °C with VPWR 1.80 and 1.95 V. The Liberty times only tt, 1.2 V.
 
 ## Margins
 
 Written by `signoff/margin_ls.py --write-spec` from a run on `build/pex/lsbuf_lh_1/minirail__lsbuf_lh_1.pex.spice`; checked by `tests/checks/margin.py` on every `lsbuf*` cell. The kit's combined models; ngspice, one thread, `gmin = 1e-18`, `abstol = 1e-16`, gear integration. A swings 0 .. VDDL (an ideal driver of the VDDL domain, 20 ps edges 0–100 %), 5 fF on X.
 
-**Lowest VDDL.** VDDL steps down from VPWR by 10 mV. At each step A rises at 1 ns, falls at 61 ns and rises again at 121 ns; from 50 ns after each edge's 50 % point until the next edge, X must be past 90 % of VPWR (A high) or below 10 % (A low). The lowest VDDL is the last step that passes before the first that fails; the check fails where it is above the limit (the lowest VDDL rounded up to 0.05 V when it was stated). Delays: A's 50 % point to X's 50 % point, at the lowest VDDL.
+**Lowest VDDL, nominal.** VDDL steps down from VPWR by 10 mV. At each step A rises at 1 ns, falls at 61 ns and rises again at 121 ns; from 50 ns after each edge's 50 % point until the next edge, X must be past 90 % of VPWR (A high) or below 10 % (A low). The lowest VDDL is the last step that passes before the first that fails; the check fails where it is above the limit (the lowest VDDL rounded up to 0.05 V when it was stated). Delays: A's 50 % point to X's 50 % point, at the lowest VDDL. At ss, −40 °C the figure the library states is the one with the mismatch samples (below).
 
 | corner | VPWR (V) | lowest VDDL (V) | first failing step (V) | fall of X (ns) | rise of X (ns) | limit (V) |
 |---|---:|---:|---:|---:|---:|---:|
-| ss, -40 °C | 1.60 | 0.97 | 0.96 | 44.29 | 0.56 | 1 |
-| tt, 25 °C | 1.80 | 0.88 | 0.87 | 32.01 | 7.38 | 0.9 |
-| tt, 100 °C | 1.80 | 0.82 | 0.81 | 37.04 | 13.44 | 0.85 |
-| ss, 100 °C | 1.60 | 0.87 | 0.86 | 26.26 | 1.06 | 0.9 |
+| ss, -40 °C | 1.60 | 0.96 | 0.95 | 47.45 | 0.98 | 1 |
+| tt, 25 °C | 1.80 | 0.90 | 0.89 | 8.33 | 2.20 | 0.9 |
+| tt, 100 °C | 1.80 | 0.88 | 0.87 | 1.60 | 0.93 | 0.9 |
+| ss, 100 °C | 1.60 | 0.87 | 0.86 | 6.38 | 2.13 | 0.9 |
 
-The kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (LOWLVPWR = VDDL), Magic-extracted from the kit's GDS read in place by `signoff/pex.sh`, by the same sweep at ss, −40 °C, 1.60 V: lowest VDDL 0.98 V (first failing step 0.97 V; fall 49.70 ns, rise 0.48 ns). Ours is 0.99 of it; the goal (at most 0.5) is **missed**.
+**Lowest VDDL, stated (ss, −40 °C).** The figure the library states for ss, −40 °C, VPWR 1.60 V is the lowest VDDL on the sweep's 10 mV grid at which the nominal cell flips both ways within 50 ns and so do all 200 fixed-seed mismatch samples. `--write-spec` finds it by stepping up 10 mV at a time from the nominal lowest VDDL, 200 samples at each step. The samples: 200 copies of the cell in 2 decks with the kit's section ss_mm; each device draws its own mismatch (`agauss`, threshold and for special_nfet_01v8 also oxide and voff, scaled by 1/√(W·L)) when ngspice reads the deck, `.option seed` 1 to 2, one per deck: the same samples at every VDDL and on every run. The check, on every run: at the stated lowest VDDL the nominal cell and every sample flip as in the sweep; 10 mV below it fewer than 200 samples do, or the nominal cell fails there (the case just past the limit: it shows the stated figure is the lowest). This run: **passed**.
 
-**Mismatch.** 200 copies of the cell in 2 decks at ss, −40 °C, VPWR 1.60 V, VDDL 0.97 V (the lowest VDDL above), with the kit's section ss_mm: each device draws its own mismatch (`agauss`, threshold and for special_nfet_01v8 also oxide and voff, scaled by 1/√(W·L)) when ngspice reads the deck, `.option seed` 1 to 2, one per deck: the same samples on every run. Each sample must pass as in the sweep, and the check needs all of them: **93 of 200 pass** (failing: 0, 1, 3, 4, 5, 8, 10, 11, 12, 13, 16, 20, 21, 26, 27, 28, …); the slowest passing sample falls in 49.54 ns and rises in 43.99 ns. 80 fail to fall (ab, lifted by the VDDL inverter's pfet, is too slow to turn the pair), 27 to rise (A's nfet, against the pair's pfet on its node, cannot pull the node low enough to turn the other pfet on).
+| corner | VPWR (V) | nominal lowest VDDL (V) | samples flipping there | stated lowest VDDL (V) | samples flipping there | 10 mV below (V) | samples flipping there | slowest fall (ns) | slowest rise (ns) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss, -40 °C | 1.60 | 0.96 | 124 of 200 | 1.02 | 200 of 200 | 1.01 | 100 of 200 | 23.67 | 6.51 |
+
+Samples flipping, of 200, at each VDDL run: 0.96 V 124, 0.97 V 170, 0.98 V 189, 0.99 V 198, 1.00 V 0, 1.01 V 100, 1.02 V 200. At 0.96 V 64 fail to fall (ab, lifted by the VDDL inverter's pfet, is too slow to turn the pair) and 12 to rise (A's nfet, against the pair's pfet on its node, cannot pull the node low enough to turn the other pfet on).
+
+**Against the kit.** The kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (LOWLVPWR = VDDL), Magic-extracted from the kit's GDS read in place by `signoff/pex.sh`, by the same nominal sweep at ss, −40 °C, 1.60 V. The goal, ours at most 0.5 of the kit's lowest VDDL at the same corner, is judged on the nominal sweep of both cells (the kit gets no Monte Carlo): ours/kit 0.98, **missed**.
+
+| cell | corner | VPWR (V) | lowest VDDL, nominal (V) | first failing step (V) | fall of X (ns) | rise of X (ns) |
+|---|---|---:|---:|---:|---:|---:|
+| lsbuf_lh_1 | ss, -40 °C | 1.60 | 0.96 | 0.95 | 47.45 | 0.98 |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | ss, -40 °C | 1.60 | 0.98 | 0.97 | 49.70 | 0.48 |
 
 **Static current.** ss / tt / ff with VPWR (and VPB, where the cell has it) = 1.60 / 1.80 / 1.95 V, −40, 25 and 100 °C, VDDL = 1.2 V; pA, from the DC operating point with A held at 0 or VDDL, and at the end (1 s) of a transient in which A switched into that state (0 → 1 → 0 → 1 or 1 → 0 → 1 → 0). A DC path through the cross-coupled pair would draw µA. Each VPWR + VPB figure must be within the corner's bound, each VDDL figure within its VDDL bound: 1.5 × the worst such figure at the corner when stated, rounded up to two digits. X must be at A's level in each state.
 
 | corner | VPWR (V) | A = 0, DC | A = 1, DC | A = 0, end | A = 1, end | bound (pA) | VDDL: A = 0, DC | A = 1, DC | A = 0, end | A = 1, end | VDDL bound (pA) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss, -40 °C | 1.60 | 0.936 | 0.594 | 0.936 | 0.594 | 1.5 | 2.6e-06 | 0.0171 | 6.23e-06 | 0.0171 | 0.026 |
-| ss, 25 °C | 1.60 | 0.953 | 0.613 | 0.953 | 0.613 | 1.5 | 0.00215 | 0.0175 | 0.00217 | 0.0175 | 0.027 |
-| ss, 100 °C | 1.60 | 7.66 | 6.86 | 7.66 | 6.86 | 12 | 1.14 | 0.854 | 1.14 | 0.854 | 1.8 |
-| tt, -40 °C | 1.80 | 3.68 | 2.25 | 3.68 | 2.25 | 5.6 | 4.64e-05 | 0.0149 | 6.28e-05 | 0.0149 | 0.023 |
-| tt, 25 °C | 1.80 | 3.86 | 2.47 | 3.86 | 2.47 | 5.8 | 0.0224 | 0.0184 | 0.0224 | 0.0184 | 0.034 |
-| tt, 100 °C | 1.80 | 30.1 | 27 | 30.1 | 27 | 46 | 3.28 | 2.99 | 3.28 | 2.99 | 5 |
-| ff, -40 °C | 1.95 | 8.49 | 4.78 | 8.49 | 4.78 | 13 | 0.00633 | 0.0126 | 0.00639 | 0.0126 | 0.019 |
-| ff, 25 °C | 1.95 | 9.66 | 8.81 | 9.67 | 8.81 | 15 | 1.34 | 0.141 | 1.34 | 0.141 | 2.1 |
-| ff, 100 °C | 1.95 | 224 | 237 | 224 | 237 | 360 | 63.9 | 50.9 | 63.9 | 50.9 | 96 |
+| ss, -40 °C | 1.60 | 0.936 | 0.594 | 0.936 | 0.594 | 1.5 | -1.04e-05 | 0.0171 | -2.13e-05 | 0.0171 | 0.026 |
+| ss, 25 °C | 1.60 | 0.956 | 0.617 | 0.956 | 0.617 | 1.5 | 0.00214 | 0.0175 | 0.00213 | 0.0175 | 0.027 |
+| ss, 100 °C | 1.60 | 8.89 | 11.9 | 8.89 | 11.9 | 18 | 1.14 | 0.854 | 1.14 | 0.854 | 1.8 |
+| tt, -40 °C | 1.80 | 3.68 | 2.25 | 3.68 | 2.25 | 5.6 | 3.12e-05 | 0.0149 | 3.76e-05 | 0.0148 | 0.023 |
+| tt, 25 °C | 1.80 | 3.9 | 2.51 | 3.9 | 2.51 | 5.9 | 0.0224 | 0.0183 | 0.0224 | 0.0183 | 0.034 |
+| tt, 100 °C | 1.80 | 35.1 | 35.8 | 35.1 | 35.8 | 54 | 3.28 | 2.99 | 3.28 | 2.99 | 5 |
+| ff, -40 °C | 1.95 | 8.51 | 4.8 | 8.51 | 4.8 | 13 | 0.00633 | 0.0126 | 0.00633 | 0.0126 | 0.019 |
+| ff, 25 °C | 1.95 | 12.8 | 11.9 | 12.8 | 11.9 | 20 | 1.34 | 0.141 | 1.34 | 0.141 | 2.1 |
+| ff, 100 °C | 1.95 | 354 | 370 | 354 | 370 | 560 | 63.9 | 50.9 | 63.9 | 50.9 | 96 |
 
-**VDDL to 0.** After such a transient (X = 1 or X = 0), VDDL ramps from 1.2 V to 0 in 1 µs (fast) or in 10 ms (slow, its displacement currents far below leakage) and stays at 0 until 1 s. A falls with VDDL, ab (made from VDDL) stays at or falls to 0, so both nfets of the pair turn off: the pfet of the high side holds it, the low side is left between its off nfet and its off pfet. X must keep its value within 10 % of VPWR, and VPWR + VPB must stay within the corner's bound above: all along the slow ramp and the hold, and at the end of the fast one (its displacement currents are not judged). Currents in pA; X's worst move in % of VPWR and its value at the end, V.
+**VDDL to 0.** After such a transient (X = 1 or X = 0), VDDL ramps from 1.2 V to 0 in 1 µs (fast) or in 10 ms (slow, its displacement currents far below leakage) and stays at 0 until 1 s. A falls with VDDL, ab (made from VDDL) stays at or falls to 0, so both input nfets of the pair turn off: the pfet of the high side holds it, and the keeper of the low side (its nfet to VGND, gated by the high side) holds the low side. X must keep its value within 10 % of VPWR, and VPWR + VPB must stay within the corner's bound above: all along the slow ramp and the hold, and at the end of the fast one (its displacement currents are not judged). Currents in pA; X's worst move in % of VPWR and its value at the end, V.
 
 | corner | slow, X = 0: max | slow, X = 1: max | fast, X = 0: end | fast, X = 1: end | bound (pA) | fast, X = 0 | fast, X = 1 | slow, X = 0 | slow, X = 1 |
 |---|---:|---:|---:|---:|---:|---|---|---|---|
-| ss, -40 °C | 1.05 | 2.11e+03 | 0.347 | 2.15e+03 | 1.5 | 5.99e-08 % → 0.000 | 0.0469 % → 1.599 | 5.82e-08 % → 0.000 | 0.0456 % → 1.599 |
-| ss, 25 °C | 1.07 | 341 | 0.364 | 341 | 1.5 | 7.89e-08 % → 0.000 | 0.000625 % → 1.600 | 7.47e-08 % → 0.000 | 0.000625 % → 1.600 |
-| ss, 100 °C | 7.78 | 7.61 | 7.47 | 7.22 | 12 | 5.53e-07 % → 0.000 | 0 % → 1.600 | 5.47e-07 % → 0.000 | 0 % → 1.600 |
-| tt, -40 °C | 3.79 | 2.04e+06 | 1.43 | 2.01e+06 | 5.6 | 1.23e-07 % → 0.000 | 57.6 % → 0.764 | 1.21e-07 % → 0.000 | 56.9 % → 0.775 |
-| tt, 25 °C | 3.98 | 2.16e+04 | 1.65 | 2.16e+04 | 5.8 | 1.55e-07 % → 0.000 | 0.0144 % → 1.800 | 1.53e-07 % → 0.000 | 0.0144 % → 1.800 |
-| tt, 100 °C | 30.3 | 72 | 28.8 | 68.6 | 46 | 1.06e-06 % → 0.000 | 0 % → 1.800 | 1.05e-06 % → 0.000 | 0 % → 1.800 |
-| ff, -40 °C | 8.61 | 1.62e+07 | 3.73 | 1.09e+07 | 13 | 1.98e-07 % → 0.000 | 97 % → 0.058 | 1.95e-07 % → 0.000 | 97 % → 0.059 |
-| ff, 25 °C | 9.78 | 2.35e+06 | 4.93 | 2.35e+06 | 15 | 2.69e-07 % → 0.000 | 1.05 % → 1.930 | 2.65e-07 % → 0.000 | 1.05 % → 1.930 |
-| ff, 100 °C | 224 | 2.79e+07 | 200 | 2.41e+07 | 360 | 9.87e-06 % → 0.000 | 91.7 % → 0.164 | 9.82e-06 % → 0.000 | 91.8 % → 0.164 |
+| ss, -40 °C | 1.04 | 0.663 | 0.936 | 0.594 | 1.5 | 6.1e-08 % → 0.000 | 0 % → 1.600 | 5.79e-08 % → 0.000 | 0 % → 1.600 |
+| ss, 25 °C | 1.06 | 0.676 | 0.956 | 0.617 | 1.5 | 7.93e-08 % → 0.000 | 0 % → 1.600 | 7.42e-08 % → 0.000 | 0 % → 1.600 |
+| ss, 100 °C | 9 | 12.8 | 8.89 | 11.9 | 18 | 5.53e-07 % → 0.000 | 0 % → 1.600 | 5.47e-07 % → 0.000 | 0 % → 1.600 |
+| tt, -40 °C | 3.78 | 2.32 | 3.68 | 2.25 | 5.6 | 1.22e-07 % → 0.000 | 0 % → 1.800 | 1.21e-07 % → 0.000 | 0 % → 1.800 |
+| tt, 25 °C | 4.01 | 2.56 | 3.9 | 2.51 | 5.9 | 1.54e-07 % → 0.000 | 0 % → 1.800 | 1.52e-07 % → 0.000 | 0 % → 1.800 |
+| tt, 100 °C | 35.2 | 38.6 | 35.1 | 35.8 | 54 | 1.06e-06 % → 0.000 | 0 % → 1.800 | 1.05e-06 % → 0.000 | 0 % → 1.800 |
+| ff, -40 °C | 8.62 | 4.87 | 8.51 | 4.8 | 13 | 1.96e-07 % → 0.000 | 0 % → 1.950 | 1.95e-07 % → 0.000 | 0 % → 1.950 |
+| ff, 25 °C | 12.9 | 12 | 12.8 | 11.9 | 20 | 2.66e-07 % → 0.000 | 0 % → 1.950 | 2.65e-07 % → 0.000 | 0 % → 1.950 |
+| ff, 100 °C | 354 | 377 | 354 | 370 | 560 | 9.82e-06 % → 0.000 | 0 % → 1.950 | 9.82e-06 % → 0.000 | 0 % → 1.950 |
 
-Where a figure is over its bound, the low side of the pair is what gives: its off pfet's drain leakage (gate-induced, the gate at VPWR) outweighs its off nfet's and lifts the node until the output inverter conducts, at some corners far enough to pull X off its rail within the second.
-
-**Gates** (`tests/checks/margin.py`, on each run's figures): the lowest-VDDL limits, the VPWR + VPB bounds (of the static and of the VDDL-to-0 figures) and the VDDL bounds each set 0.5 % past every corner's measured figure must pass, and with one corner's set 0.5 % inside must fail naming that corner; the hold limit 0.5 % below the worst move must fail and 0.5 % above pass. The cross-coupled node cut (`tests/plant_cross.py`) is the function check's fault (`tests/checks/function.py`).
+**Gates** (`tests/checks/margin.py`, on each run's figures): the lowest-VDDL limits, the VPWR + VPB bounds (of the static and of the VDDL-to-0 figures) and the VDDL bounds each set 0.5 % past every corner's measured figure must pass, and with one corner's set 0.5 % inside must fail naming that corner; the hold limit 0.5 % below the worst move must fail and 0.5 % above pass; the stated lowest VDDL set 10 mV lower must fail and as stated pass, and the run's figures with every sample (and the nominal cell) flipping 10 mV below the stated figure must fail. The cross-coupled node cut (`tests/plant_cross.py`) is the function check's fault (`tests/checks/function.py`).
 
 ## Energy against the kit's level shifter
 
