@@ -6,7 +6,10 @@
 *                 under test (VPB left open where the cell taps its VPWR well itself and has no VPB pin;
 *                 any floating gate net gets a weak leak there, see margin_iso.py)
 * Every deck: ngspice, one thread; gmin 1e-18 (char/models.sh: the default 1e-12 adds 1.8 pA per
-* junction), abstol 1e-16 A so that sub-pA supply currents are converged figures, gear integration.
+* junction), gear integration. abstol: 1e-16 A in the static deck, so that sub-pA supply currents are
+* converged figures; ngspice's default 1e-12 A in the sweep and mismatch decks, whose figures are
+* voltages and delays (at 1e-16 the first time point of a 100-copy mismatch deck fails to converge on
+* some runs of the same deck and not on others; at 1e-12 it runs, and runs alike every time).
 * A swings at VDDL levels: a behavioural source A = v(vddl) * u, u the logic value (0/1) with
 * @T_EDGE@ s edges (0-100 %), so A follows VDDL as an ideal driver of the VDDL domain would (the
 * mismatch deck, at one fixed VDDL, drives A with the same wave from a PWL source).
@@ -23,7 +26,7 @@
 .title margin_ls sweep @CELL@ @CORNER@
 .include models.spice
 .include dut.spice
-.option gmin=1e-18 abstol=1e-16 method=gear
+.option gmin=1e-18 abstol=1e-12 method=gear
 Vgnd vgnd 0 0
 Vnb vnb 0 0
 Vpwr vpwr 0 @VPWR@
@@ -73,7 +76,7 @@ quit
 .title margin_ls mc @CELL@ @CORNER@ samples @FIRST@..@LAST@
 .include models.spice
 .include dut.spice
-.option gmin=1e-18 abstol=1e-16 method=gear seed=@SEED@
+.option gmin=1e-18 abstol=1e-12 method=gear seed=@SEED@
 .temp @TEMP@
 Vgnd vgnd 0 0
 Vnb vnb 0 0

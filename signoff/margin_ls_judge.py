@@ -290,8 +290,10 @@ def spec_section(res, lim):
     f = figures(res)
     L = [f"Written by `signoff/margin_ls.py --write-spec` from a run on `{os.path.relpath(res['netlist'], ROOT)}`; "
          "checked by `tests/checks/margin.py` on every `lsbuf*` cell. The kit's combined models; ngspice, one thread, "
-         "`gmin = 1e-18`, `abstol = 1e-16`, gear integration. A swings 0 .. VDDL (an ideal driver of the VDDL domain, "
-         "20 ps edges 0–100 %), 5 fF on X."]
+         "`gmin = 1e-18`, gear integration, `abstol = 1e-16` in the static runs (sub-pA currents) and ngspice's default "
+         "`1e-12` in the sweeps and the mismatch runs (voltages and delays; at 1e-16 a 100-copy mismatch deck fails its "
+         "first time point on some runs and not on others). A swings 0 .. VDDL (an ideal driver of the VDDL domain, "
+         "20 ps edges 0–100 %), 5 fF on X. An analysis that fails is a tool error, never a failing step or sample."]
     step = 1000 * res["step"]
     if f["sweeps"]:
         L += ["", f"**Lowest VDDL, nominal.** VDDL steps down from VPWR by {step:g} mV. At each step A rises at 1 ns, "
@@ -330,7 +332,7 @@ def spec_section(res, lim):
             why += [f"{r['no_fall']} fail to fall (ab, lifted by the VDDL inverter's pfet, is too slow to turn the pair)"
                     ] if r["no_fall"] else []
             why += [f"{r['no_rise']} to rise (A's nfet, against the pair's pfet on its node, cannot pull the node low "
-                    "enough to turn the other pfet on)"] if r["no_rise"] else []
+                    "enough for the other side to rise: its pfet to turn on and its keeper to let go)"] if r["no_rise"] else []
         L += ["", f"Samples flipping, of {res['samples']}, at each VDDL run: "
               + ", ".join(f"{r['vddl']:.2f} V {r['passed']}" for r in m["runs"]) + "."
               + (f" At {m['runs'][0]['vddl']:.2f} V {' and '.join(why)}." if why else "")]
@@ -378,7 +380,8 @@ def spec_section(res, lim):
               "limit 0.5 % below the worst move must fail and 0.5 % above pass; the stated lowest VDDL set "
               f"{step:g} mV lower must fail and as stated pass, and the run's figures with every sample (and the nominal "
               f"cell) flipping {step:g} mV below the stated figure must fail. The cross-coupled node cut "
-              "(`tests/plant_cross.py`) is the function check's fault (`tests/checks/function.py`)."]
+              "(`tests/plant_cross.py`: the output side's node off its input nfet and its keeper) is the fault that the "
+              "function check and LVS must catch (`tests/checks/function.py`)."]
     return "\n".join(L) + "\n"
 
 

@@ -3,7 +3,7 @@
 
 usage: $PYTHON_EXE second_supply_check.py LEF GDS [--template tech/sky130/template.txt]
   LEF and GDS: one cell's views or the merged library. A MACRO has a second supply when it carries a POWER
-  pin other than VPWR. For each such MACRO:
+  pin other than VPWR and the well pin VPB. For each such MACRO:
   - its SITE is the double-height site and its height the double row's (a second supply needs its own well);
   - every shape of the second supply's pin is on met2 (the rails are met1, and a pin on li1/met1 would be
     one abutment away from a rail);
@@ -27,6 +27,7 @@ import lefpins  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 RAILS = ("VPWR", "VGND")
+BODIES = ("VPB", "VNB")          # well and substrate pins: POWER/GROUND, but no supply of their own
 MET2_TEXT = {(69, 5), (69, 16)}
 
 
@@ -59,7 +60,7 @@ def main():
     bands = [(y - rail_half, y + rail_half) for y in (0, row, dbl)]
     misses, count = [], 0
     for m in macros:
-        seconds = [p for p in m.pins.values() if p.use == "POWER" and p.name not in RAILS]
+        seconds = [p for p in m.pins.values() if p.use == "POWER" and p.name not in RAILS + BODIES]
         if not seconds:
             continue
         count += 1

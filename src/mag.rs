@@ -44,18 +44,15 @@ fn metal2_type(has: &dyn Fn(Layer) -> bool) -> Option<&'static str> {
     if has(Layer::Met2) && !has(Layer::Via1) { Some("metal2") } else { None }
 }
 
-/// Magic draws a via1 as its cut grown by the metals' least enclosure (via.4a), the size its
-/// width rule checks; the GDS carries the cut itself.
-fn magic_contacts(c: &CellLayout) -> CellLayout {
+/// Magic draws a via1 as its cut grown by the metals' least enclosure (`via1_grow`: via.4a of the
+/// rule table), the size its width rule checks; the GDS carries the cut itself.
+fn magic_contacts(c: &CellLayout, via1_grow: i64) -> CellLayout {
     let mut out = c.clone();
     for s in out.shapes.iter_mut().filter(|s| s.layer == Layer::Via1) {
-        s.rect = Rect::new(s.rect.x0 - VIA1_GROW, s.rect.y0 - VIA1_GROW, s.rect.x1 + VIA1_GROW, s.rect.y1 + VIA1_GROW);
+        s.rect = Rect::new(s.rect.x0 - via1_grow, s.rect.y0 - via1_grow, s.rect.x1 + via1_grow, s.rect.y1 + via1_grow);
     }
     out
 }
-
-/// via.4a of the rule table (0.055 um): what Magic's via1 type adds around the cut.
-const VIA1_GROW: i64 = 55;
 
 /// Rasterises the shapes on compressed coordinates and emits each type's strips.
 fn plane(c: &CellLayout, layers: &[Layer], classify: &dyn Fn(&dyn Fn(Layer) -> bool, bool) -> Option<&'static str>, out: &mut BTreeMap<&'static str, Vec<Rect>>) {
@@ -104,8 +101,8 @@ fn merge(mut rects: Vec<Rect>) -> Vec<Rect> {
     out
 }
 
-pub fn text(c: &CellLayout) -> String {
-    let grown = magic_contacts(c);
+pub fn text(c: &CellLayout, via1_grow: i64) -> String {
+    let grown = magic_contacts(c, via1_grow);
     let c = &grown;
     let mut types: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
     plane(c, &[Layer::Nwell], &|has, _| if has(Layer::Nwell) { Some("nwell") } else { None }, &mut types);
@@ -165,7 +162,7 @@ pub fn text(c: &CellLayout) -> String {
     s
 }
 
-pub fn write(path: &Path, c: &CellLayout) -> Result<()> {
+pub fn write(path: &Path, c: &CellLayout, via1_grow: i64) -> Result<()> {
     let tmp = path.with_extension("mag.part");
-    std::fs::write(&tmp, text(c)).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write .mag: {e}")))
+    std::fs::write(&tmp, text(c, via1_grow)).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write .mag: {e}")))
 }

@@ -293,7 +293,7 @@ fn run(a: &Args) -> Result<()> {
         let dir = a.out.join(stem);
         std::fs::create_dir_all(&dir).map_err(|e| Error::at(&dir, 0, format!("cannot create: {e}")))?;
         gds::write(&dir.join(format!("{}.gds", g.layout.name)), &g.layout.name, &[&g.layout])?;
-        mag::write(&dir.join(format!("{}.mag", g.layout.name)), &g.layout)?;
+        mag::write(&dir.join(format!("{}.mag", g.layout.name)), &g.layout, tech.rules.nm("via.4a")?)?;
         lef::write(&dir.join(format!("{}.lef", g.layout.name)), &[&g.layout], &tech.tpl)?;
         let rp = dir.join("report.txt");
         std::fs::write(&rp, &g.report).map_err(|e| Error::at(&rp, 0, format!("cannot write: {e}")))?;

@@ -10,7 +10,7 @@ usage: plant_cross.py find EXT                  prints the pair, the node cut an
 EXT is Magic's .ext of the cell (signoff/pex.sh leaves it in its run folder); GDS holds the cell as its
 one top cell. Nothing is found by coordinates given here: in the .ext, the cross-coupled pair is the two
 pfets each of whose gate is the other's drain (the s/d terminal off VPWR); of its two nodes the one that
-also gates devices outside the pair (the output side: xn in lsbuf_lh_1) is cut, off every nfet that pulls
+also gates devices outside the pair and its keepers (the output side: xn in lsbuf_lh_1) is cut, off every nfet that pulls
 it to VGND (XMN1's fingers, gate A, and the keeper XMK1, gate xp: where they share a drain, one ring cuts
 both, and a keeper left on the node could never pull it down alone, since the other node rises only once
 this one is low). In the GDS the nets are traced from diffusion (cut by poly),
@@ -55,7 +55,10 @@ def find(ext):
         sys.exit(f"plant_cross.py: {ext}: {len(pairs)} cross-coupled pfet pairs (want one): {sorted(pairs)}")
     a, b = pairs.pop()
     pair = [(d, x, y) for d, x, y in ps if sd(d, POWER) in (a, b) and d.g in (a, b)]
-    outside = lambda n: [d for d, _, _ in devs if d.g == n and all(d is not p for p, _, _ in pair)]  # noqa: E731
+    # a keeper: an nfet from one node to GROUND gated by the other (it holds the low side while both inputs are off)
+    keeper = lambda d: d.kind == "n" and d.g in (a, b) and {d.d, d.s} == {({a, b} - {d.g}).pop(), GROUND}  # noqa: E731
+    outside = lambda n: [d for d, _, _ in devs if d.g == n and all(d is not p for p, _, _ in pair)  # noqa: E731
+                         and not keeper(d)]
     out = [n for n in (a, b) if outside(n)]
     if len(out) != 1:
         sys.exit(f"plant_cross.py: {ext}: the pair's nodes {a}, {b}: want exactly one gating devices outside the pair")

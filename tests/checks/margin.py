@@ -24,7 +24,8 @@ check_ls_margins(cell)       level shifters (lsbuf*): build/pex/<cell>/minirail_
                              below the stated figure fail (it would not be the lowest)
 check_margin_bad_input()     a missing netlist, an unknown corner, a spec without bounds, a netlist without the
                              cell: an error (exit 2) that names the file or the corner, never a pass; for
-                             margin_ls.py also: no results.json and no spec written on bad input
+                             margin_ls.py also a spec without a stated lowest VDDL and a stated one off the sweep's
+                             10 mV grid, and no results.json and no spec written on bad input
 Run folders: build/test/margin/<cell>/ (faults: fault/<cell>/, bad input: bad/). margin_iso.py runs
 MINIRAIL_MARGIN_JOBS ngspice runs at a time (default 1: the test runner already runs two checks at a time).
 

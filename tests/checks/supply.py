@@ -83,7 +83,7 @@ def check_second_supply_faults():
     run = fresh(RUN)
     lef, gds = cell_view(cell, "lef"), cell_view(cell, "gds")
     text = open(lef).read()
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M)
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text[text.index(f"MACRO minirail__{cell}"):], re.M)
     w, h = float(size.group(1)), float(size.group(2))
     row, half, track = h / 2, 0.24, 1.19
     band = (row - half, row + half)

@@ -111,7 +111,7 @@ tt, 25 °C, 1.8 V, 20 ps input edges (0-100 %), 5 fF load; tpd = mean 50 % delay
 | inv_4 | 2.300 | 4.140 | 1.40 | 2.81 | OPTIMAL | 86 | 5.474 | 6.256 | 0.875 | 28.5 | 22.4 | 1.274 | 14.45 | 18.17 | 0.795 |
 | iso0_1 | 2.300 | 3.680 | 0.65 | 0.85 | OPTIMAL | 125 | 5.474 | 7.507 | 0.729 | – | – | – | – | – | – |
 | iso1_1 | 3.220 | 4.600 | 0.65 | 0.81 | OPTIMAL | 441 | 7.664 | 6.256 | 1.225 | – | – | – | – | – | – |
-| lsbuf_lh_1 | 7.820 | 11.960 | 0.74 | 0.99 | OPTIMAL | 57912 | 37.223 | 40.038 | 0.930 | – | – | – | – | – | – |
+| lsbuf_lh_1 | 8.740 | 13.340 | 0.67 | 0.85 | OPTIMAL | 10645 | 41.602 | 40.038 | 1.039 | – | – | – | – | – | – |
 | nand2_1 | 1.840 | 2.300 | 0.74 | 1.30 | OPTIMAL | 20 | 4.379 | 3.754 | 1.167 | 75.6 | 59.2 | 1.277 | 11.51 | 12.88 | 0.894 |
 | nor2_1 | 1.840 | 2.300 | 0.70 | 1.12 | OPTIMAL | 46 | 4.379 | 3.754 | 1.167 | 108.4 | 80.5 | 1.346 | 11.26 | 12.97 | 0.868 |
 | tie_1 | 1.380 | 2.300 | 0.85 | 1.03 | OPTIMAL | 31 | 3.284 | 3.754 | 0.875 | – | – | – | – | – | – |
@@ -139,17 +139,17 @@ Level shifters against the kit's lpflow low-to-high level shifter (its LOWLVPWR 
 
 | cell at VDDL | kit cell | area ours (µm²) | area kit (µm²) | area ours/kit | tpd ours (ps) | tpd kit (ps) | tpd ours/kit | E VPWR ours (fJ) | E VDDL ours (fJ) | E ours (fJ) | E VPWR kit (fJ) | E VDDL kit (fJ) | E kit (fJ) | E ours/kit | E int ours (fJ) | E int kit (fJ) | E int ours/kit | P leak ours (pW) | P leak kit (pW) | goal |
 |---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| lsbuf_lh_1 at 1.2 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 37.223 | 40.038 | 0.930 | 307.2 | 377.7 | 0.813 | 35.84 | 3.23 | 39.07 | 80.21 | 4.87 | 85.08 | 0.459 | 30.97 | 76.98 | 0.402 | 5.722 | 10.704 | missed: E |
-| lsbuf_lh_1 at 0.9 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 37.223 | 40.038 | 0.930 | 5961.8 | 9101.9 | 0.655 | 447.47 | 1.79 | 449.26 | 1273.53 | 2.74 | 1276.27 | 0.352 | 441.16 | 1268.17 | 0.348 | 5.706 | 10.695 | – |
+| lsbuf_lh_1 at 1.2 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 41.602 | 40.038 | 1.039 | 334.5 | 377.7 | 0.886 | 40.83 | 3.33 | 44.16 | 80.21 | 4.87 | 85.08 | 0.519 | 36.06 | 76.98 | 0.468 | 5.798 | 10.704 | missed: E |
+| lsbuf_lh_1 at 0.9 V | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | 41.602 | 40.038 | 1.039 | 10641.1 | 9101.9 | 1.169 | 847.27 | 1.85 | 849.12 | 1273.53 | 2.74 | 1276.27 | 0.665 | 841.02 | 1268.17 | 0.663 | 5.782 | 10.695 | – |
 
 Level shifters, each edge (the bench above): the A→X delay of X's rise and fall; the energy of X's rising (↑) and falling (↓) edge from VPWR + VPB (the load's 16.2 fJ in the rising edge's) and from VDDL; E A drv = what a driver on VDDL spends on A per transition (the charge into A on its rising edge times VDDL, halved), not in E; the static power from VPWR + VPB and from VDDL at A = 0 and A = VDDL.
 
 | cell at VDDL | X rise ours (ps) | X fall ours (ps) | X rise kit (ps) | X fall kit (ps) | E VPWR ↑ ours (fJ) | E VPWR ↓ ours (fJ) | E VDDL ↑ ours (fJ) | E VDDL ↓ ours (fJ) | E A drv ours (fJ) | E VPWR ↑ kit (fJ) | E VPWR ↓ kit (fJ) | E VDDL ↑ kit (fJ) | E VDDL ↓ kit (fJ) | E A drv kit (fJ) | P VPWR A=0 ours (pW) | P VPWR A=1 ours (pW) | P VDDL A=0 ours (pW) | P VDDL A=1 ours (pW) | P VPWR A=0 kit (pW) | P VPWR A=1 kit (pW) | P VDDL A=0 kit (pW) | P VDDL A=1 kit (pW) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| lsbuf_lh_1 at 1.2 V | 129.5 | 484.9 | 234.0 | 521.5 | 38.40 | 33.28 | 0.09 | 6.38 | 3.37 | 76.33 | 84.10 | 0.12 | 9.61 | 4.78 | 6.950 | 4.445 | 0.027 | 0.022 | 14.481 | 6.897 | 0.020 | 0.010 |
-| lsbuf_lh_1 at 0.9 V | 4335.3 | 7588.4 | 2137.8 | 16066.0 | 402.95 | 491.99 | 0.16 | 3.42 | 1.86 | 360.80 | 2186.26 | 0.11 | 5.37 | 2.66 | 6.950 | 4.445 | 0.014 | 0.003 | 14.481 | 6.897 | 0.011 | 0.002 |
+| lsbuf_lh_1 at 1.2 V | 145.6 | 523.4 | 234.0 | 521.5 | 47.38 | 34.28 | 0.17 | 6.48 | 3.32 | 76.33 | 84.10 | 0.12 | 9.61 | 4.78 | 7.025 | 4.522 | 0.027 | 0.022 | 14.481 | 6.897 | 0.020 | 0.010 |
+| lsbuf_lh_1 at 0.9 V | 7132.6 | 14149.5 | 2137.8 | 16066.0 | 667.94 | 1026.60 | 0.21 | 3.48 | 1.83 | 360.80 | 2186.26 | 0.11 | 5.37 | 2.66 | 7.025 | 4.522 | 0.014 | 0.003 | 14.481 | 6.897 | 0.011 | 0.002 |
 
-Lowest VDDL (the level shifters' other goal: ours at most half the kit's at ss, −40 °C, VPWR 1.6 V): signoff/margin_ls.py, not yet in this table.
+Lowest VDDL of lsbuf_lh_1 (the level shifters' other goal: ours at most 0.5 of the kit's at ss, −40 °C, VPWR 1.6 V; signoff/margin_ls.py, as its --write-spec run states it in the Margins section of cells/lsbuf_lh_1/spec.md): 0.96 V on the nominal sweep in 10 mV steps (123 of 200 mismatch samples flip there); the kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 0.98 V on the same sweep, ours/kit 0.98 on the nominal sweeps (the kit gets no Monte Carlo): goal missed. The library states 1.01 V, the lowest step at which the nominal cell and all mismatch samples flip (200 of 200; 1.00 V: 198 of 200 flip).
 
 <!-- kit-table: end -->
 
@@ -175,6 +175,17 @@ and 7.96 fJ (A = 0 and 1) against the kit's 4.55 and 14.81 fJ, and it leaks 3.99
 iso1_1 must invert EN for its nor, where the kit's inputiso1p_1 takes SLEEP straight in, so it spends
 more per EN transition (12.00 and 4.11 fJ against 10.79 and 0.06), leaks more (4.86 pW against 2.92)
 and is wider (7 sites, 1.225 of the kit's area).
+
+The level shifter keeps neither of its goals yet. Against the kit's lpflow_lsbuf_lh_isowell_4 (one
+bench, `signoff/kit_compare_ls.spice`) lsbuf_lh_1 spends 0.519 of its energy per transition at VDDL
+1.2 V (44.16 fJ against 85.08 fJ, the goal is 0.25) at 0.886 of its delay, and flips down to 0.96 V at
+ss, −40 °C, VPWR 1.60 V against the kit's 0.98 V (the goal is half); the library states 1.01 V, where
+all 200 mismatch samples flip (`cells/lsbuf_lh_1/spec.md`). The schematic alone spends 26.07 fJ: the
+load's C·V², the cross-coupled pair's contention and the VDDL inverter, so the layout cannot close the
+energy gap, and a cross-coupled shifter of nfet_01v8 and pfet_01v8_hvt stops where the VDDL inverter's
+hvt pfet can no longer lift ab. It holds X while VDDL goes to 0 at every corner (two keepers), draws no
+DC current, and costs 41.60 µm² (1.04 of the kit's), most of it the two n-wells' spacing. GAPS.md has
+the rows.
 
 ## Use minirail in your block
 

@@ -723,7 +723,7 @@ Output X: max_capacitance 25.00 fF (output transition reaches 500 ps at the larg
 
 Area 41.6024 um^2.
 
-Level shifter (LH), supplies VDDL 1.2 V, VPWR 1.8 V: A (input) swings 0..VDDL (1.2 V here), works at VDDL 0.95..1.95 V; X (output) swings 0..VPWR (1.8 V here), works at VPWR 1.6..1.95 V. Data pin A; the output is unknown while !VDDL + !VPWR + VGND (power_down_function). Internal energy per supply (related_pg_pin; VPWR's with its n-well VPB): the tables below, one per supply; the tool adds them.
+Level shifter (LH), supplies VDDL 1.2 V, VPWR 1.8 V: A (input) swings 0..VDDL (1.2 V here), works at VDDL 1.05..1.95 V; X (output) swings 0..VPWR (1.8 V here), works at VPWR 1.6..1.95 V. Data pin A; the output is unknown while !VDDL + !VPWR + VGND (power_down_function). Internal energy per supply (related_pg_pin; VPWR's with its n-well VPB): the tables below, one per supply; the tool adds them.
 
 - leakage when `!A`: 7.05 pW
 - leakage when `A`: 4.54 pW

@@ -106,24 +106,24 @@ the range's bottom is not met at ss, −40 °C with VPWR 1.80 and 1.95 V. The Li
 
 ## Margins
 
-Written by `signoff/margin_ls.py --write-spec` from a run on `build/pex/lsbuf_lh_1/minirail__lsbuf_lh_1.pex.spice`; checked by `tests/checks/margin.py` on every `lsbuf*` cell. The kit's combined models; ngspice, one thread, `gmin = 1e-18`, `abstol = 1e-16`, gear integration. A swings 0 .. VDDL (an ideal driver of the VDDL domain, 20 ps edges 0–100 %), 5 fF on X.
+Written by `signoff/margin_ls.py --write-spec` from a run on `build/pex/lsbuf_lh_1/minirail__lsbuf_lh_1.pex.spice`; checked by `tests/checks/margin.py` on every `lsbuf*` cell. The kit's combined models; ngspice, one thread, `gmin = 1e-18`, gear integration, `abstol = 1e-16` in the static runs (sub-pA currents) and ngspice's default `1e-12` in the sweeps and the mismatch runs (voltages and delays; at 1e-16 a 100-copy mismatch deck fails its first time point on some runs and not on others). A swings 0 .. VDDL (an ideal driver of the VDDL domain, 20 ps edges 0–100 %), 5 fF on X. An analysis that fails is a tool error, never a failing step or sample.
 
 **Lowest VDDL, nominal.** VDDL steps down from VPWR by 10 mV. At each step A rises at 1 ns, falls at 61 ns and rises again at 121 ns; from 50 ns after each edge's 50 % point until the next edge, X must be past 90 % of VPWR (A high) or below 10 % (A low). The lowest VDDL is the last step that passes before the first that fails; the check fails where it is above the limit (the lowest VDDL rounded up to 0.05 V when it was stated). Delays: A's 50 % point to X's 50 % point, at the lowest VDDL. At ss, −40 °C the figure the library states is the one with the mismatch samples (below).
 
 | corner | VPWR (V) | lowest VDDL (V) | first failing step (V) | fall of X (ns) | rise of X (ns) | limit (V) |
 |---|---:|---:|---:|---:|---:|---:|
 | ss, -40 °C | 1.60 | 0.96 | 0.95 | 47.45 | 0.98 | 1 |
-| tt, 25 °C | 1.80 | 0.90 | 0.89 | 8.33 | 2.20 | 0.9 |
-| tt, 100 °C | 1.80 | 0.88 | 0.87 | 1.60 | 0.93 | 0.9 |
+| tt, 25 °C | 1.80 | 0.90 | 0.89 | 8.26 | 2.10 | 0.9 |
+| tt, 100 °C | 1.80 | 0.88 | 0.87 | 1.60 | 0.91 | 0.9 |
 | ss, 100 °C | 1.60 | 0.87 | 0.86 | 6.38 | 2.13 | 0.9 |
 
 **Lowest VDDL, stated (ss, −40 °C).** The figure the library states for ss, −40 °C, VPWR 1.60 V is the lowest VDDL on the sweep's 10 mV grid at which the nominal cell flips both ways within 50 ns and so do all 200 fixed-seed mismatch samples. `--write-spec` finds it by stepping up 10 mV at a time from the nominal lowest VDDL, 200 samples at each step. The samples: 200 copies of the cell in 2 decks with the kit's section ss_mm; each device draws its own mismatch (`agauss`, threshold and for special_nfet_01v8 also oxide and voff, scaled by 1/√(W·L)) when ngspice reads the deck, `.option seed` 1 to 2, one per deck: the same samples at every VDDL and on every run. The check, on every run: at the stated lowest VDDL the nominal cell and every sample flip as in the sweep; 10 mV below it fewer than 200 samples do, or the nominal cell fails there (the case just past the limit: it shows the stated figure is the lowest). This run: **passed**.
 
 | corner | VPWR (V) | nominal lowest VDDL (V) | samples flipping there | stated lowest VDDL (V) | samples flipping there | 10 mV below (V) | samples flipping there | slowest fall (ns) | slowest rise (ns) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| ss, -40 °C | 1.60 | 0.96 | 124 of 200 | 1.02 | 200 of 200 | 1.01 | 100 of 200 | 23.67 | 6.51 |
+| ss, -40 °C | 1.60 | 0.96 | 123 of 200 | 1.01 | 200 of 200 | 1.00 | 198 of 200 | 29.02 | 14.42 |
 
-Samples flipping, of 200, at each VDDL run: 0.96 V 124, 0.97 V 170, 0.98 V 189, 0.99 V 198, 1.00 V 0, 1.01 V 100, 1.02 V 200. At 0.96 V 64 fail to fall (ab, lifted by the VDDL inverter's pfet, is too slow to turn the pair) and 12 to rise (A's nfet, against the pair's pfet on its node, cannot pull the node low enough to turn the other pfet on).
+Samples flipping, of 200, at each VDDL run: 0.96 V 123, 0.97 V 171, 0.98 V 189, 0.99 V 198, 1.00 V 198, 1.01 V 200. At 0.96 V 65 fail to fall (ab, lifted by the VDDL inverter's pfet, is too slow to turn the pair) and 12 to rise (A's nfet, against the pair's pfet on its node, cannot pull the node low enough for the other side to rise: its pfet to turn on and its keeper to let go).
 
 **Against the kit.** The kit's sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 (LOWLVPWR = VDDL), Magic-extracted from the kit's GDS read in place by `signoff/pex.sh`, by the same nominal sweep at ss, −40 °C, 1.60 V. The goal, ours at most 0.5 of the kit's lowest VDDL at the same corner, is judged on the nominal sweep of both cells (the kit gets no Monte Carlo): ours/kit 0.98, **missed**.
 
@@ -160,7 +160,7 @@ Samples flipping, of 200, at each VDDL run: 0.96 V 124, 0.97 V 170, 0.98 V 189, 
 | ff, 25 °C | 12.9 | 12 | 12.8 | 11.9 | 20 | 2.66e-07 % → 0.000 | 0 % → 1.950 | 2.65e-07 % → 0.000 | 0 % → 1.950 |
 | ff, 100 °C | 354 | 377 | 354 | 370 | 560 | 9.82e-06 % → 0.000 | 0 % → 1.950 | 9.82e-06 % → 0.000 | 0 % → 1.950 |
 
-**Gates** (`tests/checks/margin.py`, on each run's figures): the lowest-VDDL limits, the VPWR + VPB bounds (of the static and of the VDDL-to-0 figures) and the VDDL bounds each set 0.5 % past every corner's measured figure must pass, and with one corner's set 0.5 % inside must fail naming that corner; the hold limit 0.5 % below the worst move must fail and 0.5 % above pass; the stated lowest VDDL set 10 mV lower must fail and as stated pass, and the run's figures with every sample (and the nominal cell) flipping 10 mV below the stated figure must fail. The cross-coupled node cut (`tests/plant_cross.py`) is the function check's fault (`tests/checks/function.py`).
+**Gates** (`tests/checks/margin.py`, on each run's figures): the lowest-VDDL limits, the VPWR + VPB bounds (of the static and of the VDDL-to-0 figures) and the VDDL bounds each set 0.5 % past every corner's measured figure must pass, and with one corner's set 0.5 % inside must fail naming that corner; the hold limit 0.5 % below the worst move must fail and 0.5 % above pass; the stated lowest VDDL set 10 mV lower must fail and as stated pass, and the run's figures with every sample (and the nominal cell) flipping 10 mV below the stated figure must fail. The cross-coupled node cut (`tests/plant_cross.py`: the output side's node off its input nfet and its keeper) is the fault that the function check and LVS must catch (`tests/checks/function.py`).
 
 ## Energy against the kit's level shifter
 

@@ -31,6 +31,17 @@ pads licon.8 beyond their contacts and poly.2 apart. That leaves room while the 
 and p fingers add up to at most 0.835 um (0.36 + 0.42 fits, 0.42 + 0.42 does not;
 `Dist::split_room`).
 
+A double-height cell with a second supply (a level shifter's VDDL; `src/model/wells.rs`) reads
+these numbers too, no value changed: its upper row is the lower row flipped onto the middle VPWR
+rail; the second supply's n-well keeps nwell.2a (1.27) from the VPWR well and from a neighbour's well,
+which reaches `nwell_overhang` (0.19) past the cell side, so it starts at least 1.46 in from the cell
+edge; its ntap is the tap cell's ntap (`tap_ntap_y0/y1`, `tap_diff_x0/x1` widths, the nsdm island of
+`tap_nsdm_island_y0`) mirrored into the upper row, at 2.515..3.155; the supply's met2 pin is the
+`vddl_met2_track_y` track, reached from the tap through li1 in the lower row's channel (nothing of it
+crosses a rail band, where the power grid's via stacks land). Such a cell also taps its own VPWR well
+with the same mirrored ntap in its last site, because the second well cuts its VPWR well off from the
+left neighbour's.
+
 Cell edges: every cell keeps half of each spacing rule inside its boundary (difftap.3, poly.2,
 li.3, npc.2), so any two cells abut in any orientation (N, FN, FS, S). The generator enforces
 these as constraints tagged with their rule ids; `minirail` checks the template against the rule
