@@ -92,17 +92,20 @@ and 4.68 fF on A; on the CDL the keepers alone cost 4.5 ps of tpd (193.8 ps with
 (25.52 fJ) and 0.09 pW (6.40 pW). The leakage target is missed before and after layout (VPWR's current
 with A = 0, its n-well's junctions included; the kit's lpflow_lsbuf_lh_isowell_4 states 11.2 pW).
 
-Supplies the Liberty states (`input_voltage_range (0.95, 1.95)` on the cell and on A, `output_voltage_range
+Supplies the Liberty states (`input_voltage_range (1.05, 1.95)` on the cell and on A, `output_voltage_range
 (1.6, 1.95)` on the cell and on X): VPWR 1.60–1.95 V spans the kit's ss and ff corners; VDDL runs from
-0.95 V (`char/cells.json`: the lowest VDDL stated for the CDL before the keepers) up to 1.95 V, the devices' limit.
-At the bottom of the range the cell switches but slowly. At ss, −40 °C with A's edges 300 ns apart (scratch
-runs of the sweep's deck), on the CDL the fall of X takes 31.1 ns at VPWR 1.60 V and 36.9 ns at 1.95 V with
-VDDL 0.95 V (11.1 ns at 1.00 V; 0.71 ns at VDDL 1.2 V, VPWR 1.60 V); X still switches both ways at 0.89 V
+1.05 V (`char/cells.json`) up to 1.95 V, the devices' limit. 1.05 V covers the stated lowest VDDL, 1.01 V at
+ss, −40 °C, VPWR 1.60 V (all 200 mismatch samples flip; the Margins section), and at VPWR 1.95 V, where the
+nominal extracted cell stops rising below 0.99 V at ss, −40 °C, it keeps above that the same ~0.05 V the
+mismatch samples take above the nominal figure (0.96 → 1.01 V at 1.60 V).
+At the range's former bottom, 0.95 V, the cell switches but slowly. At ss, −40 °C with A's edges 300 ns
+apart (scratch runs of the sweep's deck), on the CDL the fall of X takes 31.1 ns at VPWR 1.60 V and 36.9 ns
+at 1.95 V with VDDL 0.95 V (11.1 ns at 1.00 V; 0.71 ns at VDDL 1.2 V, VPWR 1.60 V); X still switches both ways at 0.89 V
 with VPWR 1.60 V (fall 125 ns) and at 0.94 V with 1.95 V (fall 52 ns), and neither rises nor falls at 0.88 V
-and 0.93 V: the range's bottom has 0.06 V to spare at VPWR 1.60 V and 0.01 V at 1.95 V. The extraction
+and 0.93 V: 0.95 V had 0.06 V to spare at VPWR 1.60 V and 0.01 V at 1.95 V. The extraction
 switches down to 0.93 V at VPWR 1.60 V (fall 112 ns; 60.0 ns at 0.95 V, 1.47 ns at 1.2 V), but X no longer
 rises at 0.96 V with VPWR 1.80 V nor at 0.98 V with 1.95 V (it switches at 0.97 and 0.99 V): after layout
-the range's bottom is not met at ss, −40 °C with VPWR 1.80 and 1.95 V. The Liberty times only tt, 1.2 V.
+0.95 V is not met at ss, −40 °C with VPWR 1.80 and 1.95 V. The Liberty times only tt, 1.2 V.
 
 ## Margins
 
@@ -187,35 +190,35 @@ itself), so its well's share is in VPWR's, where the kit's is in VPB's: the benc
   in it at DC. Without the tie ngspice falls back to a transient operating point and reports 1.1 µW of
   leakage at VDDL 1.2 V, and negative powers at 0.9 V.
 
-Both cells extracted: ours from the generated layout (17 sites, 7.82 × 4.76 µm), the same figures as the
-README's tables.
+Both cells extracted: ours from the generated layout (19 sites, 8.74 × 4.76 µm, the two keepers in), the same
+figures as the README's tables.
 
 | figure | VDDL 1.2 V: ours | kit | ours/kit | VDDL 0.9 V: ours | kit | ours/kit |
 |---|---:|---:|---:|---:|---:|---:|
-| A→X tpd, mean (rise / fall) | 307.2 ps (129.5 / 484.9) | 377.7 ps (234.0 / 521.5) | 0.813 | 5961.8 ps (4335.3 / 7588.4) | 9101.9 ps (2137.8 / 16066.0) | 0.655 |
-| energy per transition, VPWR + VPB (X rising / falling), load included | 35.84 fJ (38.40 / 33.28) | 80.21 fJ (76.33 / 84.10) | 0.447 | 447.47 fJ (402.95 / 491.99) | 1273.53 fJ (360.80 / 2186.26) | 0.351 |
-| energy per transition, VDDL (X rising / falling) | 3.23 fJ (0.09 / 6.38) | 4.87 fJ (0.12 / 9.61) | 0.663 | 1.79 fJ (0.16 / 3.42) | 2.74 fJ (0.11 / 5.37) | 0.653 |
-| **energy per transition, all supplies, load C·V² included** | **39.07 fJ** | **85.08 fJ** | **0.459** | 449.26 fJ | 1276.27 fJ | 0.352 |
-| internal energy per transition (half the load's C·V², 8.1 fJ, taken off) | 30.97 fJ | 76.98 fJ | 0.402 | 441.16 fJ | 1268.17 fJ | 0.348 |
-| A's driver per transition (not in the cell's energy) | 3.37 fJ | 4.78 fJ | 0.705 | 1.86 fJ | 2.66 fJ | 0.699 |
-| leakage VPWR + VPB, A = 0 / A = 1 | 6.950 / 4.445 pW | 14.481 / 6.897 pW | | 6.950 / 4.445 pW | 14.481 / 6.897 pW | |
+| A→X tpd, mean (rise / fall) | 334.5 ps (145.6 / 523.4) | 377.7 ps (234.0 / 521.5) | 0.886 | 10641.1 ps (7132.6 / 14149.5) | 9101.9 ps (2137.8 / 16066.0) | 1.169 |
+| energy per transition, VPWR + VPB (X rising / falling), load included | 40.83 fJ (47.38 / 34.28) | 80.21 fJ (76.33 / 84.10) | 0.509 | 847.27 fJ (667.94 / 1026.60) | 1273.53 fJ (360.80 / 2186.26) | 0.665 |
+| energy per transition, VDDL (X rising / falling) | 3.33 fJ (0.17 / 6.48) | 4.87 fJ (0.12 / 9.61) | 0.684 | 1.85 fJ (0.21 / 3.48) | 2.74 fJ (0.11 / 5.37) | 0.675 |
+| **energy per transition, all supplies, load C·V² included** | **44.16 fJ** | **85.08 fJ** | **0.519** | 849.12 fJ | 1276.27 fJ | 0.665 |
+| internal energy per transition (half the load's C·V², 8.1 fJ, taken off) | 36.06 fJ | 76.98 fJ | 0.468 | 841.02 fJ | 1268.17 fJ | 0.663 |
+| A's driver per transition (not in the cell's energy) | 3.32 fJ | 4.78 fJ | 0.694 | 1.83 fJ | 2.66 fJ | 0.686 |
+| leakage VPWR + VPB, A = 0 / A = 1 | 7.025 / 4.522 pW | 14.481 / 6.897 pW | | 7.025 / 4.522 pW | 14.481 / 6.897 pW | |
 | leakage VDDL, A = 0 / A = 1 | 0.027 / 0.022 pW | 0.020 / 0.010 pW | | 0.014 / 0.003 pW | 0.011 / 0.002 pW | |
-| leakage, all supplies, mean of A = 0 and 1 | 5.722 pW | 10.704 pW | 0.535 | 5.706 pW | 10.695 pW | 0.534 |
-| area (LEF SIZE) | 37.223 µm² (7.82 × 4.76) | 40.038 µm² (7.36 × 5.44) | 0.930 | | | |
+| leakage, all supplies, mean of A = 0 and 1 | 5.798 pW | 10.704 pW | 0.542 | 5.782 pW | 10.695 pW | 0.541 |
+| area (LEF SIZE) | 41.602 µm² (8.74 × 4.76) | 40.038 µm² (7.36 × 5.44) | 1.039 | | | |
 
 Goal: energy per transition at VDDL 1.2 V, all supplies and the load's C·V² included, at most a quarter of
-the kit's. **Missed**: 0.459 (39.07 fJ against 85.08 fJ; a quarter is 21.27 fJ). `GAPS.md` holds the row
+the kit's. **Missed**: 0.519 (44.16 fJ against 85.08 fJ; a quarter is 21.27 fJ). `GAPS.md` holds the row
 while it is missed. Layout alone cannot close it. The hand CDL, which has no wiring and no junction
-capacitance (the least this circuit can spend), takes 25.52 fJ at VDDL 1.2 V: 0.300 of the kit's, still
-4.25 fJ over. Its internal energy alone is 17.42 fJ, 0.226 of the kit's. The load takes 8.1 fJ of the
-21.27 fJ, which leaves 13.17 fJ for everything else. The layout adds 13.55 fJ to the CDL's 25.52 fJ.
+capacitance (the least this circuit can spend), takes 26.07 fJ at VDDL 1.2 V: 0.306 of the kit's, still
+4.80 fJ over. Its internal energy alone is 17.97 fJ, 0.233 of the kit's. The load takes 8.1 fJ of the
+21.27 fJ, which leaves 13.17 fJ for everything else. The layout adds 18.09 fJ to the CDL's 26.07 fJ.
 Scratch runs of the same bench on copies of the extracted netlist split it:
 
-- the extracted wiring capacitors alone (devices without junction areas) give 36.08 fJ, +10.56 fJ;
-- the junctions alone (the capacitors dropped) give 28.82 fJ, +3.30 fJ.
+- the extracted wiring capacitors alone (devices without junction areas) give 38.83 fJ, +12.76 fJ;
+- the junctions alone (the capacitors dropped) give 31.86 fJ, +5.79 fJ.
 
-The wiring is mostly on xn (1.84 fF summed over its extracted capacitors), ab (1.17 fF), xp (0.92 fF) and
-A (0.86 fF). Getting under a quarter needs a circuit that spends less than its own schematic does now,
+The wiring is mostly on xn (2.27 fF summed over its extracted capacitors), ab (1.26 fF), xp (1.20 fF) and
+A (0.84 fF). Getting under a quarter needs a circuit that spends less than its own schematic does now,
 less contention in the pair and less charge on xn, xp and ab, and then a layout that adds little.
 
 Where the kit spends it: its cross-coupled pair has 0.79 µm pfets against 4 × 0.65 µm nfets driven from
@@ -224,8 +227,10 @@ on that edge and no load to charge. At 0.9 V the fight lasts 16 ns (2.19 pJ). Th
 through a 4× stage (4 × 1.0 / 0.65 µm) against our drive 1. The issue's "about 61 fJ" for the kit matches
 its schematic: the kit's CDL on this bench, with its devices as the combined models' subckts and no
 junction areas, gives 62.10 fJ at VDDL 1.2 V. The same cell extracted gives 85.08 fJ. At VDDL = VPWR =
-1.8 V the extracted kit cell spends 81.96 fJ and our CDL 26.37 fJ (scratch runs of the same bench, not in
+1.8 V the extracted kit cell spends 81.96 fJ and our CDL 27.61 fJ (scratch runs of the same bench, not in
 the tables).
 
 Lowest VDDL (the other goal, ours at most half the kit's at ss, −40 °C, VPWR 1.6 V): `signoff/margin_ls.py`
-finds it for both cells (the Margins section). The README's table of level shifters leaves a line for it.
+finds it for both cells by one nominal sweep (the Margins section's figures, and the line under the README's
+tables): ours 0.96 V, the kit's 0.98 V, ours/kit 0.98, **missed**. The library states 1.01 V, the lowest step
+at which the nominal cell and all 200 mismatch samples flip.
