@@ -568,15 +568,24 @@ pub fn complete(m: &Model, mut v: Vec<Option<i64>>) -> Vec<i64> {
         }
     }
     let mut out: Vec<i64> = v.iter().map(|x| x.unwrap_or(0)).collect();
+    // the constraints each literal enforces, found once (scanning every constraint for every
+    // literal made the baseline of a large cell take minutes)
+    let mut enforced_by: Vec<Vec<usize>> = vec![Vec::new(); out.len()];
+    for (ci, c) in m.linear.iter().enumerate() {
+        for l in &c.only_if {
+            if enforced_by[l.var].last() != Some(&ci) {
+                enforced_by[l.var].push(ci);
+            }
+        }
+    }
     // a free literal is set when everything it would enforce already holds
     for b in 0..out.len() {
         if v[b].is_some() || m.bounds[b] != (0, 1) {
             continue;
         }
         out[b] = 1;
-        let broken = m.linear.iter().any(|c| {
-            c.only_if.iter().any(|l| l.var == b)
-                && c.only_if.iter().all(|l| l.holds(&out))
+        let broken = enforced_by[b].iter().map(|&ci| &m.linear[ci]).any(|c| {
+            c.only_if.iter().all(|l| l.holds(&out))
                 && {
                     let s: i64 = c.terms.iter().map(|(x, k)| out[*x] * k).sum();
                     s < c.lb || s > c.ub
