@@ -4,7 +4,7 @@
 //! put left to right at the first grid point the rules allow, tracks and poly-contact positions
 //! taken first-fit (li1 before met1). No search beyond first fit, no backtracking. The model
 //! judges the result.
-use crate::model::{self, Column, DeviceFingers, Dist, GeometryVars, LiRole, Model, Topology, Var};
+use crate::model::{self, Column, DeviceFingers, Dist, GeometryVars, LiRole, Model, PolyRun, Topology, Var};
 use crate::netlist::Netlist;
 
 /// The greedy grid: 0.05 um, the manual-layout grid.
@@ -191,68 +191,92 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
         v[run.wide.var] = Some(0);
         v[run.x] = Some(v[gv.gate_x[run.first]].unwrap());
     }
-    // first fit, judged by the model: pad styles; each poly contact at the first of its gates and
-    // contacts that leaves the layout legal so far; each trunk on the lowest such track
-    // grid points for a run's poly contact between the neighbouring runs' gates, nearest the run's first gate first
-        let pad_xs = |v: &Vec<Option<i64>>, run: &crate::model::PolyRun| {
-            let pad_half = d.licon / 2 + d.licon8;
-            let lo = if run.first > 0 { v[gv.gate_x[run.first - 1]].unwrap() + hl + d.poly2 + pad_half } else { pad_half + d.poly2_half };
-            let hi = if run.last + 1 < n { v[gv.gate_x[run.last + 1]].unwrap() - hl - d.poly2 - pad_half } else { i64::MAX };
-            let g0 = v[gv.gate_x[run.first]].unwrap();
-            let mut xs: Vec<i64> = (0..).map(|i| snap(lo) + i * GRID_UNITS).take_while(|&x| x <= hi.min(g0 + 4 * d.site)).collect();
-            xs.sort_by_key(|&x| ((x - g0).abs(), x));
-            xs
-        };
-    let styles = |v: &Vec<Option<i64>>| -> (usize, Vec<i64>) {
-    let mut best: Option<(usize, Vec<i64>, Vec<Option<i64>>, Vec<Trunk>, usize)> = None;
+    // first fit, judged by the model, in each pad style; the first of the fewest violations wins
+    let mut best: Option<Fit> = None;
     for style in 0..4 {
-        let pads_on_x = style & 1 == 1;
-        let gate_pads_on_x = style & 2 == 2;
-        let mut v = v.clone();
-        let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
-        let mut tracks: Vec<Trunk> = Vec::new();
-        for (ri, run) in gv.runs.iter().enumerate() {
-            let xs = pad_xs(&v, run);
-            let mut pick = (usize::MAX, xs[0]);
-            for x in xs {
-                v[run.x] = Some(x);
-                let bad = judge(&v, &tracks);
+        let fit = first_fit(m, gv, d, v.clone(), style);
+        if best.as_ref().map(|b| fit.bad < b.bad).unwrap_or(true) {
+            best = Some(fit);
+        }
+    }
+    let best = best.unwrap();
+    if best.bad == 0 {
+        return best.values;
+    }
+    repair(m, gv, d, best)
+}
+
+/// A first-fit placement in one pad style: its violations, its values, and the choices it made.
+struct Fit {
+    bad: usize,
+    values: Vec<i64>,
+    v: Vec<Option<i64>>,
+    tracks: Vec<Trunk>,
+    style: usize,
+}
+
+/// The model's violations of a placement in pad style `style` (bit 0: diffusion pads wide in x,
+/// bit 1: gate pads wide in x).
+fn judge(m: &Model, gv: &GeometryVars, d: &Dist, v: &[Option<i64>], style: usize, tracks: &[Trunk]) -> usize {
+    m.violations(&finish(m, gv, d, v.to_vec(), style & 1 == 1, style & 2 == 2, tracks)).len()
+}
+
+/// Grid points for a run's poly contact between the neighbouring runs' gates, nearest the run's
+/// first gate first.
+fn pad_xs(gv: &GeometryVars, d: &Dist, v: &[Option<i64>], run: &PolyRun) -> Vec<i64> {
+    let (n, hl) = (gv.gate_x.len(), d.gate_l / 2);
+    let pad_half = d.licon / 2 + d.licon8;
+    let lo = if run.first > 0 { v[gv.gate_x[run.first - 1]].unwrap() + hl + d.poly2 + pad_half } else { pad_half + d.poly2_half };
+    let hi = if run.last + 1 < n { v[gv.gate_x[run.last + 1]].unwrap() - hl - d.poly2 - pad_half } else { i64::MAX };
+    let g0 = v[gv.gate_x[run.first]].unwrap();
+    let mut xs: Vec<i64> = (0..).map(|i| snap(lo) + i * GRID_UNITS).take_while(|&x| x <= hi.min(g0 + 4 * d.site)).collect();
+    xs.sort_by_key(|&x| ((x - g0).abs(), x));
+    xs
+}
+
+/// Each poly contact at the first of its grid points that leaves the layout legal so far; each
+/// trunk on the lowest such track, li1 before met1 (an inner net takes met1 only where that
+/// leaves fewer violations).
+fn first_fit(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, style: usize) -> Fit {
+    let mut tracks: Vec<Trunk> = Vec::new();
+    for run in &gv.runs {
+        let xs = pad_xs(gv, d, &v, run);
+        let mut pick = (usize::MAX, xs[0]);
+        for x in xs {
+            v[run.x] = Some(x);
+            let bad = judge(m, gv, d, &v, style, &tracks);
+            if bad < pick.0 {
+                pick = (bad, x);
+            }
+        }
+        v[run.x] = Some(pick.1);
+    }
+    for (name, &tv) in &gv.trunk_track {
+        let layers = if gv.met1.iter().any(|t| &t.net == name) { vec![false, true] } else { vec![false] };
+        let mut pick = (usize::MAX, (tv, 0, false));
+        for on_met1 in layers {
+            for t in 0..d.ntracks() {
+                let mut trial = tracks.clone();
+                trial.push((tv, t, on_met1));
+                let bad = judge(m, gv, d, &v, style, &trial);
                 if bad < pick.0 {
-                    pick = (bad, x);
+                    pick = (bad, (tv, t, on_met1));
                 }
             }
-            v[gv.runs[ri].x] = Some(pick.1);
         }
-        // li1 tracks first; an inner net goes to a met1 track only where that leaves fewer violations
-        for (name, &tv) in &gv.trunk_track {
-            let layers = if gv.met1.iter().any(|t| &t.net == name) { vec![false, true] } else { vec![false] };
-            let mut pick = (usize::MAX, (tv, 0, false));
-            for on_met1 in layers {
-                for t in 0..d.ntracks() {
-                    let mut trial = tracks.clone();
-                    trial.push((tv, t, on_met1));
-                    let bad = judge(&v, &trial);
-                    if bad < pick.0 {
-                        pick = (bad, (tv, t, on_met1));
-                    }
-                }
-            }
-            tracks.push(pick.1);
-        }
-        let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
-        let bad = m.violations(&values).len();
-        if best.as_ref().map(|b| bad < b.0).unwrap_or(true) {
-            best = Some((bad, values, v, tracks, style));
-        }
+        tracks.push(pick.1);
     }
-    let (bad, values, mut v, mut tracks, style) = best.unwrap();
-    if bad == 0 {
-        return (bad, values);
-    }
-    // where the best style left violations, more passes over it: each net's track and layer again
-    // with every other net's in place (a net picked early may block the risers of one picked later)
-    let (pads_on_x, gate_pads_on_x) = (style & 1 == 1, style & 2 == 2);
-    let judge = |v: &Vec<Option<i64>>, tracks: &[Trunk]| m.violations(&finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, tracks)).len();
+    let values = finish(m, gv, d, v.clone(), style & 1 == 1, style & 2 == 2, &tracks);
+    Fit { bad: m.violations(&values).len(), values, v, tracks, style }
+}
+
+/// Where the best first fit left violations, more passes over it: each net's track and layer
+/// again with every other net's in place (a net picked early may block the risers of one picked
+/// later); on its best met1 track a net's poly contacts are placed again, first fit, since their
+/// mcons must share a place with, or keep ct.2 from, the diffusion contacts' mcons.
+fn repair(m: &Model, gv: &GeometryVars, d: &Dist, fit: Fit) -> Vec<i64> {
+    let Fit { mut v, mut tracks, style, .. } = fit;
+    let judge = |v: &[Option<i64>], tracks: &[Trunk]| judge(m, gv, d, v, style, tracks);
     for _round in 0..3 {
         let before = judge(&v, &tracks);
         if before == 0 {
@@ -277,16 +301,13 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
                     }
                 }
             }
-            // on its best met1 track the net's poly contacts are placed again, first fit: their
-            // mcons must share a place with, or keep ct.2 from, the diffusion contacts' mcons
-            if let Some((b, choice)) = met1_best.filter(|b| b.0 > 0) {
+            if let Some((mut now, choice)) = met1_best.filter(|b| b.0 > 0) {
                 let mut trial = tracks.clone();
                 trial[i] = choice;
                 let mut moved = v.clone();
-                let mut now = b;
                 for run in gv.runs.iter().filter(|r| r.net == name) {
                     let mut best_x = (now, moved[run.x]);
-                    for x in pad_xs(&moved, run) {
+                    for x in pad_xs(gv, d, &moved, run) {
                         moved[run.x] = Some(x);
                         let c = judge(&moved, &trial);
                         if c < best_x.0 {
@@ -309,52 +330,7 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
             break;
         }
     }
-    let values = finish(m, gv, d, v.clone(), pads_on_x, gate_pads_on_x, &tracks);
-    (m.violations(&values).len(), values)
-    };
-    let mut best = styles(&v);
-    // a second well's tap (and its bar down to the pin track) goes where it leaves the fewest
-    // violations, judged on the layout as placed (then placed again around the best spot)
-    if let (Some(w), true) = (&gv.well, best.0 > 0) {
-        let (left, right) = (v[w.left].unwrap(), v[w.right].unwrap());
-        let off = wells.as_ref().unwrap().tap_off;
-        let straps: Vec<i64> = gv.contacts.iter().filter(|c| c.net == w.supply).filter_map(|c| v[c.x]).collect();
-        let bar = gv.li.iter().find(|s| s.role == LiRole::SupplyBar).expect("a second well has its bar");
-        let at = |x: i64, t: &mut Vec<i64>| {
-            let (lo, hi) = supply_rail(&straps, x, d);
-            t[w.tap_x] = x;
-            t[w.rail.l] = lo;
-            t[w.rail.r] = hi;
-            t[bar.rect.l] = x - d.li1 / 2;
-            t[bar.rect.r] = x + d.li1 / 2;
-        };
-        let mut pick = (best.0, v[w.tap_x].unwrap());
-        let mut x = left + off;
-        while x <= right - off {
-            let mut t = best.1.clone();
-            at(x, &mut t);
-            // the li.3 disjunctions are chosen again for the moved bar
-            let free = t.iter().enumerate().map(|(i, &q)| if m.var_names[i].starts_with("li3[") { None } else { Some(q) }).collect();
-            let bad = m.violations(&complete(m, free)).len();
-            if bad < pick.0 {
-                pick = (bad, x);
-            }
-            x += GRID_UNITS;
-        }
-        if pick.1 != v[w.tap_x].unwrap() {
-            let mut t = v.clone();
-            t[w.tap_x] = Some(pick.1);
-            let (lo, hi) = supply_rail(&straps, pick.1, d);
-            t[w.rail.l] = Some(lo);
-            t[w.rail.r] = Some(hi);
-            let tried = styles(&t);
-            if tried.0 < best.0 {
-                best = tried;
-            }
-        }
-    }
-    best.1
-
+    finish(m, gv, d, v, style & 1 == 1, style & 2 == 2, &tracks)
 }
 
 /// The second supply's li1 rail: over every strap, and li.5 past the tap's licon on both sides.
