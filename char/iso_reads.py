@@ -101,12 +101,7 @@ def problems_of(lib):
 
 
 def info(libf):
-    found, problems = problems_of(L.parse(open(libf).read()))
-    if problems:
-        print(f"{libf}: " + "; ".join(problems[:8]) + (f" (and {len(problems) - 8} more)" if len(problems) > 8 else ""))
-        return 1
-    print("\n".join(" ".join(f) for f in found) if found else "none")
-    return 0
+    return L.report(libf, problems_of)
 
 
 def cell_span(text, name):
@@ -231,20 +226,8 @@ def check_yosys(netlist, libf):
 
 
 def main(a):
-    try:
-        if len(a) == 2 and a[0] == "info":
-            return info(a[1])
-        if len(a) == 3 and a[0] == "plant":
-            return plant(a[1], a[2])
-        if len(a) == 3 and a[0] == "designs":
-            return designs(a[1], a[2])
-        if len(a) == 3 and a[0] == "yosys":
-            return check_yosys(a[1], a[2])
-    except (OSError, ValueError, KeyError) as e:
-        print(f"iso_reads.py {a[0]}: {type(e).__name__}: {e}")
-        return 2
-    print(__doc__)
-    return 2
+    commands = {"info": (1, info), "plant": (2, plant), "designs": (2, designs), "yosys": (2, check_yosys)}
+    return L.run_command("iso_reads.py", __doc__, a, commands, (OSError, ValueError, KeyError))
 
 
 if __name__ == "__main__":

@@ -88,3 +88,32 @@ def floats(s):
 def table(g):
     """values of a table group -> list of rows of floats."""
     return [floats(r) for r in g.attrs["values"]]
+
+
+# ---- the command lines of char/tie_reads.py, iso_reads.py and ls_reads.py
+
+def report(libf, problems_of):
+    """`info` of a *_reads.py: the problems problems_of(library) finds in libf (exit 1), else what it
+    found, one line each, or "none"."""
+    found, problems = problems_of(parse(open(libf).read()))
+    if problems:
+        print(f"{libf}: " + "; ".join(problems[:8]) + (f" (and {len(problems) - 8} more)" if len(problems) > 8 else ""))
+        return 1
+    print("\n".join(" ".join(f) for f in found) if found else "none")
+    return 0
+
+
+def run_command(prog, doc, argv, commands, errors):
+    """Runs argv[0] of commands {name: (number of arguments, or None for any, function)}: its exit code;
+    an error of the kinds `errors` is reported as `prog command: Kind: what` (exit 2); an unknown
+    command or a wrong number of arguments prints doc (exit 2)."""
+    if argv and argv[0] in commands:
+        count, fn = commands[argv[0]]
+        if count is None or len(argv) - 1 == count:
+            try:
+                return fn(*argv[1:])
+            except errors as e:
+                print(f"{prog} {argv[0]}: {type(e).__name__}: {e}")
+                return 2
+    print(doc)
+    return 2

@@ -182,12 +182,7 @@ def problems_of(lib):
 
 
 def info(libf):
-    found, problems = problems_of(L.parse(open(libf).read()))
-    if problems:
-        print(f"{libf}: " + "; ".join(problems[:8]) + (f" (and {len(problems) - 8} more)" if len(problems) > 8 else ""))
-        return 1
-    print("\n".join(" ".join(f) for f in found) if found else "none")
-    return 0
+    return L.report(libf, problems_of)
 
 
 def sub_in(text, span, pattern, repl, count=1):
@@ -458,32 +453,10 @@ def gates():
 
 
 def main(a):
-    try:
-        if len(a) == 2 and a[0] == "info":
-            return info(a[1])
-        if len(a) == 3 and a[0] == "plant":
-            return plant(a[1], a[2])
-        if len(a) == 3 and a[0] == "designs":
-            return designs(a[1], a[2])
-        if len(a) == 3 and a[0] == "merged":
-            return merged(a[1], a[2])
-        if len(a) == 4 and a[0] == "power":
-            return power(a[1], a[2], a[3])
-        if len(a) == 3 and a[0] == "yosys":
-            return check_yosys(a[1], a[2])
-        if len(a) == 3 and a[0] == "openroad":
-            return check_openroad(a[1], a[2])
-        if len(a) >= 1 and a[0] == "dontuse":
-            return dontuse(a[1:])
-        if len(a) == 2 and a[0] == "buffers":
-            return buffers(a[1])
-        if len(a) == 1 and a[0] == "gates":
-            return gates()
-    except (OSError, ValueError, KeyError, IndexError) as e:
-        print(f"ls_reads.py {a[0]}: {type(e).__name__}: {e}")
-        return 2
-    print(__doc__)
-    return 2
+    commands = {"info": (1, info), "plant": (2, plant), "designs": (2, designs), "merged": (2, merged),
+                "power": (3, power), "yosys": (2, check_yosys), "openroad": (2, check_openroad),
+                "dontuse": (None, lambda *cells: dontuse(list(cells))), "buffers": (1, buffers), "gates": (0, gates)}
+    return L.run_command("ls_reads.py", __doc__, a, commands, (OSError, ValueError, KeyError, IndexError))
 
 
 if __name__ == "__main__":

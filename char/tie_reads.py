@@ -232,22 +232,9 @@ def check_openroad(log, libf):
 
 
 def main(a):
-    try:
-        if len(a) == 2 and a[0] == "info":
-            return info(a[1])
-        if len(a) == 3 and a[0] == "designs":
-            return designs(a[1], a[2])
-        if len(a) == 4 and a[0] == "placeholder":
-            return placeholder(a[1], a[2], a[3])
-        if len(a) == 3 and a[0] == "yosys":
-            return check_yosys(a[1], a[2])
-        if len(a) == 3 and a[0] == "openroad":
-            return check_openroad(a[1], a[2])
-    except (OSError, ValueError, StopIteration) as e:
-        print(f"tie_reads.py {a[0]}: {type(e).__name__}: {e}")
-        return 2
-    print(__doc__)
-    return 2
+    commands = {"info": (1, info), "designs": (2, designs), "placeholder": (3, placeholder),
+                "yosys": (2, check_yosys), "openroad": (2, check_openroad)}
+    return L.run_command("tie_reads.py", __doc__, a, commands, (OSError, ValueError, StopIteration))
 
 
 if __name__ == "__main__":

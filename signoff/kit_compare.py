@@ -80,19 +80,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 if HERE not in sys.path:   # the modules beside this script
     sys.path.insert(0, HERE)
 from kit_compare_check import compare, goal_misses  # noqa: E402
-from kit_compare_common import ROOT, ToolError, built_logic_cells  # noqa: E402
+from kit_compare_common import ROOT, ToolError, built_logic_cells, keep  # noqa: E402
 from kit_compare_measure import measure  # noqa: E402
 from kit_compare_readme import render, render_kit, write_readme  # noqa: E402
-
-
-def keep(rundir, prefix, figs, table):
-    """Writes <prefix>figures.json and <prefix>table.md into the run folder, prints the table, returns it."""
-    with open(os.path.join(rundir, prefix + "figures.json"), "w") as f:
-        json.dump(figs, f, indent=1, sort_keys=True)
-    with open(os.path.join(rundir, prefix + "table.md"), "w") as f:
-        f.write(table)
-    print(table, end="")
-    return table
 
 
 def main():

@@ -3,6 +3,7 @@ kit's views read in place, our build's report and LEF, the kit cell's function f
 inputs, which output, how to sensitize each input), and the runs (Magic extraction of a kit cell by
 signoff/pex.sh, one ngspice bench with the cell bound by port name).
 """
+import json
 import os
 import re
 import subprocess
@@ -298,3 +299,12 @@ def bench(netlist, subckt, ports, template, fields, need, what, folder, absent=(
 def mean(xs):
     return sum(xs) / len(xs)
 
+
+def keep(rundir, prefix, figs, table):
+    """Writes <prefix>figures.json and <prefix>table.md into the run folder, prints the table, returns it."""
+    with open(os.path.join(rundir, prefix + "figures.json"), "w") as f:
+        json.dump(figs, f, indent=1, sort_keys=True)
+    with open(os.path.join(rundir, prefix + "table.md"), "w") as f:
+        f.write(table)
+    print(table, end="")
+    return table

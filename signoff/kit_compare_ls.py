@@ -32,7 +32,7 @@ sys.dont_write_bytecode = True  # no __pycache__ in the repo
 HERE = os.path.dirname(os.path.abspath(__file__))
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
-from kit_compare_common import (CLOAD_F, MISSING, ROOT, SUPPLIES, VDD, ToolError, bench, evaluate,  # noqa: E402
+from kit_compare_common import (CLOAD_F, MISSING, ROOT, SUPPLIES, VDD, ToolError, bench, evaluate, keep,  # noqa: E402
                                 kit_name, mean, subckt_ports)
 
 LS_BENCH = os.path.join(HERE, "kit_compare_ls.spice")
@@ -342,7 +342,6 @@ def render_ls_kit(figs):
 
 def main():
     import argparse
-    import json
     import time
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("netlist", help="our cell's netlist: the extracted one of make pex, or the CDL")
@@ -365,12 +364,7 @@ def main():
                                            netlists={a.cell: os.path.abspath(a.netlist)})
         if not figs[a.cell].get("ls"):
             raise ToolError(f"{a.cell}: no bench ({figs[a.cell].get('no_bench')})")
-        table = "\n".join(render_ls(figs)[1:]) + "\n"
-        with open(os.path.join(rundir, "ls_figures.json"), "w") as f:
-            json.dump(figs, f, indent=1, sort_keys=True)
-        with open(os.path.join(rundir, "ls_table.md"), "w") as f:
-            f.write(table)
-        print(table, end="")
+        keep(rundir, "ls_", figs, "\n".join(render_ls(figs)[1:]) + "\n")
         print(f"KIT_COMPARE_LS done: {a.cell} from {a.netlist} in {time.time() - t0:.0f} s; run folder {rundir}")
         return 0
     except (ToolError, OSError, ValueError, KeyError) as e:

@@ -187,12 +187,7 @@ def main():
         over = overrides(a)
         parts, mode = [], None
         if a.evaluate:
-            if not os.path.isfile(a.evaluate):
-                raise ToolError(f"no results {a.evaluate}")
-            try:
-                res = json.load(open(a.evaluate))
-            except ValueError as e:
-                raise ToolError(f"{a.evaluate}: not JSON ({e})")
+            res = mi.load_results(a.evaluate)
             name = res.get("cell", name)
         else:
             if not (a.cell and a.netlist and a.run_dir):

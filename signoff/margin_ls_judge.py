@@ -12,7 +12,7 @@ sys.dont_write_bytecode = True
 HERE = os.path.dirname(os.path.abspath(__file__))
 if HERE not in sys.path:
     sys.path.insert(0, HERE)
-from margin_iso import ToolError, corner_key, round_up  # noqa: E402
+from margin_iso_judge import ToolError, corner_key, round_up  # noqa: E402
 from margin_ls_sim import (E, EDGE, HOLD_LIMIT, KIT_CELL, ROOT, S_STOP, SECTIONS, T_R0, T_R1, T_S0, T_S1,  # noqa: E402
                            VDDL)
 

@@ -240,6 +240,21 @@ def first_logic_cell(text):
     return names[-1] if names else None
 
 
+def run_planted(name, plant, text, run, i, cell, cache):
+    """The arc check on the Liberty text with one fault planted (run/fault<i+1>.lib and .log): (exit code,
+    output, every FAIL line), or None once a planting that failed is recorded under `name`."""
+    try:
+        bad = plant(text)
+    except PlantError as e:
+        record(name, False, f"planting failed: {e}")
+        return None
+    lib = os.path.join(run, f"fault{i + 1}.lib")
+    open(lib, "w").write(bad)
+    frc, fout = run_arc_check(lib, os.path.join(run, "sim"), [cell], cache)
+    open(os.path.join(run, f"fault{i + 1}.log"), "w").write(fout)
+    return frc, fout, fail_lines(fout, 1000)
+
+
 def check_arc_faults():
     run = fresh(os.path.join(RUN, "faults"))
     cache = os.path.join(run, "sim.json")
@@ -258,19 +273,14 @@ def check_arc_faults():
         if not base_ok:
             record(name, False, f"the unmodified Liberty does not pass (exit {rc}): {last(out, '^ARC_CHECK')}")
             continue
-        try:
-            bad = plant(text)
-        except PlantError as e:
-            record(name, False, f"planting failed: {e}")
+        planted = run_planted(name, plant, text, run, i, cell, cache)
+        if planted is None:
             continue
-        lib = os.path.join(run, f"fault{i + 1}.lib")
-        open(lib, "w").write(bad)
-        frc, fout = run_arc_check(lib, os.path.join(run, "sim"), [cell], cache)
-        open(os.path.join(run, f"fault{i + 1}.log"), "w").write(fout)
-        hits = [l for l in fail_lines(fout, 1000) if l.split()[3].startswith(entry)]
+        frc, fout, fails = planted
+        hits = [l for l in fails if l.split()[3].startswith(entry)]
         reused = "reused from the cache" in fout
         ok = frc == 1 and bool(hits)
-        detail = (f"exit {frc}, {len(fail_lines(fout, 1000))} comparisons FAIL ({len(hits)} {entry}*), "
+        detail = (f"exit {frc}, {len(fails)} comparisons FAIL ({len(hits)} {entry}*), "
                   f"simulation {'reused' if reused else 're-run'}")
         if hits:
             detail += "; e.g. " + hits[0]
@@ -443,16 +453,10 @@ def check_ls_arc_faults():
             if rc != 0:
                 record(rname, False, f"the unmodified Liberty does not pass (exit {rc}): {last(out, '^ARC_CHECK')}")
                 continue
-            try:
-                bad = plant(text)
-            except PlantError as e:
-                record(rname, False, f"planting failed: {e}")
+            planted = run_planted(rname, plant, text, run, i, cell, cache)
+            if planted is None:
                 continue
-            lib = os.path.join(run, f"fault{i + 1}.lib")
-            open(lib, "w").write(bad)
-            frc, fout = run_arc_check(lib, os.path.join(run, "sim"), [cell], cache)
-            open(os.path.join(run, f"fault{i + 1}.log"), "w").write(fout)
-            fails = fail_lines(fout, 1000)
+            frc, fout, fails = planted
             hits = [ln for ln in fails if proof(ln.split()[2], ln.split()[3])]
             record(rname, frc == 1 and bool(hits),
                    f"exit {frc}, {len(fails)} comparisons FAIL ({len(hits)} of the kind), simulation "

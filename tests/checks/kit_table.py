@@ -264,6 +264,34 @@ def gaps_with_row(gaps_text, kc, statement, row_name=None):
     return "\n".join(kept[:k + 1] + [row] + kept[k + 1:])
 
 
+def goal_faults(check, row, ratio, miss, control, copies, gaps_ok, gaps_copy, stating, names):
+    """The planted faults every goal check runs, each one change from its control (README and GAPS.md
+    copies saying the fresh run's miss of `miss`): README's goal saying met, GAPS.md without the row, and
+    GAPS.md's `ratio` ratio 2 % off either way (must fail) or 0.5 % off (must pass)."""
+    readme_miss, readme_met, fresh_miss = copies
+    off = lambda f: f"{float(miss) * f:.3f}"  # noqa: E731
+    cases = [("README's goal says met while the fresh run misses", readme_met, gaps_ok, True, "README's goal says 'met'"),
+             (f"GAPS.md without {row} while the goal is missed", readme_miss, gaps_copy("none", None), True, "no row")]
+    for tag, factor, must_fail in (("up2", 1.02, True), ("down2", 0.98, True), ("up05", 1.005, False), ("down05", 0.995, False)):
+        cases.append((f"GAPS.md's {ratio} ratio {abs(factor - 1) * 100:g} % off ({off(factor)})", readme_miss,
+                      gaps_copy(tag, stating(off(factor))), must_fail, "GAPS.md states" if must_fail else ""))
+    for what, readme, gaps_path, must_fail, says in cases:
+        rc, line, misses = goals(readme, fresh_miss, gaps_path, names)
+        ok = control and (rc == 1 and any(says in m for m in misses) if must_fail else rc == 0)
+        record(f"{'fault caught' if must_fail else 'goal check passes'}: {what} ({check})", ok,
+               line + ("; " + misses[0] if misses else ""))
+
+
+def goal_met_fault(check, cell, readme_ok, fresh_met, gaps_fresh, gaps_stale, names):
+    """Where a fresh run meets the goal, GAPS.md without the cell's statement passes and with it fails."""
+    rc0, line0, m0 = goals(readme_ok, fresh_met, gaps_fresh, names)
+    rc, line, misses = goals(readme_ok, fresh_met, gaps_stale, names)
+    record(f"fault caught: GAPS.md still states {cell} missed where the goal is met ({check})",
+           rc0 == 0 and rc == 1 and any("still states" in m for m in misses),
+           f"without the statement: {line0}" + ("; " + m0[0] if m0 else "") + f"; with it: {line}"
+           + ("; " + misses[0] if misses else ""))
+
+
 def check_goals(kc, run, table, readme_copy):
     """(d): the real README and GAPS.md against the fresh run, then the planted faults on copies."""
     fresh_text = open(table).read()
@@ -302,30 +330,15 @@ def check_goals(kc, run, table, readme_copy):
     # the faults: each one change from the control
     readme_met = os.path.join(run, "goal_readme_met.md")
     open(readme_met, "w").write(set_iso(open(readme_miss).read(), kc, cell, {"goal": "met"}))
-    cases = [("README's goal says met while the fresh run misses", readme_met, gaps_ok, True, "README's goal says 'met'"),
-             ("GAPS.md without the isolation row while the goal is missed", readme_miss, gaps_copy("none", None), True, "no row"),
-             ("GAPS.md's E A ratio 2 % off (0.612)", readme_miss, gaps_copy("up2", stating("0.612")), True, "GAPS.md states"),
-             ("GAPS.md's E A ratio 2 % off (0.588)", readme_miss, gaps_copy("down2", stating("0.588")), True, "GAPS.md states"),
-             ("GAPS.md's E A ratio 0.5 % off (0.603)", readme_miss, gaps_copy("up05", stating("0.603")), False, ""),
-             ("GAPS.md's E A ratio 0.5 % off (0.597)", readme_miss, gaps_copy("down05", stating("0.597")), False, "")]
-    for what, readme, gaps_path, must_fail, says in cases:
-        rc, line, misses = goals(readme, fresh_miss, gaps_path, isos)
-        ok = control and (rc == 1 and any(says in m for m in misses) if must_fail else rc == 0)
-        record(f"{'fault caught' if must_fail else 'goal check passes'}: {what} (goal check)", ok,
-               line + ("; " + misses[0] if misses else ""))
+    goal_faults("goal check", "the isolation row", "E A", "0.600", control, (readme_miss, readme_met, fresh_miss),
+                gaps_ok, gaps_copy, stating, isos)
     # a fresh run where the goal is met: GAPS.md still stating the cell fails, without it passes
     fresh_met = os.path.join(run, "goal_fresh_met.md")
     open(fresh_met, "w").write(set_iso(fresh_text, kc, cell, {"E A ours/kit": "0.400", "tpd ours/kit": "1.000", "goal": "met"}))
     readme_ok = os.path.join(run, "goal_readme_ok.md")
     open(readme_ok, "w").write(set_iso(open(readme_copy).read(), kc, cell, {"E A ours/kit": "0.400", "tpd ours/kit": "1.000", "goal": "met"}))
     gaps_stale = gaps_copy("stale", f"{cell}: E A ours/kit 0.400, tpd ours/kit 1.000" + (f"; {others}" if others else ""))
-    gaps_fresh = gaps_copy("met", others or None)
-    rc0, line0, m0 = goals(readme_ok, fresh_met, gaps_fresh, isos)
-    rc, line, misses = goals(readme_ok, fresh_met, gaps_stale, isos)
-    record(f"fault caught: GAPS.md still states {cell} missed where the goal is met (goal check)",
-           rc0 == 0 and rc == 1 and any("still states" in m for m in misses),
-           f"without the statement: {line0}" + ("; " + m0[0] if m0 else "") + f"; with it: {line}"
-           + ("; " + misses[0] if misses else ""))
+    goal_met_fault("goal check", cell, readme_ok, fresh_met, gaps_copy("met", others or None), gaps_stale, isos)
 
 
 def check_ls_goals(kc, run, table, readme_copy):
@@ -379,29 +392,13 @@ def check_ls_goals(kc, run, table, readme_copy):
            "and GAPS.md saying so, passes", control, line + ("; " + " | ".join(misses[:3]) if misses else ""))
     # the faults: each one change from the control
     readme_met = copy("readme_met", open(readme_copy).read(), miss, "met")
-    cases = [("README's goal says met while the fresh run misses", readme_met, gaps_ok, True, "README's goal says 'met'"),
-             ("GAPS.md without the level-shifter row while the goal is missed", readme_miss, gaps_copy("none", None), True,
-              "no row"),
-             ("GAPS.md's E ratio 2 % off (0.408)", readme_miss, gaps_copy("up2", stating("0.408")), True, "GAPS.md states"),
-             ("GAPS.md's E ratio 2 % off (0.392)", readme_miss, gaps_copy("down2", stating("0.392")), True, "GAPS.md states"),
-             ("GAPS.md's E ratio 0.5 % off (0.402)", readme_miss, gaps_copy("up05", stating("0.402")), False, ""),
-             ("GAPS.md's E ratio 0.5 % off (0.398)", readme_miss, gaps_copy("down05", stating("0.398")), False, "")]
-    for what, readme, gaps_path, must_fail, says in cases:
-        rc, line, misses = goals(readme, fresh_miss, gaps_path, cells)
-        ok = control and (rc == 1 and any(says in m for m in misses) if must_fail else rc == 0)
-        record(f"{'fault caught' if must_fail else 'goal check passes'}: {what} (level shifters' goal check)", ok,
-               line + ("; " + misses[0] if misses else ""))
+    goal_faults("level shifters' goal check", "the level-shifter row", "E", miss, control,
+                (readme_miss, readme_met, fresh_miss), gaps_ok, gaps_copy, stating, cells)
     # a fresh run where the goal is met: GAPS.md still stating the cell fails, without it passes
     fresh_met = copy("fresh_met", fresh_text, met, met_word)
     readme_ok = copy("readme_ok", open(readme_copy).read(), met, met_word)
-    gaps_stale = gaps_copy("stale", stating(met))
-    gaps_fresh = gaps_copy("met", others or None)
-    rc0, line0, m0 = goals(readme_ok, fresh_met, gaps_fresh, cells)
-    rc, line, misses = goals(readme_ok, fresh_met, gaps_stale, cells)
-    record(f"fault caught: GAPS.md still states {cell} missed where the goal is met (level shifters' goal check)",
-           rc0 == 0 and rc == 1 and any("still states" in m for m in misses),
-           f"without the statement: {line0}" + ("; " + m0[0] if m0 else "") + f"; with it: {line}"
-           + ("; " + misses[0] if misses else ""))
+    goal_met_fault("level shifters' goal check", cell, readme_ok, fresh_met, gaps_copy("met", others or None),
+                   gaps_copy("stale", stating(met)), cells)
 
 
 def gate_table(new, kc, run, table, names, t, cell, columns, tables):

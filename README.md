@@ -72,7 +72,7 @@ at their first failure, then sequential cells, then the rest with the library-wi
 | `solver/` | the thin CP-SAT driver (JSON model in, JSON solution out) |
 | `tech/sky130/` | rule table, row template (`TEMPLATE.md` says why each number), capacitance weights |
 | `cells/<cell>/` | `spec.md`, the hand-drawn `<cell>.cdl`, the bench `tb_<cell>.spice` |
-| `signoff/` | Magic and KLayout DRC, Magic + Netgen LVS, Magic extraction, row assembly (a double-height cell between single-height ones in both rows it spans), LEF track check, the second supply never on a row rail (`second_supply_check.py`), the isolation cells' margin tests at 9 corners (`margin_iso.py`), the level shifter's (`margin_ls*.py`: lowest VDDL, mismatch, static current, VDDL ramped to 0), the benches against the kit (`kit_compare.py` and its modules by job: `kit_compare_logic/tie/iso/ls.py`, measuring, README writing, checking) |
+| `signoff/` | Magic and KLayout DRC, Magic + Netgen LVS, Magic extraction, row assembly (a double-height cell between single-height ones in both rows it spans), LEF track check, the second supply never on a row rail (`second_supply_check.py`), the isolation cells' margin tests at 9 corners (`margin_iso.py` runs them, `margin_iso_judge.py` judges them and writes the spec section), the level shifter's (`margin_ls*.py`: lowest VDDL, mismatch, static current, VDDL ramped to 0), the benches against the kit (`kit_compare.py` and its modules by job: `kit_compare_logic/tie/iso/ls.py`, measuring, README writing, checking) |
 | `char/` | characterization from our ngspice runs (a level shifter's A at VDDL levels, internal power per supply); the committed Liberty, Verilog and datasheet; the ecosystem's reads of the tie, isolation and level-shifter attributes (`tie_reads.py`, `iso_reads.py`, `ls_reads.py`) |
 | `lef/` | the committed library LEF |
 | `flow/` | the OpenROAD platform (with buffers: repair_design, timing-driven placement, port buffering, repair_timing), the `alu8` block that uses every logic cell, the `iso_upf` block whose UPF OpenROAD isolates with our cells, and their sign-off |
