@@ -9,6 +9,18 @@ VENV    := $(BUILD)/venv
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
 LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
 LIB     := minirail_tt_025C_1v80.lib
+# what the generator reads besides a cell's own folder: a change here regenerates every cell
+GEN_INPUTS := $(BIN) $(VENV)/.stamp solver/cpsat_driver.py $(wildcard tech/sky130/*.csv tech/sky130/*.txt)
+gds_of = $(BUILD)/cells/$(1)/minirail__$(1).gds
+pex_of = $(BUILD)/pex/$(1)/minirail__$(1).pex.spice
+
+# every target but these needs the kit: without it, stop before anything is built
+NO_KIT_GOALS := clean rust venv bin
+ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),library)),)
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error nokit: no process kit at $$PDK_ROOT/$$PDK ($(PDK_ROOT)/$(PDK)); nothing was built)
+endif
+endif
 # a working cargo and rustc (setup/rust.sh), first on PATH for every recipe
 RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin
 export PATH := $(RUST_BIN):$(PATH)
@@ -31,18 +43,32 @@ bin: $(BIN)
 $(BIN): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs) | rust
 	cargo build --release --locked
 
-# layout of every cell (CP-SAT through the venv's driver), merged LEF and GDS
-cells: $(BIN) $(VENV)/.stamp
-	MINIRAIL_PYTHON=$(VENV)/bin/python $(BIN) --out $(BUILD)/cells --lib $(BUILD)/lib $(addprefix cells/,$(CELLS))
+# layout of every cell (CP-SAT through the venv's driver), one run per cell: only a cell whose CDL or
+# spec.md, the rule table or the binary changed is generated again
+define CELL_RULE
+$(call gds_of,$(1)): cells/$(1)/$(1).cdl $(wildcard cells/$(1)/spec.md) $(GEN_INPUTS)
+	MINIRAIL_PYTHON=$(VENV)/bin/python $(BIN) --out $(BUILD)/cells cells/$(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULE,$(c))))
+
+# the merged LEF and GDS of all cells
+$(BUILD)/lib/minirail.lef $(BUILD)/lib/minirail.gds &: $(foreach c,$(CELLS),$(call gds_of,$(c))) $(BIN)
+	$(BIN) --merge --lib $(BUILD)/lib $(addprefix $(BUILD)/cells/,$(CELLS))
+cells: $(BUILD)/lib/minirail.lef
 
 # Magic extraction with capacitance, the netlist Liberty is made from
-pex: cells
-	@set -e; for c in $(LOGIC); do \
-	  signoff/pex.sh $(BUILD)/cells/$$c/minirail__$$c.gds minirail__$$c $(BUILD)/pex/$$c cells/$$c/$$c.cdl; done
+define PEX_RULE
+$(call pex_of,$(1)): $(call gds_of,$(1)) cells/$(1)/$(1).cdl signoff/pex.sh signoff/extract_pex.tcl
+	signoff/pex.sh $(call gds_of,$(1)) minirail__$(1) $(BUILD)/pex/$(1) cells/$(1)/$(1).cdl
+endef
+$(foreach c,$(LOGIC),$(eval $(call PEX_RULE,$(c))))
+pex: $(foreach c,$(LOGIC),$(call pex_of,$(c)))
 
-# Liberty, Verilog and datasheet from our own ngspice runs on the extracted cells
-char: pex
+# Liberty, Verilog and datasheet from our own ngspice runs on the extracted cells (run_char.sh runs
+# again only the cells whose netlist or characterizer changed)
+$(BUILD)/lib/$(LIB): $(foreach c,$(LOGIC),$(call pex_of,$(c))) $(BUILD)/lib/minirail.lef $(wildcard char/*.py char/*.sh char/cells.json)
 	JOBS=2 char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
+char: $(BUILD)/lib/$(LIB)
 
 # refresh the committed views from a fresh build (the only way golden files change)
 golden: library

@@ -31,9 +31,13 @@ for d in "$root"/cells/*/; do
     esac
     list="$list $cell"
 done
-# each cell's job: characterize.py CELL NETLIST RUN_DIR/CELL; a failure fails the whole run
+# each cell's job: characterize.py CELL NETLIST RUN_DIR/CELL; a failure fails the whole run. A cell whose
+# RUN_DIR/CELL/CELL.json is newer than its netlist and every characterizer input is not run again.
 for cell in $list; do echo "$cell"; done | xargs -P "$jobs" -I{} sh -c \
-    'net=$(echo "$2" | sed "s#{cell}#$3#g"); python3 "$1/characterize.py" "$3" "$net" "$4/$3"' \
+    'net=$(echo "$2" | sed "s#{cell}#$3#g"); json="$4/$3/$3.json"
+     if [ -f "$json" ] && [ -z "$(find "$net" "$1"/characterize.py "$1"/spicebind.py "$1"/models.sh "$1"/cells.json -newer "$json")" ]; then
+         echo "$3: up to date ($json)"; exit 0; fi
+     rm -f "$json"; python3 "$1/characterize.py" "$3" "$net" "$4/$3"' \
     sh "$here" "$pat" {} "$run"
 echo "characterization: $(echo $list | wc -w) cells in $(( $(date +%s) - t0 )) s wall, $jobs at a time"
 jsons=""

@@ -3,7 +3,9 @@
 
 usage: cpsat_driver.py MODEL.json SOLUTION.json
 Objectives are lexicographic: each is minimised, then fixed at its optimum for the next.
-One worker, a fixed seed, and limits by count (conflicts, deterministic time), never by seconds.
+One worker, a fixed seed, and limits by count, never by seconds: conflicts per solve, and one
+deterministic-time budget for the whole model (all its objectives together). A solve stopped by a
+limit says which one ("limit": "conflicts" or "deterministic time").
 """
 import json
 import sys
@@ -32,17 +34,22 @@ def main(model_path, out_path):
     p.num_workers = 1
     p.random_seed = spec["seed"]
     p.max_number_of_conflicts = spec["max_conflicts"]
-    p.max_deterministic_time = spec["max_deterministic_time"]
+    budget = spec["max_deterministic_time"]
     objectives = spec["objectives"] or [[]]
-    values = None
+    values, limit = None, None
     conflicts = 0  # the most any one solve needed: a limit above it proves every stage
+    used = 0.0     # deterministic time of all solves so far
     for terms in objectives:
         expr = sum(k * v[i] for i, k in terms)
         if terms:
             m.Minimize(expr)
+        p.max_deterministic_time = max(budget - used, 1e-6)
         status = solver.Solve(m)
         statuses.append(solver.StatusName(status))
         conflicts = max(conflicts, solver.num_conflicts)
+        used += solver.deterministic_time
+        if status not in (cp_model.OPTIMAL, cp_model.INFEASIBLE):
+            limit = "conflicts" if solver.num_conflicts >= spec["max_conflicts"] else "deterministic time"
         if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             break
         values = [solver.Value(x) for x in v]
@@ -55,7 +62,7 @@ def main(model_path, out_path):
                 m.AddHint(x, val)
     with open(out_path, "w") as f:
         json.dump({"status": statuses, "objectives": optima, "values": values,
-                   "conflicts": conflicts, "deterministic_time": solver.deterministic_time}, f)
+                   "conflicts": conflicts, "deterministic_time": used, "limit": limit}, f)
 
 
 if __name__ == "__main__":

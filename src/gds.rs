@@ -55,15 +55,16 @@ pub fn cell_struct(c: &CellLayout) -> GdsStruct {
     s
 }
 
-/// Writes one library holding `cells`; through a temporary file so no partial GDS is left.
+/// Writes one library holding `cells` (src/output.rs writes it as a part and renames it).
 pub fn write(path: &Path, libname: &str, cells: &[&CellLayout]) -> Result<()> {
+    save(path, libname, cells.iter().map(|c| cell_struct(c)).collect())
+}
+
+/// Writes one library of `structs`, dated as every minirail GDS is.
+pub fn save(path: &Path, libname: &str, structs: Vec<GdsStruct>) -> Result<()> {
     let mut lib = GdsLibrary::new(libname);
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    for c in cells {
-        lib.structs.push(cell_struct(c));
-    }
-    let tmp = path.with_extension("gds.part");
-    lib.save(&tmp).map_err(|e| Error::at(path, 0, format!("cannot write GDS: {e:?}")))?;
-    std::fs::rename(&tmp, path).map_err(|e| Error::at(path, 0, format!("cannot write GDS: {e}")))
+    lib.structs = structs;
+    lib.save(path).map_err(|e| Error::at(path, 0, format!("cannot write GDS: {e:?}")))
 }

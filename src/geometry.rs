@@ -393,7 +393,9 @@ pub fn logic_cell(
             continue;
         }
         let rects = pin_rects.get(&p.name).cloned().unwrap_or_default();
-        let xt = t.li_x_offset + values[gv.pin_track[&p.name]] * t.li_x_pitch;
+        // src/check.rs refuses a port on no device before solving; this is its last guard
+        let track = gv.pin_track.get(&p.name).ok_or_else(|| crate::error::Error::at(&net.file, 0, format!("port {} has no pin track: is it on no device?", p.name)))?;
+        let xt = t.li_x_offset + values[*track] * t.li_x_pitch;
         // the label sits on the access point: the track crossing inside the pin
         let yt = rects
             .iter()

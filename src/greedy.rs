@@ -87,8 +87,32 @@ pub fn topology(net: &Netlist, devs: &[DeviceFingers], d: &Dist) -> Option<Topol
     Some(Topology { cols, flips, share })
 }
 
-/// Places a fixed topology greedily and returns values for every model variable.
-pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist) -> Vec<i64> {
+/// The greedy placer's count limit: each placement it judges against the model is a step.
+pub struct Steps {
+    used: std::cell::Cell<u64>,
+    pub limit: u64,
+}
+
+impl Steps {
+    pub fn new(limit: u64) -> Steps {
+        Steps { used: std::cell::Cell::new(0), limit }
+    }
+    pub fn used(&self) -> u64 {
+        self.used.get()
+    }
+    /// Past the limit every judgement fails at once, so the bounded loops run out quickly.
+    fn take(&self) -> bool {
+        self.used.set(self.used.get() + 1);
+        self.used.get() <= self.limit
+    }
+    pub fn exhausted(&self) -> bool {
+        self.used.get() > self.limit
+    }
+}
+
+/// Places a fixed topology greedily and returns values for every model variable; the caller reads
+/// `steps` to learn whether the limit cut the search short.
+pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &Dist, steps: &Steps) -> Vec<i64> {
     let mut v: Vec<Option<i64>> = vec![None; m.var_names.len()];
     let n = gv.gate_x.len();
     let hl = d.gate_l / 2;
@@ -194,7 +218,7 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
     // first fit, judged by the model, in each pad style; the first of the fewest violations wins
     let mut best: Option<Fit> = None;
     for style in 0..4 {
-        let fit = first_fit(m, gv, d, v.clone(), style);
+        let fit = first_fit(m, gv, d, v.clone(), style, steps);
         if best.as_ref().map(|b| fit.bad < b.bad).unwrap_or(true) {
             best = Some(fit);
         }
@@ -203,7 +227,7 @@ pub fn place(net: &Netlist, topo: &Topology, m: &Model, gv: &GeometryVars, d: &D
     if best.bad == 0 {
         return best.values;
     }
-    repair(m, gv, d, best)
+    repair(m, gv, d, best, steps)
 }
 
 /// A first-fit placement in one pad style: its violations, its values, and the choices it made.
@@ -217,7 +241,10 @@ struct Fit {
 
 /// The model's violations of a placement in pad style `style` (bit 0: diffusion pads wide in x,
 /// bit 1: gate pads wide in x).
-fn judge(m: &Model, gv: &GeometryVars, d: &Dist, v: &[Option<i64>], style: usize, tracks: &[Trunk]) -> usize {
+fn judge(m: &Model, gv: &GeometryVars, d: &Dist, v: &[Option<i64>], style: usize, tracks: &[Trunk], steps: &Steps) -> usize {
+    if !steps.take() {
+        return usize::MAX;
+    }
     m.violations(&finish(m, gv, d, v.to_vec(), style & 1 == 1, style & 2 == 2, tracks)).len()
 }
 
@@ -237,14 +264,14 @@ fn pad_xs(gv: &GeometryVars, d: &Dist, v: &[Option<i64>], run: &PolyRun) -> Vec<
 /// Each poly contact at the first of its grid points that leaves the layout legal so far; each
 /// trunk on the lowest such track, li1 before met1 (an inner net takes met1 only where that
 /// leaves fewer violations).
-fn first_fit(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, style: usize) -> Fit {
+fn first_fit(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, style: usize, steps: &Steps) -> Fit {
     let mut tracks: Vec<Trunk> = Vec::new();
     for run in &gv.runs {
         let xs = pad_xs(gv, d, &v, run);
         let mut pick = (usize::MAX, xs[0]);
         for x in xs {
             v[run.x] = Some(x);
-            let bad = judge(m, gv, d, &v, style, &tracks);
+            let bad = judge(m, gv, d, &v, style, &tracks, steps);
             if bad < pick.0 {
                 pick = (bad, x);
             }
@@ -258,7 +285,7 @@ fn first_fit(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, st
             for t in 0..d.ntracks() {
                 let mut trial = tracks.clone();
                 trial.push((tv, t, on_met1));
-                let bad = judge(m, gv, d, &v, style, &trial);
+                let bad = judge(m, gv, d, &v, style, &trial, steps);
                 if bad < pick.0 {
                     pick = (bad, (tv, t, on_met1));
                 }
@@ -274,9 +301,9 @@ fn first_fit(m: &Model, gv: &GeometryVars, d: &Dist, mut v: Vec<Option<i64>>, st
 /// again with every other net's in place (a net picked early may block the risers of one picked
 /// later); on its best met1 track a net's poly contacts are placed again, first fit, since their
 /// mcons must share a place with, or keep ct.2 from, the diffusion contacts' mcons.
-fn repair(m: &Model, gv: &GeometryVars, d: &Dist, fit: Fit) -> Vec<i64> {
+fn repair(m: &Model, gv: &GeometryVars, d: &Dist, fit: Fit, steps: &Steps) -> Vec<i64> {
     let Fit { mut v, mut tracks, style, .. } = fit;
-    let judge = |v: &[Option<i64>], tracks: &[Trunk]| judge(m, gv, d, v, style, tracks);
+    let judge = |v: &[Option<i64>], tracks: &[Trunk]| judge(m, gv, d, v, style, tracks, steps);
     for _round in 0..3 {
         let before = judge(&v, &tracks);
         if before == 0 {

@@ -123,9 +123,7 @@ fn tidy(text: &str) -> String {
 
 pub fn write(path: &Path, cells: &[&CellLayout], t: &Template) -> Result<()> {
     let text = library(cells, t).to_string().map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e:?}")))?;
-    let text = tidy(&text);
-    let tmp = path.with_extension("lef.part");
-    std::fs::write(&tmp, text).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e}")))
+    std::fs::write(path, tidy(&text)).map_err(|e| Error::at(path, 0, format!("cannot write LEF: {e}")))
 }
 
 #[cfg(test)]

@@ -163,6 +163,5 @@ pub fn text(c: &CellLayout, via1_grow: i64) -> String {
 }
 
 pub fn write(path: &Path, c: &CellLayout, via1_grow: i64) -> Result<()> {
-    let tmp = path.with_extension("mag.part");
-    std::fs::write(&tmp, text(c, via1_grow)).and_then(|_| std::fs::rename(&tmp, path)).map_err(|e| Error::at(path, 0, format!("cannot write .mag: {e}")))
+    std::fs::write(path, text(c, via1_grow)).map_err(|e| Error::at(path, 0, format!("cannot write .mag: {e}")))
 }

@@ -1,326 +1,242 @@
 //! minirail: generates the cells of a dense 7-track SKY130 library from transistor netlists.
+mod check;
 mod error;
 mod gds;
+mod generate;
 mod geometry;
 mod greedy;
 mod lef;
 mod mag;
 mod model;
 mod netlist;
+mod output;
 mod rules;
 mod solve;
 
 use error::{Error, Result};
-use geometry::{CellClass, CellLayout};
+use generate::{Options, Tech};
 use rules::{Parasitics, Rules, Template};
-use std::fmt::Write as _;
+use solve::Limits;
+use std::io::Write as _;
 use std::path::{Path, PathBuf};
 
-/// met1 trunks, sites and switched capacitance decide between topologies; the least li1 only
-/// tidies the winner.
-const DECIDING_OBJECTIVES: usize = 3;
-
-const USAGE: &str = "usage: minirail [--tech DIR] [--drop-rule ID] [--lib DIR] --out DIR CELL_DIR...
-  Generates each cell (CELL_DIR/<cell>.cdl) into DIR/<cell>/: .gds, .mag, .lef and report.txt.
+const USAGE: &str = "usage: minirail [OPTIONS] --out DIR CELL_DIR...
+       minirail --merge --lib DIR GENERATED_CELL_DIR...
+  Generates each cell (CELL_DIR/<cell>.cdl, and CELL_DIR/spec.md where it exists) into DIR/<cell>/:
+  .gds, .mag, .lef and report.txt. Every netlist is checked before anything is solved; a line per
+  cell says when it starts and how it ended. Nothing is written unless every cell succeeds.
   --lib DIR      also writes the merged library DIR/minirail.lef and DIR/minirail.gds
-  --tech DIR     rule table, template and capacitance weights (default tech/sky130)
+  --merge        writes the merged library from cells generated one by one (folders of DIR/<cell>/)
+  --tech DIR     rule table, template and capacitance weights (default: the repository's tech/sky130)
   --rules FILE   another rule table than DIR/rules.csv
-  --drop-rule ID removes every constraint of rule ID from the model (planted faults only)
   --met1 NET     routes inner net NET's trunk on met1 (otherwise met1 is used only where li1
                  cannot route the cell)
   --placer greedy writes the greedy baseline's layout instead of the CP-SAT one
   --split-gates  takes the best topology that splits a gate even where another is better
-                 (to check split-gate columns on any cell)";
+                 (to check split-gate columns on any cell)
+ Count limits (a cell beyond one stops, naming it; defaults in brackets):
+  --max-conflicts N       conflicts of one CP-SAT solve [2000000]
+  --max-model-time T      deterministic time of one model, all its objectives [20]
+  --max-cell-time T       deterministic time of all of one cell's models [60]
+  --max-tries N           topologies tried per search when a geometry does not fit [4]
+  --max-greedy-steps N    placements the greedy baseline judges [20000]
+ Planted faults only:
+  --drop-rule ID  removes every constraint of rule ID from the model
+  --drop-check ID skips one netlist check (ids: see src/check.rs CHECKS)
+  -h, --help     this text";
 
 struct Args {
     tech: PathBuf,
     rules: Option<PathBuf>,
-    out: PathBuf,
+    out: Option<PathBuf>,
     lib: Option<PathBuf>,
+    merge: bool,
     drop_rule: Option<String>,
+    drop_checks: Vec<String>,
     met1: Vec<String>,
     greedy: bool,
     split_gates: bool,
+    limits: Limits,
     cells: Vec<PathBuf>,
 }
 
-fn parse_args() -> std::result::Result<Args, String> {
-    let mut a = Args { tech: PathBuf::from("tech/sky130"), rules: None, out: PathBuf::new(), lib: None, drop_rule: None, met1: vec![], greedy: false, split_gates: false, cells: vec![] };
+/// The parsed command line, or None when help was asked for.
+fn parse_args() -> std::result::Result<Option<Args>, String> {
+    // the repository's rule table wherever the tool runs from
+    let tech = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tech/sky130");
+    let mut a = Args { tech, rules: None, out: None, lib: None, merge: false, drop_rule: None, drop_checks: vec![], met1: vec![],
+                       greedy: false, split_gates: false, limits: Limits::default(), cells: vec![] };
     let mut it = std::env::args().skip(1);
-    let mut out = None;
     while let Some(x) = it.next() {
         let mut val = |name: &str| it.next().ok_or(format!("{name} needs a value"));
+        fn count<T: std::str::FromStr>(name: &str, v: String) -> std::result::Result<T, String> {
+            v.parse().map_err(|_| format!("{name} {v}: not a count"))
+        }
         match x.as_str() {
             "--tech" => a.tech = PathBuf::from(val("--tech")?),
             "--rules" => a.rules = Some(PathBuf::from(val("--rules")?)),
-            "--out" => out = Some(PathBuf::from(val("--out")?)),
+            "--out" => a.out = Some(PathBuf::from(val("--out")?)),
             "--lib" => a.lib = Some(PathBuf::from(val("--lib")?)),
+            "--merge" => a.merge = true,
             "--drop-rule" => a.drop_rule = Some(val("--drop-rule")?),
+            "--drop-check" => {
+                let id = val("--drop-check")?;
+                if !check::CHECKS.iter().any(|c| c.0 == id) {
+                    let ids: Vec<&str> = check::CHECKS.iter().map(|c| c.0).collect();
+                    return Err(format!("--drop-check {id}: no such check ({})", ids.join(", ")));
+                }
+                a.drop_checks.push(id);
+            }
             "--met1" => a.met1.push(val("--met1")?),
             "--split-gates" => a.split_gates = true,
+            "--max-conflicts" => a.limits.conflicts = count(&x, val(&x)?)?,
+            "--max-model-time" => a.limits.model_time = count(&x, val(&x)?)?,
+            "--max-cell-time" => a.limits.cell_time = count(&x, val(&x)?)?,
+            "--max-tries" => a.limits.tries = count(&x, val(&x)?)?,
+            "--max-greedy-steps" => a.limits.greedy_steps = count(&x, val(&x)?)?,
             "--placer" => match val("--placer")?.as_str() {
                 "greedy" => a.greedy = true,
                 "cpsat" => a.greedy = false,
                 other => return Err(format!("unknown placer {other} (cpsat or greedy)")),
             },
-            "-h" | "--help" => return Err(String::new()),
-            _ if x.starts_with("--") => return Err(format!("unknown option {x}")),
+            "-h" | "--help" => return Ok(None),
+            _ if x.starts_with('-') => return Err(format!("unknown option {x}")),
             _ => a.cells.push(PathBuf::from(x)),
         }
     }
-    a.out = out.ok_or("--out is required")?;
+    if a.merge && a.lib.is_none() {
+        return Err("--merge needs --lib".into());
+    }
+    if !a.merge && a.out.is_none() {
+        return Err("--out is required".into());
+    }
     if a.cells.is_empty() {
         return Err("no cell folder given".into());
     }
-    Ok(a)
+    Ok(Some(a))
 }
 
-struct Tech {
-    rules: Rules,
-    tpl: Template,
-    par: Parasitics,
+/// One cell of the run, read and checked.
+struct CellInput {
+    net: netlist::Netlist,
 }
 
-/// Everything one cell produced, kept in memory until all cells succeed.
-struct Generated {
-    layout: CellLayout,
-    report: String,
-}
-
-fn um(nm: i64) -> String {
-    format!("{:.3}", nm as f64 / 1000.0)
-}
-
-fn generate(dir: &Path, tech: &Tech, args: &Args, scratch: &Path) -> Result<Generated> {
-    let (drop_rule, met1, greedy_view) = (args.drop_rule.as_deref(), &args.met1, args.greedy);
+/// Reads and checks one cell folder: its CDL (named as the folder) and the gate-on-rail reasons of
+/// its spec.md, where it has one. Every error, not only the first.
+fn read_cell(dir: &Path, tech: &Tech, dropped: &[String]) -> std::result::Result<CellInput, Vec<Error>> {
     let stem = dir.file_name().and_then(|s| s.to_str()).unwrap_or("").to_string();
     let cdl = dir.join(format!("{stem}.cdl"));
-    let net = netlist::read(&cdl)?;
+    if !dir.is_dir() {
+        return Err(vec![Error::at(dir, 0, format!("not a cell folder (a folder holding {stem}.cdl)"))]);
+    }
+    let net = netlist::read(&cdl).map_err(|e| vec![e])?;
     let want = format!("{}{stem}", tech.tpl.prefix);
     if net.name != want {
-        return Err(Error::at(&cdl, net.subckt_line, format!("subckt is {}, the folder {stem} wants {want}", net.name)));
+        return Err(vec![Error::at(&cdl, net.subckt_line, format!("subckt is {}, the folder {stem} wants {want}", net.name))]);
     }
-    let mut report = String::new();
-    let _ = writeln!(report, "cell {}", net.name);
-    if net.devices.is_empty() {
-        let names: Vec<&str> = net.pins.iter().map(|p| p.name.as_str()).collect();
-        let layout = match names.as_slice() {
-            ["VPWR", "VGND"] | ["VGND", "VPWR"] => geometry::tap_cell(&net.name, &tech.tpl, &tech.rules)?,
-            _ if names.iter().all(|n| netlist::Netlist::is_supply(n)) => {
-                geometry::background(&net.name, CellClass::Spacer, tech.tpl.site_w, &tech.tpl, &tech.rules)?
-            }
-            _ => return Err(Error::at(&cdl, net.subckt_line, "a cell without devices may only have supply pins")),
-        };
-        let _ = writeln!(report, "kind {:?} (template cell, no solver)", layout.class);
-        let _ = writeln!(report, "width {} um ({} sites)", um(layout.width), layout.width / tech.tpl.site_w);
-        return Ok(Generated { layout, report });
-    }
-    let d = model::Dist::new(&tech.rules, &tech.tpl)?;
-    let devs = model::devices(&net, &tech.tpl, &tech.rules, &d)?;
-    let status = |s: &solve::Solution| format!("{} (conflicts {}, deterministic time {:.3})", s.status.join(","), s.conflicts, s.deterministic_time);
-    // one geometry solve for a fixed topology (planted faults drop a rule from it)
-    let geometry = |topo: &model::Topology, stem: &str| -> Result<(model::Model, model::GeometryVars, solve::Solution)> {
-        let max_sites = (topo.cols.len() as i64 * 4 + 4).min(64);
-        let input = model::GeometryInput { net: &net, topo, tpl: &tech.tpl, rules: &tech.rules, par: &tech.par, max_sites };
-        let (mut m, gv) = model::geometry_model(&input)?;
-        for name in met1 {
-            let t = gv.met1.iter().find(|t| &t.net == name).ok_or_else(|| Error::at(&cdl, net.subckt_line,
-                format!("--met1 {name}: not an inner net with a trunk in this cell")))?;
-            m.add("met1 asked for", vec![(t.on.var, 1)], 1, 1, vec![]);
-        }
-        if let Some(rule) = drop_rule {
-            if m.drop_rule(rule) == 0 {
-                return Err(Error::at(&tech.rules.file, 0, format!("--drop-rule {rule}: the model has no constraint of that rule")));
-            }
-        }
-        // the objectives that decide between topologies; the winner alone is solved to the end
-        let mut deciding = m.clone();
-        deciding.objectives.truncate(DECIDING_OBJECTIVES);
-        let sol = solve::solve(&deciding, scratch, stem)?;
-        Ok((m, gv, sol))
+    let spec = dir.join("spec.md");
+    let allowed = match std::fs::read_to_string(&spec) {
+        Ok(text) => check::gate_on_rail_allowed(&spec, &text).map_err(|e| vec![e])?,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => vec![],
+        Err(e) => return Err(vec![Error::at(&spec, 0, format!("cannot read: {e}"))]),
     };
-    // stage 1: fingers, columns, flips, sharing; a topology whose geometry cannot fit is
-    // forbidden and the next best one is taken
-    const TOPOLOGY_TRIES: usize = 4;
-    struct Search {
-        found: Option<(model::Topology, model::Model, model::GeometryVars, solve::Solution)>,
-        topo_status: Vec<solve::Solution>,
-        rejected: Vec<solve::Solution>, // geometries that did not fit: each must be a proof (INFEASIBLE)
-    }
-    let search = |allow_split: bool, tag: &str| -> Result<Search> {
-        let mut nogoods = Vec::new();
-        let mut out = Search { found: None, topo_status: vec![], rejected: vec![] };
-        for attempt in 0..TOPOLOGY_TRIES {
-            let (tm, tv) = model::topology_model(&net, &devs, &d, &nogoods, allow_split);
-            let tsol = solve::solve(&tm, scratch, &format!("{stem}-topology{tag}{attempt}"))?;
-            let tvalues = tsol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!("no topology found: {:?}", tsol.status)))?;
-            let topo = model::Topology::decode(&tv, &devs, &tvalues);
-            let (gm, gv, gsol) = geometry(&topo, &format!("{stem}-geometry{tag}{attempt}"))?;
-            out.topo_status.push(tsol);
-            if gsol.values.is_some() {
-                out.found = Some((topo, gm, gv, gsol));
-                break;
-            }
-            nogoods.push(model::Topology::nogood(&tv, &devs, &tvalues));
-            out.rejected.push(gsol);
-        }
-        Ok(out)
-    };
-    // split gates allowed (the topology splits one only where that makes the cell narrower);
-    // if it did, the best topology without a split gate too: the geometry decides between them
-    let mut searches = vec![search(true, "")?];
-    let split_found = searches[0].found.as_ref().map(|f| f.0.splits() > 0);
-    if args.split_gates && split_found != Some(true) {
-        return Err(Error::at(&cdl, net.subckt_line, "--split-gates: no topology with a split gate fits this cell"));
-    }
-    if split_found.unwrap_or(true) && !args.split_gates {
-        searches.push(search(false, "-nosplit")?);
-    }
-    let (mut topo_status, mut rejected, mut own) = (Vec::new(), Vec::new(), Vec::new());
-    for s in searches {
-        topo_status.extend(s.topo_status);
-        rejected.extend(s.rejected);
-        own.extend(s.found);
-    }
-    let tsol = topo_status.iter().max_by_key(|s| s.conflicts).unwrap();
-    let _ = writeln!(report, "solver topology {}", status(tsol));
-    if !rejected.is_empty() {
-        let _ = writeln!(report, "topology retries {} (a geometry was infeasible)", rejected.len());
-    }
-    // the baseline's topology, placed greedily and also solved by CP-SAT
-    let gtopo = greedy::topology(&net, &devs, &d)
-        .ok_or_else(|| Error::at(&cdl, net.subckt_line, "the greedy baseline finds no finger counts that fit one poly-contact track"))?;
-    let (gcm, gcv, gcsol) = geometry(&gtopo, &format!("{stem}-geometry-greedytopo"))?;
-    // every solved alternative, fewest split gates first, the greedy topology last; met1 trunks,
-    // sites, then switched capacitance decide, an earlier one winning a tie
-    let mut alternatives: Vec<(String, model::Topology, model::Model, model::GeometryVars, solve::Solution)> = Vec::new();
-    own.sort_by_key(|f| f.0.splits());
-    for (t, m, gv, sol) in own {
-        let from = if t.splits() > 0 { format!("its own ({} split gates)", t.splits()) } else { "its own".to_string() };
-        alternatives.push((from, t, m, gv, sol));
-    }
-    if !args.split_gates {
-        alternatives.push(("the greedy baseline's".to_string(), gtopo.clone(), gcm, gcv, gcsol.clone()));
-    }
-    let better = |a: &solve::Solution, b: &solve::Solution| a.objectives.lt(&b.objectives);
-    let mut best: Option<usize> = None;
-    for (i, a) in alternatives.iter().enumerate() {
-        if a.4.values.is_some() && best.map(|b| better(&a.4, &alternatives[b].4)).unwrap_or(true) {
-            best = Some(i);
-        }
-    }
-    let best = best.ok_or_else(|| Error::at(&cdl, net.subckt_line, format!(
-        "the cell cannot fit the template: no geometry for {TOPOLOGY_TRIES} topologies nor the greedy one ({:?})", gcsol.status)))?;
-    let (from, topo, geo_model, gv, _) = alternatives.swap_remove(best);
-    let sol = solve::solve(&geo_model, scratch, &format!("{stem}-geometry-final"))?;
-    let values = sol.values.clone().ok_or_else(|| Error::at(&cdl, net.subckt_line, format!(
-        "the chosen topology's geometry has no solution with every objective ({:?})", sol.status)))?;
-    if let Some(rule) = drop_rule {
-        let _ = writeln!(report, "planted fault: dropped the constraints of {rule}");
-    }
-    let broken = geo_model.violations(&values);
-    if !broken.is_empty() {
-        return Err(Error::at(&cdl, net.subckt_line, format!("solver result breaks the model: {}", broken.join("; "))));
-    }
-    let layout = geometry::logic_cell(&net, &topo, &gv, &values, &tech.tpl, &tech.rules)?;
-    // the baseline, judged by the same model
-    let ginput = model::GeometryInput { net: &net, topo: &gtopo, tpl: &tech.tpl, rules: &tech.rules, par: &tech.par, max_sites: 64 };
-    let (gmodel, ggv) = model::geometry_model(&ginput)?;
-    let gvalues = greedy::place(&net, &gtopo, &gmodel, &ggv, &d);
-    let gbroken = gmodel.violations(&gvalues);
-    let glayout = geometry::logic_cell(&net, &gtopo, &ggv, &gvalues, &tech.tpl, &tech.rules)?;
-    let _ = writeln!(report, "solver geometry {}", status(&sol));
-    let _ = writeln!(report, "geometry on {from} topology");
-    // the other topologies' geometries decided the choice too; a rejected one must be proven empty
-    for a in &alternatives {
-        let sites = a.4.objectives.get(1).map(|s| format!(", {s} sites")).unwrap_or_default();
-        let _ = writeln!(report, "solver alternative {} ({}{sites})", status(&a.4), a.0);
-    }
-    let proven = |s: &solve::Solution| s.optimal() || s.status.first().map(|x| x == "INFEASIBLE").unwrap_or(false);
-    let all_proven = topo_status.iter().all(|s| s.optimal()) && sol.optimal()
-        && alternatives.iter().all(|a| proven(&a.4)) && rejected.iter().all(proven);
-    let _ = writeln!(report, "solver status {}", if all_proven { "OPTIMAL" } else { "NOT_OPTIMAL" });
-    let fingers = |t: &model::Topology| {
-        let mut out = Vec::new();
-        for df in &devs {
-            let k = t.cols.iter().filter(|c| c.dev[df.row] == Some(df.dev)).count();
-            let opts: Vec<String> = df.options.iter().map(|o| o.len().to_string()).collect();
-            out.push(format!("{}:{k} of {{{}}}", net.devices[df.dev].name, opts.join(",")));
-        }
-        out.join(" ")
-    };
-    let _ = writeln!(report, "fingers cpsat {} greedy {}", fingers(&topo), fingers(&gtopo));
-    let order = |t: &model::Topology| t.cols.iter().map(|c| c.label()).collect::<Vec<_>>().join(" ");
-    let _ = writeln!(report, "columns cpsat {} | greedy {}", order(&topo), order(&gtopo));
-    let _ = writeln!(report, "width cpsat {} um ({} sites) greedy {} um ({} sites)",
-        um(layout.width), layout.width / tech.tpl.site_w, um(glayout.width), glayout.width / tech.tpl.site_w);
-    let _ = writeln!(report, "area cpsat {:.4} um2", layout.width as f64 * layout.height as f64 / 1e6);
-    for p in net.pins.iter().filter(|p| p.dir == netlist::Dir::Output) {
-        let _ = writeln!(report, "output {} capacitance cpsat {:.2} fF greedy {:.2} fF", p.name,
-            geometry::net_cap_af(&layout, &p.name, &tech.par) / 1000.0, geometry::net_cap_af(&glayout, &p.name, &tech.par) / 1000.0);
-    }
-    let _ = writeln!(report, "greedy model violations {}", gbroken.len());
-    for b in gbroken.iter().take(10) {
-        let _ = writeln!(report, "  {b}");
-    }
-    if greedy_view {
-        let _ = writeln!(report, "view: greedy layout");
-        return Ok(Generated { layout: glayout, report });
-    }
-    Ok(Generated { layout, report })
+    let errors = check::check(&net, &spec, &allowed, dropped);
+    if errors.is_empty() { Ok(CellInput { net }) } else { Err(errors) }
 }
 
-fn run(a: &Args) -> Result<()> {
+fn read_tech(a: &Args) -> Result<Tech> {
     let tech = Tech {
         rules: Rules::read(&a.rules.clone().unwrap_or_else(|| a.tech.join("rules.csv")))?,
         tpl: Template::read(&a.tech.join("template.txt"))?,
         par: Parasitics::read(&a.tech.join("parasitics.txt"))?,
     };
     tech.tpl.check(&tech.rules)?;
-    let scratch = std::env::temp_dir().join(format!("minirail-{}", std::process::id()));
-    let mut done = Vec::new();
-    let result = (|| {
-        for dir in &a.cells {
-            done.push(generate(dir, &tech, a, &scratch)?);
+    Ok(tech)
+}
+
+fn progress(line: String) {
+    println!("minirail: {line}");
+    let _ = std::io::stdout().flush();
+}
+
+/// Every input of the run is read and checked, and the output folders too, before the first cell
+/// is solved; then each cell with a line as it starts and ends; nothing is written unless all succeed.
+fn run(a: &Args) -> std::result::Result<(), Vec<Error>> {
+    let tech = read_tech(a).map_err(|e| vec![e])?;
+    if a.merge {
+        let lib = a.lib.as_deref().expect("parse_args: --merge needs --lib");
+        output::merge(lib, &a.cells, &tech.tpl.prefix).map_err(|e| vec![e])?;
+        progress(format!("merged {} cells into {}", a.cells.len(), lib.display()));
+        return Ok(());
+    }
+    let mut errors = Vec::new();
+    let mut inputs = Vec::new();
+    for (i, dir) in a.cells.iter().enumerate() {
+        if a.cells[..i].iter().any(|d| d.file_name() == dir.file_name()) {
+            errors.push(Error::at(dir, 0, "this cell is named twice in the run: its outputs would collide"));
+            continue;
         }
-        Ok::<(), Error>(())
-    })();
+        match read_cell(dir, &tech, &a.drop_checks) {
+            Ok(c) => inputs.push(c),
+            Err(e) => errors.extend(e),
+        }
+    }
+    errors.extend(output::check_writable(a.out.as_ref().expect("parse_args: --out"), "--out").err());
+    if let Some(lib) = &a.lib {
+        errors.extend(output::check_writable(lib, "--lib").err());
+    }
+    if !errors.is_empty() {
+        return Err(errors);
+    }
+    let opts = Options { drop_rule: a.drop_rule.clone(), met1: a.met1.clone(), greedy: a.greedy, split_gates: a.split_gates, limits: a.limits };
+    let scratch = std::env::temp_dir().join(format!("minirail-{}", std::process::id()));
+    let n = inputs.len();
+    let mut done = Vec::new();
+    let mut result = Ok(());
+    for (i, c) in inputs.iter().enumerate() {
+        let stem = c.net.name.strip_prefix(&tech.tpl.prefix).unwrap_or(&c.net.name).to_string();
+        let what = if c.net.devices.is_empty() { "template cell".to_string() } else { format!("{} devices, solving", c.net.devices.len()) };
+        progress(format!("{stem} ({} of {n}): {what}", i + 1));
+        let t0 = std::time::Instant::now();
+        match generate::generate(&c.net, &tech, &opts, &scratch) {
+            Ok(g) => {
+                progress(format!("{stem} ({} of {n}): {}, {} sites, conflicts {}, deterministic time {:.3}, {:.1} s",
+                    i + 1, g.status, g.layout.width / tech.tpl.site_w, g.conflicts, g.deterministic_time, t0.elapsed().as_secs_f64()));
+                done.push(g);
+            }
+            Err(e) => {
+                progress(format!("{stem} ({} of {n}): stopped after {:.1} s", i + 1, t0.elapsed().as_secs_f64()));
+                result = Err(vec![e]);
+                break;
+            }
+        }
+    }
     let _ = std::fs::remove_dir_all(&scratch);
     result?;
-    // write only once every cell is made: a failure leaves no partial output
-    for g in &done {
-        let stem = g.layout.name.strip_prefix(&tech.tpl.prefix).unwrap_or(&g.layout.name);
-        let dir = a.out.join(stem);
-        std::fs::create_dir_all(&dir).map_err(|e| Error::at(&dir, 0, format!("cannot create: {e}")))?;
-        gds::write(&dir.join(format!("{}.gds", g.layout.name)), &g.layout.name, &[&g.layout])?;
-        mag::write(&dir.join(format!("{}.mag", g.layout.name)), &g.layout, tech.rules.nm("via.4a")?)?;
-        lef::write(&dir.join(format!("{}.lef", g.layout.name)), &[&g.layout], &tech.tpl)?;
-        let rp = dir.join("report.txt");
-        std::fs::write(&rp, &g.report).map_err(|e| Error::at(&rp, 0, format!("cannot write: {e}")))?;
-        print!("{}", g.report);
-    }
-    if let Some(lib) = &a.lib {
-        std::fs::create_dir_all(lib).map_err(|e| Error::at(lib, 0, format!("cannot create: {e}")))?;
-        let cells: Vec<&CellLayout> = done.iter().map(|g| &g.layout).collect();
-        lef::write(&lib.join("minirail.lef"), &cells, &tech.tpl)?;
-        gds::write(&lib.join("minirail.gds"), "minirail", &cells)?;
-    }
+    let out = a.out.as_ref().expect("parse_args: --out");
+    output::write(out, a.lib.as_deref(), &done, &tech).map_err(|e| vec![e])?;
+    progress(format!("wrote {} cells into {}{}", done.len(), out.display(),
+        a.lib.as_ref().map(|l| format!(" and the library into {}", l.display())).unwrap_or_default()));
     Ok(())
 }
 
 fn main() {
     let a = match parse_args() {
-        Ok(a) => a,
+        Ok(Some(a)) => a,
+        Ok(None) => {
+            println!("{USAGE}");
+            return;
+        }
         Err(msg) => {
-            if !msg.is_empty() {
-                eprintln!("minirail: {msg}");
-            }
+            eprintln!("minirail: {msg}");
             eprintln!("{USAGE}");
             std::process::exit(2);
         }
     };
-    if let Err(e) = run(&a) {
-        eprintln!("minirail: error: {e}");
+    if let Err(errors) = run(&a) {
+        for e in &errors {
+            eprintln!("minirail: error: {e}");
+        }
         std::process::exit(1);
     }
 }

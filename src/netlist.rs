@@ -51,6 +51,8 @@ pub struct Netlist {
     pub subckt_line: usize,
     pub pins: Vec<Pin>,
     pub devices: Vec<Device>,
+    /// Every `*.PININFO` entry with its line, ports or not (src/check.rs refuses the others).
+    pub pininfo: Vec<(String, Dir, usize)>,
 }
 
 pub const POWER_NETS: &[&str] = &["VPWR", "VPB"];
@@ -119,7 +121,7 @@ pub fn read(path: &Path) -> Result<Netlist> {
 pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
     let mut name: Option<(String, usize)> = None;
     let mut pins: Vec<String> = Vec::new();
-    let mut pininfo: Vec<(String, Dir)> = Vec::new();
+    let mut pininfo: Vec<(String, Dir, usize)> = Vec::new();
     let mut devices = Vec::new();
     let mut ended = false;
     for (ln, line) in logical_lines(text) {
@@ -139,7 +141,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
                     "G" => Dir::Ground,
                     _ => return Err(Error::at(path, ln, format!("unknown pin direction '{d}' for {pin}"))),
                 };
-                pininfo.push((pin.to_string(), dir));
+                pininfo.push((pin.to_string(), dir, ln));
             }
             continue;
         }
@@ -228,7 +230,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
     }
     let mut out_pins = Vec::new();
     for p in &pins {
-        let dir = if let Some((_, d)) = pininfo.iter().find(|(n, _)| n == p) {
+        let dir = if let Some((_, d, _)) = pininfo.iter().find(|(n, ..)| n == p) {
             *d
         } else if POWER_NETS.contains(&p.as_str()) {
             Dir::Power
@@ -247,33 +249,17 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
         return Err(Error::at(path, subckt_line, format!("power pins {} besides VPWR/VPB: the template has room for one second supply", names.join(", "))));
     }
     let second = seconds.first().map(|p| p.name.clone());
+    if second.is_some() && out_pins.iter().any(|p| p.name == "VPB") {
+        return Err(Error::at(path, subckt_line, format!("{name} has a second supply and so taps its own VPWR well: VPB is VPWR, not a pin")));
+    }
     for d in &devices {
-        // a double-height cell with a second well taps its own VPWR well (its VPWR well is cut off
-        // on one side by the second well), so its VPWR pfets take VPWR itself as their body
-        let want = match (d.kind, &second) {
-            (Kind::N, _) => "VNB",
-            (Kind::P, Some(_)) => "VPWR",
-            (Kind::P, None) => "VPB",
-        };
         // a pfet may sit in the second supply's own well, and then takes its source from that supply
         let in_second = d.kind == Kind::P && second.as_deref() == Some(d.body.as_str());
         if in_second && d.source != d.body && d.drain != d.body {
             return Err(Error::at(path, d.line, format!("{} sits in the {} well but neither its source nor drain is {}", d.name, d.body, d.body)));
         }
-        if second.is_some() && out_pins.iter().any(|p| p.name == "VPB") {
-            return Err(Error::at(path, subckt_line, format!("{name} has a second supply and so taps its own VPWR well: VPB is VPWR, not a pin")));
-        }
-        if d.body != want && !in_second {
-            let also = second.as_deref().filter(|_| d.kind == Kind::P).map(|s| format!(" (or {s}, the second supply's well)")).unwrap_or_default();
-            return Err(Error::at(path, d.line, format!("{} body is {}; this template ties it to {want}{also}", d.name, d.body)));
-        }
-        for net in [&d.drain, &d.gate, &d.source] {
-            if !pins.contains(net) && Netlist::is_supply(net) {
-                return Err(Error::at(path, d.line, format!("supply net {net} used but not a pin of {name}")));
-            }
-        }
     }
-    Ok(Netlist { file: path.to_path_buf(), name, subckt_line, pins: out_pins, devices })
+    Ok(Netlist { file: path.to_path_buf(), name, subckt_line, pins: out_pins, devices, pininfo })
 }
 
 #[cfg(test)]
@@ -304,10 +290,6 @@ mod tests {
         let e = p(".subckt ls A X VDDL VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VPB:P VNB:G\n\
                    XP X A VDDL VDDL sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n.ends\n").unwrap_err();
         assert!(e.msg.contains("VPB is VPWR"), "{}", e.msg);
-        // an nfet never takes the second supply as its body
-        let e = p(".subckt ls A X VDDL VPWR VGND VNB\n*.PININFO A:I X:O VDDL:P VPWR:P VGND:G VNB:G\n\
-                   XN X A VGND VDDL sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();
-        assert_eq!(e.line, 3);
         // two second supplies do not fit the template
         let e = p(".subckt ls A X VDDL VX VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VX:P\n\
                    XN X A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();

@@ -7,11 +7,17 @@ use std::path::{Path, PathBuf};
 /// The manufacturing grid; every coordinate the tool writes is a multiple of it.
 pub const GRID_NM: i64 = 5;
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Unit {
+    Um,
+    Um2,
+}
+
 #[derive(Debug, Clone)]
 pub struct Rules {
     pub file: PathBuf,
     lines: usize,
-    values: BTreeMap<String, (f64, usize)>,
+    values: BTreeMap<String, (f64, Unit, usize)>,
 }
 
 fn um_to_nm(file: &Path, line: usize, what: &str, v: f64) -> Result<i64> {
@@ -23,6 +29,9 @@ fn um_to_nm(file: &Path, line: usize, what: &str, v: f64) -> Result<i64> {
 }
 
 impl Rules {
+    /// Reads `rule,value,unit,description` lines; every value is checked here, before any use: a
+    /// number, positive (widths, spacings, enclosures, areas and distances all are), and a length
+    /// (um) on the manufacturing grid.
     pub fn read(path: &Path) -> Result<Rules> {
         let text = std::fs::read_to_string(path).map_err(|e| Error::at(path, 0, format!("cannot read rule table: {e}")))?;
         let mut values = BTreeMap::new();
@@ -33,33 +42,50 @@ impl Rules {
             if t.is_empty() || t.starts_with('#') || (i == 0 && t.starts_with("rule,")) {
                 continue;
             }
-            let f: Vec<&str> = t.splitn(3, ',').collect();
-            if f.len() < 2 || f[0].trim().is_empty() {
-                return Err(Error::at(path, i + 1, format!("want 'rule,value,description', got '{t}'")));
+            let f: Vec<&str> = t.splitn(4, ',').map(str::trim).collect();
+            if f.len() < 3 || f[0].is_empty() {
+                return Err(Error::at(path, n, format!("want 'rule,value,unit,description', got '{t}'")));
             }
-            let v: f64 = f[1].trim().parse().map_err(|_| Error::at(path, i + 1, format!("value '{}' of {} is not a number", f[1], f[0])))?;
-            if values.insert(f[0].trim().to_string(), (v, i + 1)).is_some() {
-                return Err(Error::at(path, i + 1, format!("rule {} given twice", f[0])));
+            let (id, value, unit) = (f[0], f[1], f[2]);
+            let v: f64 = value.parse().map_err(|_| Error::at(path, n, format!("value '{value}' of {id} is not a number")))?;
+            let unit = match unit {
+                "um" => Unit::Um,
+                "um2" => Unit::Um2,
+                _ => return Err(Error::at(path, n, format!("unit '{unit}' of {id}: want um (a length) or um2 (an area)"))),
+            };
+            if !(v > 0.0) || !v.is_finite() {
+                return Err(Error::at(path, n, format!("{id} = {value}: a rule value must be positive")));
+            }
+            if unit == Unit::Um {
+                um_to_nm(path, n, id, v)?;
+            }
+            if values.insert(id.to_string(), (v, unit, n)).is_some() {
+                return Err(Error::at(path, n, format!("rule {id} given twice")));
             }
         }
         Ok(Rules { file: path.to_path_buf(), lines: n, values })
     }
 
-    fn raw(&self, id: &str) -> Result<(f64, usize)> {
-        self.values.get(id).copied().ok_or_else(|| {
+    fn raw(&self, id: &str, want: Unit) -> Result<(f64, usize)> {
+        let (v, unit, line) = self.values.get(id).copied().ok_or_else(|| {
             Error::at(&self.file, self.lines, format!("rule '{id}' is not in the table (it ends at this line); the generator needs it"))
-        })
+        })?;
+        if unit != want {
+            let name = |u: Unit| if u == Unit::Um { "um (a length)" } else { "um2 (an area)" };
+            return Err(Error::at(&self.file, line, format!("{id} is given in {}; the generator reads it in {}", name(unit), name(want))));
+        }
+        Ok((v, line))
     }
 
     /// A length rule in nm.
     pub fn nm(&self, id: &str) -> Result<i64> {
-        let (v, line) = self.raw(id)?;
+        let (v, line) = self.raw(id, Unit::Um)?;
         um_to_nm(&self.file, line, id, v)
     }
 
     /// An area rule in nm^2.
     pub fn area_nm2(&self, id: &str) -> Result<i64> {
-        let (v, _) = self.raw(id)?;
+        let (v, _) = self.raw(id, Unit::Um2)?;
         Ok((v * 1e6).round() as i64)
     }
 
@@ -269,12 +295,21 @@ mod tests {
         let dir = std::env::temp_dir().join(format!("minirail-rules-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let f = dir.join("rules.csv");
-        std::fs::write(&f, "rule,value,description\npoly.2,0.21,x\n").unwrap();
+        std::fs::write(&f, "rule,value,unit,description\npoly.2,0.21,um,x\n").unwrap();
         let r = Rules::read(&f).unwrap();
         assert_eq!(r.nm("poly.2").unwrap(), 210);
         let e = r.nm("poly.8").unwrap_err();
         assert!(e.to_string().contains("rules.csv:2: rule 'poly.8'"), "{e}");
-        std::fs::write(&f, "rule,value,description\npoly.2,zero,x\n").unwrap();
-        assert_eq!(Rules::read(&f).unwrap_err().line, 2);
+        for (bad, says) in [("poly.2,zero,um", "not a number"), ("poly.2,-0.21,um", "must be positive"), ("poly.2,0,um", "must be positive"),
+                            ("poly.2,0.212,um", "grid"), ("poly.2,0.21,nm", "unit 'nm'")] {
+            std::fs::write(&f, format!("rule,value,unit,description\nli.6,0.0561,um2,x\n{bad},x\n")).unwrap();
+            let e = Rules::read(&f).unwrap_err();
+            assert!(e.line == 3 && e.msg.contains(says), "{bad}: {e}");
+        }
+        // an area off the length grid is fine; asked for as a length it is refused, naming its line
+        std::fs::write(&f, "rule,value,unit,description\nli.6,0.0561,um2,x\n").unwrap();
+        let r = Rules::read(&f).unwrap();
+        assert_eq!(r.area_nm2("li.6").unwrap(), 56100);
+        assert_eq!(r.nm("li.6").unwrap_err().line, 2);
     }
 }

@@ -7,8 +7,28 @@ use std::process::Command;
 
 /// Fixed seed and count limits: two runs give the same layout on any machine.
 pub const SEED: i64 = 4;
-pub const MAX_CONFLICTS: i64 = 2_000_000;
-pub const MAX_DETERMINISTIC_TIME: f64 = 60.0;
+
+/// Every search of a cell is bounded by counts, never by seconds; a cell beyond one stops, naming it.
+/// The library's cells use a small part of each (their report.txt gives what each solve used).
+#[derive(Clone, Copy, Debug)]
+pub struct Limits {
+    /// conflicts of one CP-SAT solve (--max-conflicts)
+    pub conflicts: i64,
+    /// deterministic time of one model, all its objectives together (--max-model-time)
+    pub model_time: f64,
+    /// deterministic time of all of one cell's models (--max-cell-time)
+    pub cell_time: f64,
+    /// topologies tried per search when a geometry does not fit (--max-tries)
+    pub tries: usize,
+    /// placements the greedy baseline judges (--max-greedy-steps)
+    pub greedy_steps: u64,
+}
+
+impl Default for Limits {
+    fn default() -> Limits {
+        Limits { conflicts: 2_000_000, model_time: 20.0, cell_time: 60.0, tries: 4, greedy_steps: 20_000 }
+    }
+}
 
 #[derive(Deserialize, Debug, Clone)]
 pub struct Solution {
@@ -18,6 +38,9 @@ pub struct Solution {
     pub objectives: Vec<i64>,
     pub conflicts: i64,
     pub deterministic_time: f64,
+    /// the count limit that stopped a solve short of a proof, if one did
+    #[serde(default)]
+    pub limit: Option<String>,
 }
 
 impl Solution {
@@ -39,14 +62,13 @@ pub fn driver() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("solver/cpsat_driver.py")
 }
 
-/// Solves `m`, keeping the exchanged files in `work` (a per-cell scratch folder).
-pub fn solve(m: &Model, work: &Path, stem: &str) -> Result<Solution> {
+/// Solves `m` within `conflicts` per solve and `time` deterministic time in all, keeping the
+/// exchanged files in `work` (a per-cell scratch folder).
+pub fn solve(m: &Model, work: &Path, stem: &str, conflicts: i64, time: f64) -> Result<Solution> {
     std::fs::create_dir_all(work).map_err(|e| Error::at(work, 0, format!("cannot create: {e}")))?;
     let model_path = work.join(format!("{stem}.model.json"));
     let sol_path = work.join(format!("{stem}.solution.json"));
-    // a smaller count limit (never a time limit) may be asked for, to test the status check
-    let conflicts = std::env::var("MINIRAIL_MAX_CONFLICTS").ok().and_then(|v| v.parse().ok()).unwrap_or(MAX_CONFLICTS);
-    std::fs::write(&model_path, m.to_json(SEED, conflicts, MAX_DETERMINISTIC_TIME))
+    std::fs::write(&model_path, m.to_json(SEED, conflicts, time))
         .map_err(|e| Error::at(&model_path, 0, format!("cannot write: {e}")))?;
     let _ = std::fs::remove_file(&sol_path);
     let py = python();

@@ -16,7 +16,7 @@ import time
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from harness import sh, record, results, fresh, cells, gds_of, TEST  # noqa: E402
-from checks import arcs, block, cell, faults, function, generator, island, kit_table, layout, library, margin, milestones, supply, upf  # noqa: E402
+from checks import arcs, block, cell, faults, function, generator, generator_input, island, kit_table, layout, library, margin, milestones, supply, upf  # noqa: E402
 from checks.common import GEN, MAGVIEW  # noqa: E402
 
 WORKERS = int(os.environ.get("MINIRAIL_TEST_WORKERS", "2"))
@@ -74,7 +74,13 @@ def plan():
         ("met1 path", generator.check_met1_path),
         ("split gates", generator.check_split_gates),
         ("cells against the kit", lambda: kit_table.check_kit_table(None)),
-        ("bad input", library.check_bad_inputs),
+        ("bad input", generator_input.check_bad_inputs),
+        ("just inside the netlist checks", generator_input.check_just_inside),
+        ("a run checked whole first", generator_input.check_whole_run_first),
+        ("output folders checked first", generator_input.check_output_folders),
+        ("generator command line", generator_input.check_command_line),
+        ("count limits", generator_input.check_count_limits),
+        ("make: no kit, and only what changed", generator_input.check_make),
         ("isolation cells through OpenROAD's UPF flow", upf.check_upf),
         ("margin bad input", margin.check_margin_bad_input),
         ("milestones against GAPS.md", milestones.check_milestones),

@@ -78,7 +78,7 @@ def check_solver_gate():
         if limit in seen:
             return seen[limit]
         out_dir = os.path.join(run, str(limit))
-        rc, out = sh([BIN, "--out", out_dir, "cells/inv_1"], env=dict(ENV, MINIRAIL_MAX_CONFLICTS=str(limit)))
+        rc, out = sh([BIN, "--max-conflicts", str(limit), "--out", out_dir, "cells/inv_1"])
         rep = os.path.join(out_dir, "inv_1", "report.txt")
         text = open(rep).read() if os.path.isfile(rep) else out
         solves = re.findall(r"^solver (?:topology|geometry|alternative) (\S+) ", text, re.M)

@@ -102,7 +102,7 @@ def check_met1_path():
     lef = gds[:-4] + ".lef"
     obs = open(lef).read().split("OBS", 1)[-1] if os.path.isfile(lef) else ""
     record("met1 path: buf_2 with `an` on a met1 trunk is generated, the trunk as met1 OBS in the LEF",
-           rc == 0 and "LAYER met1" in obs, last(out, r"^width|error"))
+           rc == 0 and "LAYER met1" in obs, last(out, r"buf_2 \(1 of 1\): [A-Z]|error"))
     if rc != 0:
         return
     signed_off(gds, "buf_2", run, "met1 path")
@@ -127,7 +127,9 @@ def check_split_gates():
            (split_alt[0] if split_alt else "no split-gate alternative in report.txt") + "; " + last(text, r"^columns"))
     run = fresh(os.path.join(RUN, "split"))
     rc, out = sh([BIN, "--split-gates", "--out", run, "cells/tie_1"])
+    report = os.path.join(run, "tie_1", "report.txt")
+    text = open(report).read() if rc == 0 and os.path.isfile(report) else out
     record("split gates: tie_1 on its split-gate topology is generated (--split-gates)",
-           rc == 0 and re.search(r"^columns cpsat HI/LO ", out, re.M) is not None, last(out, r"^columns|error"))
+           rc == 0 and re.search(r"^columns cpsat HI/LO ", text, re.M) is not None, last(text, r"^columns|error"))
     if rc == 0:
         signed_off(gds_of(run, "tie_1"), "tie_1", run, "split gates")

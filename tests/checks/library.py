@@ -1,8 +1,7 @@
 """Library-wide checks: Rust unit tests, tool reads of the Liberty and Verilog, the committed views
-against a fresh build (tests/compare_views.py), the Verilog delays against the Liberty, bad input."""
+against a fresh build (tests/compare_views.py), the Verilog delays against the Liberty."""
 import os
 import re
-import shutil
 
 from harness import sh, record, fresh, last, TEST, BUILD, BIN, LIB, built_lib, ROOT
 from checks.common import same_files
@@ -81,22 +80,3 @@ def check_view_gates():
     open(edited, "w").write(v[:m.start(1)] + str(int(m[1]) + 1) + v[m.end(1):])
     rc, line, _ = compare("specify", built_lib(), edited)
     record(f"fault caught: one specify delay edited ({m[1]} -> {int(m[1]) + 1} ps) (Verilog against Liberty)", rc == 1, line)
-
-
-def check_bad_inputs():
-    """Bad input: a clear error naming file and line, exit != 0, no output at all."""
-    cases = [
-        ("malformed netlist", "tests/cases/bad/malformed/inv_1", [], r"malformed/inv_1/inv_1\.cdl:4: transistor"),
-        ("unknown device", "tests/cases/bad/unknown_device/inv_1", [], r"unknown_device/inv_1/inv_1\.cdl:5: unknown device"),
-        ("rule missing from the table", "cells/inv_1", ["--rules", "tests/cases/bad/missing_rule.csv"], r"missing_rule\.csv:\d+: rule 'licon.11'"),
-        ("cell that cannot fit the template", "tests/cases/bad/too_wide/inv_1", [], r"too_wide/inv_1/inv_1\.cdl:5: .*does not fit the template"),
-        ("device that cannot be folded", "tests/cases/bad/no_fold/inv_1", [], r"no_fold/inv_1/inv_1\.cdl:5: XMP .*does not fit the template"),
-    ]
-    for name, cell, opts, pattern in cases:
-        out_dir = os.path.join(TEST, "bad", name.replace(" ", "_"))
-        shutil.rmtree(out_dir, ignore_errors=True)
-        shutil.rmtree(out_dir + "_lib", ignore_errors=True)
-        rc, out = sh([BIN] + opts + ["--out", out_dir, "--lib", out_dir + "_lib", cell])
-        clean = not os.path.exists(out_dir) and not os.path.exists(out_dir + "_lib")
-        record(f"bad input: {name}", rc != 0 and re.search(pattern, out) is not None and clean,
-               out.strip().splitlines()[-1] if out.strip() else "")

@@ -48,6 +48,49 @@ first fit) is the baseline; CP-SAT also solves the baseline's topology and keeps
 two, so it is never wider. `build/cells/<cell>/report.txt` gives both widths and output
 capacitances, the fingers and column order, and every solve's status and conflicts.
 
+### What the generator refuses, says and stops at
+
+Every input of a run is read and checked before the first cell is solved, and the output folders
+too (`--out`, `--lib`: a folder that cannot be made or written stops the run at once); an error names
+the file and line, the run exits 1 and writes nothing: files are written as parts and renamed into
+place only once every cell has succeeded. The netlist checks (`src/check.rs`, each error tagged with
+its check's id) refuse what the layout would copy faithfully and LVS would then pass:
+
+| check | refuses |
+|---|---|
+| supply-ports | a cell without VPWR, VGND, VPB and VNB spelled exactly (`vpwr` is a signal pin to a netlist); VPB is VPWR in a cell with a second supply |
+| bulk | an nfet body not on VNB, a pfet body not on VPB (or its own supply's well) |
+| duplicate-port, duplicate-device | a port listed twice (the LEF would get two pins), a device name used twice (SPICE ignores case) |
+| pininfo-port | a `*.PININFO` entry that is no port |
+| port-used | a signal port on no device |
+| floating-gate | a gate net that nothing drives: no port, no drain or source |
+| gate-on-rail | a gate on a supply rail (take the level from `tie_1`) unless the cell's `spec.md` has a row `\| Gate on a rail \| XMN2 — why \|` naming the device and a reason |
+| rail-to-rail | a device whose drain and source are two rails |
+| output-on-drain, output-missing | an output port on no drain or source; a cell without an output port, or a net pulled up and down that is no port and drives no gate (an output left out of `.subckt`) |
+
+The rule table (`tech/sky130/rules.csv`: rule id, value, unit `um` or `um2`, description) is
+checked as it is read: every value positive, every length on the 5 nm grid, each read in the
+unit it is given in. `--help` prints the usage on stdout; `--tech` defaults to the repository's
+`tech/sky130` wherever the tool runs from.
+
+One line per cell as it starts and as it ends: its status, sites, the most conflicts of one solve,
+its deterministic time and seconds. Every search is bounded by counts, never by seconds (defaults,
+each an option): 2,000,000 conflicts per CP-SAT solve (`--max-conflicts`), 20 units of
+deterministic time per model with all its objectives (`--max-model-time`), 60 per cell
+(`--max-cell-time`), 4 topologies per search (`--max-tries`), 20,000 placements judged by the
+greedy baseline (`--max-greedy-steps`). The library's largest cell, lsbuf_lh_1, uses 10,645
+conflicts, 1.73 of one model, 3.47 of its cell and 1,285 greedy steps. A cell beyond a limit stops
+with an error naming it, or, where a layout was found short of a proof, comes out `NOT_OPTIMAL`
+with the limit named in its progress line and `report.txt` (`limits hit:`); the tests require
+OPTIMAL for every library cell. A chain of 20 inverters (40 transistors,
+`tests/cases/limits/chain_40`) stops at the cell's deterministic-time limit in about a minute.
+
+`make library` generates each cell in a run of its own and merges the library views
+(`minirail --merge --lib DIR GENERATED_CELL_DIR...`, byte for byte what one run over all cells
+writes), so only a cell whose CDL or `spec.md`, the rule table, the solver driver or the binary
+changed is generated again, and only its extraction and characterization run again. With no kit at
+`$PDK_ROOT/$PDK` it stops before building anything with the `nokit` message the tests give.
+
 ## On a fresh machine
 
 Needs the EDA tools of this workplace (Magic, Netgen, KLayout, ngspice, Icarus, OpenROAD-flow-scripts
