@@ -52,6 +52,12 @@ def first_error(text):
 def check_bad_inputs():
     cases = sorted(d for d in os.listdir(BAD) if os.path.isfile(os.path.join(BAD, d, "case.txt")))
     record("bad input: at least 20 cases in tests/cases/bad/", len(cases) >= 20, f"{len(cases)} cases")
+    # every netlist check of src/check.rs has a case that it alone catches
+    ids = re.findall(r'^\s*\("([a-z-]+)", "', open(os.path.join(ROOT, "src", "check.rs")).read(), re.M)
+    covered = {read_case(os.path.join(BAD, d)).get("check") for d in cases}
+    missing = [i for i in ids if i not in covered]
+    record("bad input: every netlist check of src/check.rs has a case in tests/cases/bad/", bool(ids) and not missing,
+           f"{len(ids)} checks" + (f"; no case for {', '.join(missing)}" if missing else ""))
     for name in cases:
         c = read_case(os.path.join(BAD, name))
         out = os.path.join(RUN, "bad", name)
