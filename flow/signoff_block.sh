@@ -4,15 +4,17 @@
 #   Netgen LVS (Magic extraction vs. write_verilog -include_pwr_gnd + cells/<cell>/<cell>.cdl),
 #   OpenSTA with the SPEF (worst setup and hold slack >= 0), the routed netlist against the RTL
 #   in Icarus (random vectors), the SDC against the block's spec.md; with a VDDL island, the supplies.
-# Usage: flow/signoff_block.sh <build-dir>   (BLOCK=<name>, default alu8)
+# Usage: flow/signoff_block.sh <build-dir>   (BLOCK: a name under flow/blocks/, default alu8, or the path
+#        of any block folder with config.mk, constraint.sdc and spec.md, as for flow/run_block.sh)
 # Reports in <build-dir>/signoff/. Exit 0 only if every check passes.
 set -u
-[ $# -eq 1 ] || { sed -n '2,8p' "$0"; exit 2; }
+[ $# -eq 1 ] || { sed -n '2,9p' "$0"; exit 2; }
 S=$(cd "$(dirname "$0")/signoff" && pwd)
+. "$S/../block_dir.sh"   # BLOCK -> BLOCK_DIR, BLOCK_CFG (exit 2 if either is missing)
 FAIL=0; SUMMARY=""
 CHECKS="route_drc check_taps magic_drc_block klayout_drc_block lvs_block sta_block rtl_sim_block sdc_spec_block"
 # a block with a VDDL island: its supplies too (the extracted simulation, xsim_block.sh, runs apart: minutes)
-ISLAND=$(make -s --no-print-directory -f "$S/../blocks/${BLOCK:-alu8}/config.mk" -f "$S/print_var.mk" print-MINIRAIL_ISLAND)
+ISLAND=$(make -s --no-print-directory -f "$BLOCK_CFG" -f "$S/print_var.mk" print-MINIRAIL_ISLAND) || exit 2
 [ -n "$ISLAND" ] && CHECKS="$CHECKS supply_block"
 for chk in $CHECKS; do
   echo "== $chk"
@@ -22,6 +24,6 @@ for chk in $CHECKS; do
   [ $RC -eq 0 ] && R=PASS || { R="FAIL(rc=$RC)"; FAIL=1; }
   SUMMARY="$SUMMARY$(printf '%-18s %-10s %3ss' "$chk" "$R" "$T")\n"
 done
-printf "\n== signoff summary (%s)\n$SUMMARY" "${BLOCK:-alu8}"
+printf "\n== signoff summary (%s)\n$SUMMARY" "$BLOCK_DIR"
 [ $FAIL -eq 0 ] && echo "SIGNOFF PASS" || echo "SIGNOFF FAIL"
 exit $FAIL

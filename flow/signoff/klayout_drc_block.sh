@@ -8,12 +8,12 @@ set -u
 . "$(dirname "$0")/common.sh"
 GDS=${GDS:-$RES/6_final.gds}; need "$GDS"
 DECK=$PDK_ROOT/$PDK/libs.tech/klayout/drc/${PDK}_mr.drc; need "$DECK"
-DRAWN=$OUT/${BLOCK}_pins_drawn.gds
+DRAWN=$OUT/${TOP}_pins_drawn.gds
 RDB=$OUT/klayout_drc.lyrdb
 python3 "$SIGNOFF_DIR/pins_to_drawing.py" "$GDS" "$DRAWN" >"$OUT/klayout_drc.log" 2>&1 || {
   echo "KLAYOUT_DRC ERROR: pins_to_drawing failed (see $OUT/klayout_drc.log)"; exit 2; }
 rm -f "$RDB"
-klayout -b -r "$DECK" -rd input="$DRAWN" -rd report="$RDB" -rd top_cell="$BLOCK" \
+klayout -b -r "$DECK" -rd input="$DRAWN" -rd report="$RDB" -rd top_cell="$TOP" \
   -rd feol=true -rd beol=true -rd offgrid=true -rd floating_met=false -rd seal=false \
   -rd thr="${THREADS:-2}" >>"$OUT/klayout_drc.log" 2>&1
 [ -s "$RDB" ] || { echo "KLAYOUT_DRC ERROR: no report (see $OUT/klayout_drc.log)"; exit 2; }

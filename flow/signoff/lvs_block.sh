@@ -21,17 +21,17 @@ LVS=$OUT/lvs; mkdir -p "$LVS"; cd "$LVS" || exit 2
 : >cells.cdl
 for c in $CELLS; do need "$CDL_DIR/$c/$c.cdl"; cat "$CDL_DIR/$c/$c.cdl" >>cells.cdl; echo >>cells.cdl; done
 if [ -n "${LVS_VERILOG:-}" ]; then   # test hook: compare against a given netlist instead
-  cp "$LVS_VERILOG" "${BLOCK}_lvs.v" || exit 2
-else ODB=$ODB OUT_V=$LVS/${BLOCK}_lvs.v openroad -no_init -exit "$SIGNOFF_DIR/lvs_netlist.tcl" >netlist.log 2>&1 \
-  && [ -s "${BLOCK}_lvs.v" ] || { echo "LVS ERROR: write_verilog failed (see $LVS/netlist.log)"; exit 2; }
+  cp "$LVS_VERILOG" "${TOP}_lvs.v" || exit 2
+else ODB=$ODB OUT_V=$LVS/${TOP}_lvs.v openroad -no_init -exit "$SIGNOFF_DIR/lvs_netlist.tcl" >netlist.log 2>&1 \
+  && [ -s "${TOP}_lvs.v" ] || { echo "LVS ERROR: write_verilog failed (see $LVS/netlist.log)"; exit 2; }
 fi
-rm -f ./*.ext "${BLOCK}_extracted.spice"
-GDS=$GDS CELL=$BLOCK OUT=$LVS/${BLOCK}_extracted.spice \
+rm -f ./*.ext "${TOP}_extracted.spice"
+GDS=$GDS CELL=$TOP OUT=$LVS/${TOP}_extracted.spice \
   magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
   "$SIGNOFF_DIR/magic_extract.tcl" </dev/null >extract.log 2>&1
-[ -s "${BLOCK}_extracted.spice" ] || { echo "LVS ERROR: extraction failed (see $LVS/extract.log)"; exit 2; }
+[ -s "${TOP}_extracted.spice" ] || { echo "LVS ERROR: extraction failed (see $LVS/extract.log)"; exit 2; }
 RPT=$OUT/lvs.rpt; rm -f "$RPT"
-LAYOUT=$LVS/${BLOCK}_extracted.spice CDL=$LVS/cells.cdl VERILOG=$LVS/${BLOCK}_lvs.v CELL=$BLOCK \
+LAYOUT=$LVS/${TOP}_extracted.spice CDL=$LVS/cells.cdl VERILOG=$LVS/${TOP}_lvs.v CELL=$TOP \
   SETUP=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl REPORT=$RPT \
   netgen -batch source "$SIGNOFF_DIR/netgen_lvs.tcl" </dev/null >netgen.log 2>&1
 [ -s "$RPT" ] || { echo "LVS ERROR: no netgen report (see $LVS/netgen.log)"; exit 2; }

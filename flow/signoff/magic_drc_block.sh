@@ -6,7 +6,7 @@ set -u
 . "$(dirname "$0")/common.sh"
 GDS=${GDS:-$RES/6_final.gds}; need "$GDS"
 cd "$OUT" || exit 2
-export GDS CELL=$BLOCK REPORT=$OUT/magic_drc.rpt
+export GDS CELL=$TOP REPORT=$OUT/magic_drc.rpt
 rm -f "$REPORT"
 magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" \
   "$ROOT/signoff/magic_drc.tcl" </dev/null >"$OUT/magic_drc.log" 2>&1

@@ -23,7 +23,7 @@ print(round(float(m[0]) * 1000) if len(m) == 1 else "")
 PY
 )
 [ -n "$WAIT" ] || { echo "RTL_SIM ERROR: no single create_clock -period in $SDC"; exit 2; }
-ARGS=(--netlist "$NETLIST" --top "$BLOCK" --wait-ps "$WAIT" --work "$OUT/rtl_sim"
+ARGS=(--netlist "$NETLIST" --top "$TOP" --wait-ps "$WAIT" --work "$OUT/rtl_sim"
       --vectors "${VECTORS:-2000}" --seed "${SEED:-1}")
 for f in $RTL; do ARGS+=(--rtl "$f"); done
 for m in $MODELS $EXTRA_MODELS; do ARGS+=(--models "$m"); done

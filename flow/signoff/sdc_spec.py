@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The block's SDC against its spec.md: clock period, IO delays, driving cell and loads, per port.
 
-Input: the spec (flow/blocks/<block>/spec.md, its table with the header
+Input: the spec (the block folder's spec.md, its table with the header
 `| constraint | ports | value |`) and OpenSTA's reading of the SDC (sdc_dump.tcl: the ports with
 their directions, the units and write_sdc's one-line-per-port constraints). A port's value is
 what OpenSTA holds for it, so `all_outputs` followed by a narrower set_load counts as the narrower.

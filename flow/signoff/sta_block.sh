@@ -2,7 +2,7 @@
 # Static timing of the routed block with OpenSTA (the sta binary): 6_final.v with its SPEF
 # (6_final.spef from the flow's OpenRCX step; if it is missing, OpenRCX extracts one from
 # 6_final.odb into <build-dir>/signoff/sta/), the Liberty (MINIRAIL_LIB, as the flow) and the
-# block's SDC (SDC_FILE of flow/blocks/<block>/config.mk), at the clock period the SDC states.
+# block's SDC (SDC_FILE of the block's config.mk), at the clock period the SDC states.
 # Usage: flow/signoff/sta_block.sh <build-dir>   -> <build-dir>/signoff/sta.rpt
 # Env overrides: NETLIST, SPEF, SDC. Prints STA_SETUP_SLACK / STA_HOLD_SLACK (ns); with a VDDL island
 # (the config's MINIRAIL_ISLAND) also STA_TOP_* (paths from the inputs that reach no island cell) and
@@ -19,7 +19,7 @@ if [ -z "${SPEF:-}" ]; then
   SPEF=$RES/6_final.spef
   if [ ! -s "$SPEF" ]; then
     need "$RES/6_final.odb"
-    SPEF=$OUT/sta/$BLOCK.spef; rm -f "$SPEF"
+    SPEF=$OUT/sta/$TOP.spef; rm -f "$SPEF"
     echo "STA_SPEF $RES/6_final.spef missing: OpenRCX extraction into $SPEF"
     ODB=$RES/6_final.odb SPEF_OUT=$SPEF RCX_RULES=${RCX_RULES:-$FLOW_HOME/platforms/sky130hs/rcx_patterns.rules} \
       openroad -no_init -exit "$SIGNOFF_DIR/rcx_block.tcl" >"$OUT/sta/rcx.log" 2>&1
@@ -31,7 +31,7 @@ RPT=$OUT/sta.rpt
 # a block with a VDDL island also gets the top's own paths and the crossings apart
 ISLAND=$(block_var MINIRAIL_ISLAND) || exit 2
 SHIFTERS=$(awk '/^ *cell *\(/ {c=$0; gsub(/.*\( *"?|"? *\).*/, "", c)} /is_level_shifter *: *true/ {print c}' "$LIBERTY")
-LIBERTY=$LIBERTY NETLIST=$NETLIST SPEF=$SPEF SDC=$SDC BLOCK=$BLOCK ISLAND=$ISLAND SHIFTERS=$SHIFTERS \
+LIBERTY=$LIBERTY NETLIST=$NETLIST SPEF=$SPEF SDC=$SDC BLOCK=$TOP ISLAND=$ISLAND SHIFTERS=$SHIFTERS \
   sta -no_init -no_splash -exit "$SIGNOFF_DIR/sta_block.tcl" </dev/null >"$RPT" 2>&1
 val() { sed -n "s/^$1 \\(.*\\)\$/\\1/p" "$RPT" | tail -n 1; }
 SETUP=$(val STA_SETUP_SLACK); HOLD=$(val STA_HOLD_SLACK)

@@ -1,7 +1,8 @@
 #!/bin/sh
 # Isolation cells from a UPF through OpenROAD, judged against the block's spec.
 #   flow/signoff/upf_iso.sh OUT_DIR
-# BLOCK (default iso_upf): flow/blocks/$BLOCK/config.sh names the top, netlist, UPF, spec.md and floorplan.
+# BLOCK (default iso_upf; a name under flow/blocks/ or a folder path with a /): its config.sh names the top,
+# netlist, UPF, spec.md and floorplan.
 # MINIRAIL_LIB (default char/minirail_tt_025C_1v80.lib), MINIRAIL_LEF (default build/lib/minirail.lef) and
 # UPF (default the block's) override the inputs; EXTRA_LEF (space-separated) adds cell LEFs (char/check_liberty.sh:
 # placeholder macros for a pre-layout library). OpenROAD reads them, read_upf, initialize_floorplan (which
@@ -9,11 +10,15 @@
 # spec.md. Writes OUT_DIR/openroad.log, OUT_DIR/<top>_isolated.v and OUT_DIR/report.txt.
 # Exit 0 pass; 1 the isolation misses the spec (the report says how); 2 bad input or a tool failure.
 set -u
-[ $# -eq 1 ] || { sed -n '2,9p' "$0" >&2; exit 2; }
+[ $# -eq 1 ] || { sed -n '2,10p' "$0" >&2; exit 2; }
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/../.." && pwd)
 BLOCK=${BLOCK:-iso_upf}
-BLOCK_DIR=$ROOT/flow/blocks/$BLOCK
+case $BLOCK in
+  */* | . | ..) BLOCK_DIR=$BLOCK ;;
+  *) BLOCK_DIR=$ROOT/flow/blocks/$BLOCK ;;
+esac
+BLOCK_DIR=$(cd "$BLOCK_DIR" 2>/dev/null && pwd) || { echo "upf_iso.sh: no block folder $BLOCK" >&2; exit 2; }
 [ -f "$BLOCK_DIR/config.sh" ] || { echo "upf_iso.sh: no block config $BLOCK_DIR/config.sh" >&2; exit 2; }
 . "$BLOCK_DIR/config.sh"
 EXTRA_LEF=${EXTRA_LEF:-}
