@@ -13,9 +13,9 @@ LIB     := minirail_tt_025C_1v80.lib
 RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin
 export PATH := $(RUST_BIN):$(PATH)
 
-.PHONY: library test venv rust bin cells pex char golden readme-table clean
+.PHONY: library test venv rust bin cells pex char netlist golden readme-table clean
 
-library: char
+library: char netlist
 	@echo "library in $(BUILD)/lib:"; ls $(BUILD)/lib
 
 venv: $(VENV)/.stamp
@@ -43,6 +43,11 @@ pex: cells
 # Liberty, Verilog and datasheet from our own ngspice runs on the extracted cells
 char: pex
 	JOBS=2 char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
+
+# the library netlist for block LVS: every cell's subckt in build/lib/minirail.cdl, and a SPICE copy
+netlist: $(BUILD)/lib/minirail.cdl
+$(BUILD)/lib/minirail.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) flow/library_netlist.py
+	python3 flow/library_netlist.py --cdl $@ --spice $(BUILD)/lib/minirail.spice $(filter %.cdl,$^)
 
 # refresh the committed views from a fresh build (the only way golden files change)
 golden: library
