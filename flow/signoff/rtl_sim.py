@@ -14,7 +14,8 @@ REMOVE_CELLS_FOR_LEC) are removed from the netlist first.
 
 Usage: rtl_sim.py --netlist 6_final.v --rtl alu8.v [--rtl ...] --top alu8 --models minirail.v
                   [--models ...] [--define NAME ...] --wait-ps 4500 --work DIR
-                  [--vectors 2000] [--seed 1] [--drop CELL ...]
+                  [--vectors 2000] [--seed 1] [--drop CELL ...] [--vcd FILE]
+(--vcd: the netlist instance's signals dumped there, for OpenSTA's read_vcd -scope tb/net.)
 Prints "RTL_SIM vectors N mismatches M settle_ps S wait_ps W" and the first mismatches.
 Exit 0 if M == 0 and S < W, 1 otherwise, 2 on bad input or a tool error.
 """
@@ -73,7 +74,7 @@ def decl(p, suffix=""):
     return f"{rng}{name}{suffix}"
 
 
-def bench(top, plist, nvec, wait_ps, vec_file):
+def bench(top, plist, nvec, wait_ps, vec_file, vcd=None):
     ins = [p for p in plist if p[0] == "input"]
     outs = [p for p in plist if p[0] == "output"]
     win = sum(width(p) for p in ins)
@@ -99,6 +100,7 @@ def bench(top, plist, nvec, wait_ps, vec_file):
         "  always @(out_net) if ($time - t_apply > settle) settle = $time - t_apply;",
         "  integer i, mism;",
         "  initial begin",
+    ] + ([f"    $dumpfile(\"{vcd}\");", "    $dumpvars(0, net);"] if vcd else []) + [
         f"    $readmemh(\"{vec_file}\", vec);",
         "    mism = 0;",
         f"    for (i = 0; i < {nvec}; i = i + 1) begin",
@@ -131,6 +133,7 @@ def main():
     ap.add_argument("--vectors", type=int, default=2000)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--work", required=True)
+    ap.add_argument("--vcd", help="dump the netlist's signals into this VCD file")
     a = ap.parse_args()
     for f in [a.netlist] + a.rtl + a.models:
         if not os.path.isfile(f):
@@ -152,7 +155,8 @@ def main():
             f.write(text + "\n")
     if not found:
         die(f"no module {a.top} in the RTL files {' '.join(a.rtl)}")
-    tb_text, win = bench(a.top, plist, a.vectors, a.wait_ps, "vectors.hex")
+    tb_text, win = bench(a.top, plist, a.vectors, a.wait_ps, "vectors.hex",
+                       os.path.abspath(a.vcd) if a.vcd else None)
     open(os.path.join(a.work, "tb.v"), "w").write(tb_text)
     rng = random.Random(a.seed)
     digits = (win + 3) // 4

@@ -5,7 +5,7 @@
 # files). The RTL files and defines are the block config's VERILOG_FILES / VERILOG_DEFINES;
 # tap and fill instances (the platform's REMOVE_CELLS_FOR_LEC) are dropped from the netlist.
 # Usage: flow/signoff/rtl_sim_block.sh <build-dir>   -> <build-dir>/signoff/rtl_sim/
-# Env overrides: NETLIST, SDC, VECTORS, SEED. Prints RTL_SIM vectors N mismatches M.
+# Env overrides: NETLIST, SDC, VECTORS, SEED; RTL_SIM_VCD dumps the netlist's signals there. Prints RTL_SIM vectors N mismatches M.
 # Exit 0 if every vector matches, 1 on a mismatch, 2 on bad input or a tool error.
 set -u
 . "$(dirname "$0")/common.sh"
@@ -25,6 +25,7 @@ PY
 [ -n "$WAIT" ] || { echo "RTL_SIM ERROR: no single create_clock -period in $SDC"; exit 2; }
 ARGS=(--netlist "$NETLIST" --top "$TOP" --wait-ps "$WAIT" --work "$OUT/rtl_sim"
       --vectors "${VECTORS:-2000}" --seed "${SEED:-1}")
+[ -n "${RTL_SIM_VCD:-}" ] && ARGS+=(--vcd "$RTL_SIM_VCD")
 for f in $RTL; do ARGS+=(--rtl "$f"); done
 for m in $MODELS $EXTRA_MODELS; do ARGS+=(--models "$m"); done
 for d in $DEFS; do [ "$d" = -D ] || ARGS+=(--define "${d#-D}"); done

@@ -12,8 +12,6 @@ export SDC_FILE = $(MINIRAIL_BLOCK_DIR)/constraint.sdc
 export DIE_AREA  = 0 0 69.92 69.02
 export CORE_AREA = 10.12 9.52 59.80 59.50
 export PLACE_DENSITY = 0.50
-# Area-oriented ABC script: 204 cells after synthesis instead of 387 with the speed script.
-export ABC_AREA = 1
 
 # The constant output id[3:0] (alu8.v) needs the tie cell (minirail__tie_1 HI/LO, the
 # platform's TIEHI/TIELO_CELL_AND_PORT); without it Yosys would stop at `check -assert` on

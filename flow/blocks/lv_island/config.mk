@@ -13,7 +13,6 @@ export SDC_FILE = $(MINIRAIL_BLOCK_DIR)/constraint.sdc
 export DIE_AREA  = 0 0 64.4 54.74
 export CORE_AREA = 9.2 9.52 55.2 45.22
 export PLACE_DENSITY = 0.50
-export ABC_AREA = 1
 
 # The island: u_island's cells on VDDL. Yosys keeps its module so that its cells keep the
 # u_island/ prefix the platform finds them by (and no logic moves across the domain boundary).

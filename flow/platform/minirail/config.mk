@@ -55,6 +55,8 @@ export FILL_CELLS ?= minirail__fill_1
 #-----------------------------------------------------
 # Synthesis (Yosys)
 #-----------------------------------------------------
+# ABC's area script: 0.46-0.91 of the speed script's energy on alu8 and lv_island, faster there too (flow/abc_script_energy.py)
+export ABC_AREA ?= 1
 # Smallest buffer: Yosys insbuf (pass-through port-to-port wires, SYNTH_INSBUF defaults to 1).
 export MIN_BUF_CELL_AND_PORTS ?= minirail__buf_1 A X
 # ABC's driver cell for its input-drive model.
