@@ -33,7 +33,7 @@ def read_cell(path):
             if opened:
                 die(f"{path}:{n}: a second .subckt ({' '.join(w[1:2])}); one cell per file")
             if len(w) < 2 or w[1] != cell:
-                die(f"{path}:{n}: .subckt {' '.join(w[1:2]) or '(no name)'}: want {cell} (the folder's name)")
+                die(f"{path}:{n}: .subckt {' '.join(w[1:2]) or '(no name)'}: want {cell} (the name of its file, cells/<cell>/<cell>.cdl)")
             opened = n
         elif key == ".ends":
             if not opened or ends:
@@ -69,7 +69,7 @@ def main():
     cdl = ["* minirail library netlist (CDL): every cell's subckt from cells/<cell>/<cell>.cdl",
            "* (flow/library_netlist.py, made by `make library`). Devices are the kit's sky130_fd_pr subckts."]
     spice = ["* minirail library netlist (SPICE copy of minirail.cdl, without *.PININFO).",
-             "* Include the kit's models first: .lib <PDK_ROOT>/sky130A/libs.tech/ngspice/sky130.lib.spice tt"]
+             "* Include the kit's models first: .lib <PDK_ROOT>/sky130A/libs.tech/combined/sky130.lib.spice tt"]
     for cell, lines in cells:
         cdl += [""] + lines
         spice += [""] + [l for l in lines if not re.match(r"^\*\.pininfo\b", l.strip(), re.I)]

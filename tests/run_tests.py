@@ -16,7 +16,7 @@ import time
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from harness import sh, record, results, fresh, cells, gds_of, TEST  # noqa: E402
-from checks import arcs, block, cell, faults, function, generator, island, kit_table, layout, library, margin, milestones, supply, upf  # noqa: E402
+from checks import arcs, block, cell, faults, function, generator, island, kit_table, layout, library, margin, milestones, netlist, supply, upf, walkthrough  # noqa: E402
 from checks.common import GEN, MAGVIEW  # noqa: E402
 
 WORKERS = int(os.environ.get("MINIRAIL_TEST_WORKERS", "2"))
@@ -79,6 +79,8 @@ def plan():
         ("margin bad input", margin.check_margin_bad_input),
         ("milestones against GAPS.md", milestones.check_milestones),
         ("milestone faults", milestones.check_milestone_faults),
+        ("library netlist", netlist.check_library_netlist),
+        ("walkthrough from a user's RTL to a signed-off block", walkthrough.check_walkthrough),
     ]
     return [
         ("central cells and the routed blocks", True,

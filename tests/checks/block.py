@@ -6,6 +6,7 @@ import re
 import time
 
 from harness import sh, record, fresh, last, cells, TEST, BUILD, ROOT, ENV, PY, LIB
+from checks import netlist as netlist_check
 
 BLOCK = "alu8"   # flow/blocks/alu8: must use every logic cell of the library
 RUN = os.path.join(BUILD, "flow", BLOCK)
@@ -26,7 +27,8 @@ def run_of(block):
 def block_env(block=BLOCK, **extra):
     lib = os.path.join(BUILD, "lib")
     return dict(ENV, MINIRAIL_LEF=os.path.join(lib, "minirail.lef"), MINIRAIL_LIB=os.path.join(lib, LIB),
-                MINIRAIL_GDS=os.path.join(lib, "minirail.gds"), NUM_CORES="1", BLOCK=block, **extra)
+                MINIRAIL_GDS=os.path.join(lib, "minirail.gds"), MINIRAIL_CDL=os.path.join(lib, "minirail.cdl"),
+                NUM_CORES="1", BLOCK=block, **extra)
 
 
 def figures(block=BLOCK):
@@ -88,6 +90,7 @@ def check_block():
            last(out, "^SDC_SPEC values") if rc in (0, 1) else out[-800:])
     t0 = time.time()
     block_faults(env)
+    netlist_check.check_block_lvs_reads(env, RUN, BLOCK)
     tap_gate(env)
     slack_gate(env, setup, period)
     bad_block_input(env)
