@@ -40,8 +40,6 @@ SITES=${BASH_REMATCH[1]} ROWS=${BASH_REMATCH[2]}
 python3 -c "import sys; sys.exit(0 if 2 * float('$IODELAY') < float('$PERIOD') else 1)" \
   || die "--io-delay $IODELAY twice is not below --period $PERIOD: no time is left for the block"
 [[ $TOP =~ ^[A-Za-z_][A-Za-z0-9_]*$ ]] || die "top module $TOP: not a Verilog name"
-mkdir -p "$DIR" || die "cannot make the block folder $DIR"
-DIR=$(cd "$DIR" && pwd)
 ABS=()
 for f in "${RTL[@]}"; do
   [ -f "$f" ] || die "no RTL file $f"
@@ -56,19 +54,23 @@ fi
 JSON=$(mktemp) && trap 'rm -f "$JSON"' EXIT
 LOG=$(yosys -q -p "read_verilog -sv ${ABS[*]}; hierarchy -check -top $TOP; proc; flatten; write_json $JSON" 2>&1) \
   || die "yosys could not read $TOP from ${RTL[*]}: $(echo "$LOG" | grep -m1 -iE 'error' || echo "$LOG" | tail -n 1)"
-PORTLIST=$(python3 - "$JSON" "$TOP" <<'PY'
+PORTLIST=$(python3 - "$JSON" "$TOP" "${RTL[@]}" <<'PY'
 import json, re, sys
 mod = json.load(open(sys.argv[1]))["modules"][sys.argv[2]]
-regs = sorted({c["type"] for c in mod["cells"].values() if re.search(r"(dff|dlatch|sr|mem)", c["type"], re.I)})
-if regs:
-    sys.exit(f"NEW_BLOCK ERROR: {sys.argv[2]} holds registers or latches ({' '.join(regs)}): the library has no flip-flop or latch "
-             "yet, so a registered design does not map (README.md)")
+regs = [c for c in mod["cells"].values() if re.search(r"(dff|dlatch|sr|mem)", c["type"], re.I)]
+if regs:   # Yosys' src attribute: file:line.col-line.col
+    m = re.match(r"(.*?:\d+)", regs[0].get("attributes", {}).get("src", ""))
+    src = m.group(1) if m else " ".join(sys.argv[3:])
+    sys.exit(f"NEW_BLOCK ERROR: {src}: {sys.argv[2]} holds registers or latches ({' '.join(sorted({c['type'] for c in regs}))}): "
+             "the library has no flip-flop or latch yet, so a registered design does not map (README.md)")
 for name, p in mod["ports"].items():
     w = len(p["bits"])
     d = {"input": "in", "output": "out"}.get(p["direction"], p["direction"])
     print(f"| {name}{f'[{w - 1}:0]' if w > 1 else ''} | {d} | (what it carries) |")
 PY
 ) || exit 2   # the message is on stderr already
+mkdir -p "$DIR" || die "cannot make the block folder $DIR"
+DIR=$(cd "$DIR" && pwd)
 # RTL inside the folder is named from it (the folder can move); RTL elsewhere by its absolute path
 FILES=""
 for f in "${ABS[@]}"; do

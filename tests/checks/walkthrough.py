@@ -86,6 +86,7 @@ def check_walkthrough():
         print(out[-3000:])
         return
     planted(tmp, block, parts, values)
+    bad_new_block(tmp, block)
     shutil.rmtree(tmp, ignore_errors=True)
 
 
@@ -101,3 +102,24 @@ def planted(tmp, block, parts, values):
         said = last(out, re.escape(copy) + r"\S*.*" + re.escape(missing))   # the copy's own file named
         record(f"fault caught: the walkthrough on a block folder without {missing} fails, naming it",
                rc != 0 and "SIGNOFF PASS" not in out and bool(said), f"exit {rc} after {time.time() - t0:.0f} s; {said}")
+
+
+def bad_new_block(tmp, block):
+    """flow/new_block.sh on input it must refuse: exit 2 with a message naming what is wrong, no file written."""
+    cases = [
+        ("a registered top (the library has no flip-flop)", ["dff1", os.path.join(os.path.dirname(CASE_RTL), "dff1.v")],
+         "registers or latches"),
+        ("a top the RTL does not hold", ["nosuch", CASE_RTL], "nosuch"),
+        ("an RTL file that is not there", [CASE_TOP, os.path.join(tmp, "none.v")], "none.v"),
+        ("a core too small for the power grid", [CASE_TOP, CASE_RTL, "--core", "40x10"], "--core 40x10"),
+        ("a period no longer than the IO delays", [CASE_TOP, CASE_RTL, "--period", "0.4"], "--period 0.4"),
+    ]
+    for i, (what, args, want) in enumerate(cases):
+        folder = os.path.join(tmp, "bad", str(i))
+        rc, out = sh([os.path.join(ROOT, "flow", "new_block.sh"), folder] + args, env=walk_env())
+        written = [f for f in ("config.mk", "constraint.sdc", "spec.md") if os.path.exists(os.path.join(folder, f))]
+        record(f"bad input: new_block.sh refuses {what}", rc == 2 and want in out and not written,
+               last(out, "NEW_BLOCK ERROR") + (f"; wrote {' '.join(written)}" if written else ""))
+    rc, out = sh([os.path.join(ROOT, "flow", "new_block.sh"), block, CASE_TOP, CASE_RTL], env=walk_env())
+    record("bad input: new_block.sh keeps a block folder's spec.md it would overwrite (no --force)",
+           rc == 2 and "exists" in out, last(out, "NEW_BLOCK ERROR"))
