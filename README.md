@@ -5,6 +5,15 @@ Rust tool that makes it. Rows are 2.38 um (7 x 0.34) on a 0.46 um site (`minirai
 are small `nfet_01v8` (down to 0.36 um under areaid.standardc) and `pfet_01v8_hvt`, and every
 cell drops into OpenROAD through the platform in `flow/`.
 
+What the library has today: inverters `inv_1`, `inv_2`, `inv_4`, buffers `buf_1`, `buf_2`, `buf_4`,
+`nand2_1`, `nor2_1`, the tie cell `tie_1` (HI and LO), the isolation cells `iso0_1` and `iso1_1`, the
+low-to-high level shifter `lsbuf_lh_1`, and the physical cells `tap_1` and `fill_1` (all named
+`minirail__<cell>`), as LEF, GDS, a Liberty, Verilog models and a library netlist (`build/lib/minirail.cdl`).
+What it lacks: no flip-flop, latch or clock gate yet, so no registered design maps (a block must be
+combinational, timed with a virtual clock); no adder cells; no antenna figures in the LEF and no diode
+cell; the Liberty is at one corner only, tt 25 °C 1.80 V (`char/minirail_tt_025C_1v80.lib`). To put
+your own RTL through it, see "Use minirail in your block" below.
+
 `minirail` reads a cell's transistor netlist (`cells/<cell>/<cell>.cdl`) and the design-rule
 table (`tech/sky130/rules.csv`, keyed by the kit's rule ids) and solves two CP-SAT models
 (OR-Tools through `solver/cpsat_driver.py`, one worker, fixed seed, count limits), width first and
@@ -189,25 +198,116 @@ the rows.
 
 ## Use minirail in your block
 
-`flow/platform/minirail` is an OpenROAD-flow-scripts platform. A block names it and the library
-views in its `config.mk` (or the environment); the rest is the platform's default:
+`flow/platform/minirail` is an OpenROAD-flow-scripts (ORFS) platform. A block is a folder, anywhere:
+your RTL, `config.mk` (ORFS's block config: the top, the RTL files, the SDC, the die and core),
+`constraint.sdc` and `spec.md` (the constraints the SDC must state; the sign-off compares the two).
+`flow/run_block.sh` runs ORFS on it and `flow/signoff_block.sh` signs it off; both take
+`BLOCK=<folder>` (any path with a `/`) or `BLOCK=<name>` for a folder under `flow/blocks/`, and need
+`FLOW_HOME` (ORFS's `flow` folder) and `PDK_ROOT` set, as `make test` does. Buffers (`minirail__buf_1`
+for Yosys and the port buffers, buf_1/2/4 for the resizer and CTS), tie cells (`minirail__tie_1` HI and
+LO, with `repair_tie_fanout`), taps, fill, tracks, power grid and RC are the platform's
+(`flow/platform/minirail/config.mk`; `flow/README.md` says what each step runs).
 
-```make
-export PLATFORM     = minirail
-export PLATFORM_DIR = /path/to/minirail/flow/platform/minirail
-# the views of `make library` (MINIRAIL_LIB defaults to the committed char/minirail_tt_025C_1v80.lib)
-export MINIRAIL_LEF = /path/to/minirail/build/lib/minirail.lef
-export MINIRAIL_LIB = /path/to/minirail/build/lib/minirail_tt_025C_1v80.lib
-export MINIRAIL_GDS = /path/to/minirail/build/lib/minirail.gds
-# DIE_AREA / CORE_AREA on the site grid: x a multiple of 0.46 um, y of 2.38 um
+### From your RTL to a signed-off block
+
+The library has no flip-flop yet, so the block must be combinational. `flow/new_block.sh` writes the
+block folder's files for your top module: `config.mk`, a `constraint.sdc` with a virtual clock
+(`--period`, default 10 ns), input and output delays (`--io-delay`, 0.2 ns), `minirail__inv_1` driving
+every input and a load on every output (`--load`, 10 fF), and a `spec.md` whose constraint table
+states those values and whose port table lists your ports. It stops (exit 2, naming the file) if
+Yosys cannot read the top from your RTL, or finds a register or latch in it. With your own values
+for the first four lines:
+
+<!-- walkthrough: begin; tests/checks/walkthrough.py runs these lines as written (its own values for the first four) -->
+```sh
+MINIRAIL=/path/to/minirail        # this repository, after `make library`
+MYBLOCK=$HOME/blocks/add4         # your block folder, anywhere
+TOP=add4                          # your top module
+RTL=$HOME/rtl/add4.v              # your RTL
+# 1. the block folder: your RTL, and config.mk, constraint.sdc and spec.md for your top
+mkdir -p "$MYBLOCK" && cp "$RTL" "$MYBLOCK/"
+"$MINIRAIL/flow/new_block.sh" "$MYBLOCK" "$TOP" "$MYBLOCK/$(basename "$RTL")" --period 10
+# 2. Verilog to a routed GDS: results in $MYBLOCK/build/results/minirail/$TOP/base/
+BLOCK=$MYBLOCK "$MINIRAIL/flow/run_block.sh" "$MYBLOCK/build"
+# 3. sign-off: exit 0 and SIGNOFF PASS only if every check passes; reports in $MYBLOCK/build/signoff/
+BLOCK=$MYBLOCK "$MINIRAIL/flow/signoff_block.sh" "$MYBLOCK/build"
 ```
+<!-- walkthrough: end -->
 
-Buffers (`minirail__buf_1` for Yosys and the port buffers, buf_1/2/4 for the resizer and CTS),
-tie cells (`minirail__tie_1` HI and LO, with `repair_tie_fanout`), taps, fill, tracks, power
-grid and RC are platform settings (`flow/platform/minirail/config.mk`). A block in
-`flow/blocks/<name>/` runs with `BLOCK=<name> flow/run_block.sh <build-dir>` and signs off with
-`BLOCK=<name> flow/signoff_block.sh <build-dir>`: DRC, LVS, OpenSTA with the SPEF, the routed
-netlist against the RTL, the SDC against the block's `spec.md` (`flow/README.md`).
+What the block folder must hold, and who reads it:
+
+| file | must hold | read by |
+|---|---|---|
+| your RTL | the top module and everything under it, combinational | Yosys (step 2), `rtl_sim_block.sh` (the RTL against the routed netlist, 2000 random vectors) |
+| `config.mk` | `DESIGN_NAME` (the top), `DESIGN_NICKNAME` (the results folder's name), `PLATFORM = minirail`, `VERILOG_FILES`, `SDC_FILE`, `DIE_AREA` and `CORE_AREA` on the grid (x a multiple of 0.46 um, y of 2.38 um); any variable of the table below | `run_block.sh` and every sign-off script |
+| `constraint.sdc` | one `create_clock` (virtual: no clock net), an input delay and a driving cell on every input, an output delay and a load on every output | the flow, `sta_block.sh` (both slacks >= 0), `rtl_sim_block.sh` (each vector held one period), `sdc_spec_block.sh` |
+| `spec.md` | a table headed `\| constraint \| ports \| value \|` with rows `clock period` (the clock's name, ns or ps), `input delay`, `output delay` (ns or ps), `driving cell` (`<lib cell> <pin>`), `load` (fF or pF); ports as `all inputs`, `all outputs` or names in which `*` matches anything; every port named by exactly one row of each constraint it needs | `sdc_spec_block.sh`: the SDC as OpenSTA reads it against this table, port by port |
+
+The rest of `spec.md` (what the block does, its ports) is yours to write; change the SDC and the
+table together. A missing file fails the step that needs it, with a message naming it (the sign-off
+checks for `spec.md` and the SDC before it starts). Size the core with `--core <sites>x<rows>` (default
+52x10, the least the power grid's straps fit in): 2.5 to 3 times the cell area after synthesis
+(`build/reports/minirail/<top>/base/synth_stat.txt`; alu8 has 2.9) leaves room at the default
+`PLACE_DENSITY` of 0.5 for the taps and the resizer's buffers; a core too full stops the flow at
+placement. For two supplies, add the island variables (below) to `config.mk`.
+
+### The platform's variables
+
+A block sets any of these in its `config.mk` (ORFS reads it before the platform's, so the block's value
+wins) or in the environment; the platform's defaults:
+
+| variable | default | what |
+|---|---|---|
+| `MINIRAIL_LEF`, `MINIRAIL_GDS` | `build/lib/minirail.lef`, `.gds` | the cell views (`make library`) |
+| `MINIRAIL_LIB` | `char/minirail_tt_025C_1v80.lib` | the Liberty (the committed one; `build/lib/` holds the fresh one) |
+| `MINIRAIL_CDL` | `build/lib/minirail.cdl` | the library netlist block LVS reads (`lvs_block.sh` only) |
+| `ABC_AREA` | 1 | ABC's area script; 0 takes ORFS's speed script (the trade below) |
+| `PLACE_DENSITY` | 0.50 | global placement's target density |
+| `MINIRAIL_TAP_DISTANCE` | 6.9 | `tapcell -distance`; more than 6.9 fails `check_taps.sh`'s 13.8 um |
+| `ABC_DRIVER_CELL`, `ABC_LOAD_IN_FF` | `minirail__buf_1`, 5 | what ABC assumes drives and loads the block |
+| `MIN_BUF_CELL_AND_PORTS` | `minirail__buf_1 A X` | Yosys' buffer on port-to-port wires |
+| `TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT` | `minirail__tie_1 HI`, `minirail__tie_1 LO` | constants |
+| `CTS_BUF_LIST`, `FILL_CELLS` | buf_1 buf_2 buf_4, `minirail__fill_1` | |
+| `MATCH_CELL_FOOTPRINT` | 1 | the resizer swaps only within a Liberty `cell_footprint` |
+| `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN` | 0, 1 | ORFS's defaults, stated (port buffers, timing-driven placement) |
+| `IO_PLACER_H`, `IO_PLACER_V` | met3, met2 | pin layers (`IO_CONSTRAINTS`, ORFS's, places them by hand) |
+| `MIN_ROUTING_LAYER`, `MAX_ROUTING_LAYER`, `MIN_CLK_ROUTING_LAYER` | met1, met5, met3 | |
+| `MINIRAIL_ISLAND`, `MINIRAIL_ISLAND_ROWS`, `MINIRAIL_ISLAND_NET` | unset, unset, VDDL | a VDDL island (two supplies, below) |
+| `NUM_CORES` | 2 | `run_block.sh`'s threads |
+
+`DONT_USE_CELLS` takes more cells with `+=`; the platform's (tap, fill, the isolation cells and the level
+shifter) stay on it. The site, tap cell, tech LEF and back-end files are fixed.
+
+### Synthesis script: ABC_AREA, energy against delay
+
+ORFS has two ABC scripts: `abc_speed.script` (`ABC_AREA=0`, ORFS's default) and `abc_area.script`
+(`ABC_AREA=1`, this platform's default). `flow/abc_script_energy.py` runs each of the project's blocks
+through the whole flow under each and measures the routed block at its SDC clock with OpenSTA (the
+OpenRCX SPEF, tt 25 °C 1.80 V; the island of lv_island at 1.80 V too, as the Liberty is):
+
+| block | ABC script | clock (ns) | setup slack (ns) | closes at (ns) | cells after synthesis | cells routed | cell area (µm²) | P activity (µW) | E activity (fJ/cycle) | P vectors (µW) | E vectors (fJ/cycle) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| alu8 | speed (ABC_AREA=0) | 4.50 | -0.295 | 4.795 | 394 | 480 | 2119.5 | 1464.97 | 6592.4 | 873.87 | 3932.4 |
+| alu8 | area (ABC_AREA=1) | 4.50 | +0.516 | 3.984 | 210 | 248 | 1046.6 | 670.83 | 3018.8 | 489.68 | 2203.5 |
+| lv_island | speed (ABC_AREA=0) | 4.50 | +1.345 | 3.155 | 116 | 130 | 717.1 | 383.27 | 1724.7 | 272.86 | 1227.9 |
+| lv_island | area (ABC_AREA=1) | 4.50 | +1.704 | 2.796 | 87 | 101 | 590.1 | 349.74 | 1573.8 | 248.66 | 1119.0 |
+
+E = power x clock period, per cycle. "activity": every input 0.5 transitions per clock period (duty
+0.5), propagated through the cells by OpenSTA; "vectors": the VCD of `rtl_sim_block.sh`'s 2000 random
+vectors (seed 1, one per period, the cells' Verilog models with their delays, so glitches count).
+"closes at" = clock period less the worst setup slack; cells and area are the routed netlist's logic
+cells (no tap or fill). On both blocks the area script spends less: 0.46 (activity) and 0.56 (vectors)
+of the speed script's energy on alu8, 0.91 on lv_island, with half (alu8) and 0.82 (lv_island) of the
+cell area, and its routed block is faster too (0.83 and 0.89 of the closing period): the speed script
+maps these small blocks onto 1.3 (lv_island) to 1.9 (alu8) times the cells, and after placement and
+routing the larger netlist is the slower one; on alu8 it misses the 4.5 ns clock by 0.295 ns. On larger
+designs the speed script is the faster one, and the choice is energy against delay: issue 15 reports,
+for four real designs (not in this repository), that the area script gave minirail 0.58 to 0.77 of the
+kit's energy where the speed script gave 1.10 to 1.35, at 1.4 to 1.7 times the speed script's delay.
+The library is for always-on, low-energy domains, so energy decides: `ABC_AREA` defaults to 1; a block
+that needs the speed and can spend the energy sets `export ABC_AREA = 0` in its `config.mk`.
+
+### Interface cells: isolation and level shifting
 
 Isolation cells (`minirail__iso0_1` clamps X to 0, `minirail__iso1_1` to 1, both while EN = 0)
 are on the platform's `DONT_USE_CELLS`, so synthesis never uses them as logic; the power intent

@@ -17,6 +17,12 @@ flow/blocks/lv_island/    a VDDL island beside 1.8 V logic: level shifters, isol
 flow/run_block.sh         runs the ORFS flow into a build folder
 flow/signoff_block.sh     runs the sign-off checks below and prints a summary (supply_block.sh too
                           for a block with a VDDL island; xsim_block.sh, minutes long, runs apart)
+flow/block_dir.sh         BLOCK (a name under flow/blocks/ or any folder's path) -> the block folder
+                          and its config.mk, for run_block.sh, signoff_block.sh and signoff/*
+flow/new_block.sh         a new block folder from your RTL: config.mk, constraint.sdc, spec.md
+flow/abc_script_energy.py both ORFS ABC scripts on every block: energy, slack, cells, area (a table;
+                          abc_power.tcl is its OpenSTA part)
+flow/library_netlist.py   build/lib/minirail.cdl and minirail.spice from the cell folders (make netlist)
 flow/signoff/             route_drc.sh, check_taps.sh, magic_drc_block.sh, klayout_drc_block.sh,
                           lvs_block.sh, sta_block.sh, rtl_sim_block.sh, sdc_spec_block.sh,
                           supply_block.sh, xsim_block.sh (+ their .tcl/.py helpers)
@@ -29,9 +35,19 @@ flow/block_picture.py     a PNG of a routed GDS, drawn by KLayout in batch mode 
 flow/run_block.sh build/flow/alu8              # Verilog -> 6_final.gds (BLOCK=alu8, NUM_CORES=2)
 flow/signoff_block.sh build/flow/alu8          # exits 0 only if every check passes
 flow/run_block.sh build/flow/alu8 elapsed      # any other ORFS make target works too
+BLOCK=~/blocks/add4 flow/run_block.sh ~/blocks/add4/build       # a block folder anywhere
+BLOCK=~/blocks/add4 flow/signoff_block.sh ~/blocks/add4/build
 ```
 
-`run_block.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/blocks/$BLOCK/config.mk
+`BLOCK` is a name under `flow/blocks/` (default alu8) or the path of any block folder (anything with a
+`/`), which must hold `config.mk`; the sign-off also needs the SDC its `SDC_FILE` names and `spec.md`
+(`signoff_block.sh` checks both first, exit 2). The sign-off takes the top cell from the config's
+`DESIGN_NAME` and the results folder from `DESIGN_NICKNAME` (else `DESIGN_NAME`). `run_block.sh` and
+the sign-off export `PLATFORM_DIR` (this platform) unless it is set, so a config outside the
+repository need not name it. `flow/new_block.sh <folder> <top> <rtl.v>...` writes the three files for
+a combinational top (the README's walkthrough, which tests/checks/walkthrough.py follows as written).
+
+`run_block.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<block folder>/config.mk
 WORK_HOME=<build-dir>`. The ORFS outputs go to
 `<build-dir>/{results,logs,reports,objects}/minirail/<block>/base/`, and make's output also
 goes to `<build-dir>/flow.log`.
@@ -47,8 +63,9 @@ the resizer stops with `[ERROR RSZ-0022] no buffers found`) and the tie cell
 `minirail__tie_1` for `repair_tie_fanout` (see "Tie cells" below). Tap and fill entries are optional (without them you
 only get STA-0122 warnings). The Liberty's `cell_footprint` groups the sizes of one function
 (`minirail__inv`, `minirail__buf`, ...), which `MATCH_CELL_FOOTPRINT=1` requires for resizing.
-LVS reads `cells/<cell>/<cell>.cdl` of every cell folder that has one (override with
-`CELLS` / `CDL_DIR`).
+LVS reads the library netlist `build/lib/minirail.cdl` (`make library`, or `make netlist` alone: every
+cell folder's `cells/<cell>/<cell>.cdl`, each checked to hold the one subckt its name says; `MINIRAIL_CDL`
+overrides), and `build/lib/minirail.spice` is the same netlist for a simulator.
 
 ## What the platform runs
 
@@ -59,7 +76,7 @@ platform (a PLATFORM_TCL that turned `repair_design`, `repair_timing` and
 
 | step | what runs |
 |---|---|
-| 1_2_yosys | ABC maps onto the logic cells (`DONT_USE_CELLS` = tap_1, fill_1 are excluded); `ABC_DRIVER_CELL=minirail__buf_1`; `hilomap -singleton` drives each constant that survives synthesis from `minirail__tie_1` HI or LO (`TIE{HI,LO}_CELL_AND_PORT`); `insbuf` puts `MIN_BUF_CELL_AND_PORTS = minirail__buf_1 A X` on port-to-port wires |
+| 1_2_yosys | ABC maps onto the logic cells with ORFS's area script (`ABC_AREA ?= 1`, "ABC's two scripts" below) (`DONT_USE_CELLS` = tap_1, fill_1 are excluded); `ABC_DRIVER_CELL=minirail__buf_1`; `hilomap -singleton` drives each constant that survives synthesis from `minirail__tie_1` HI or LO (`TIE{HI,LO}_CELL_AND_PORT`); `insbuf` puts `MIN_BUF_CELL_AND_PORTS = minirail__buf_1 A X` on port-to-port wires |
 | 1_synth | `post_synth.tcl` stops the run (FLW-0900) on any cell input without a net |
 | 2_1_floorplan | `repair_tie_fanout` (one tie cell per load, `SKIP_REPAIR_TIE_FANOUT` unset), then `repair_timing -setup -skip_last_gasp -sequence unbuffer,sizeup,swap,vt_swap` (`REMOVE_ABC_BUFFERS=0`) |
 | 3_3_place_gp | `remove_buffers`, `buffer_ports` (buf_1 on every input and output), `global_placement -timing_driven -routability_driven` (its virtual `repair_design` keeps its changes) |
@@ -108,7 +125,7 @@ Where each cell comes from:
 
 | cell | from |
 |---|---|
-| nand2_1, nor2_1, inv_1 | Yosys/ABC (`ABC_AREA=1`: 204 cells after synthesis, 387 with the speed script) |
+| nand2_1, nor2_1, inv_1 | Yosys/ABC (the platform's `ABC_AREA=1`: 210 cells after synthesis, 394 with the speed script) |
 | buf_1 | `buffer_ports` on every port, and `repair_timing` |
 | buf_2, buf_4 | `repair_design` sizing the output buffers to the loads (buf_1 drives at most 25 fF) |
 | tie_1 | hilomap on the constant `id` bits, one per bit after `repair_tie_fanout` |
@@ -177,6 +194,34 @@ What the island taught the flow, in this OpenROAD:
 - `improve_placement` left two island cells 1 DBU off the site grid (DPL-0006); the island platform
   sets `ENABLE_DPO = 0`.
 
+## ABC's two scripts
+
+ORFS maps with `abc_speed.script` (`ABC_AREA=0`, ORFS's default: `&if -g` rounds of delay-oriented
+restructuring, then buffering and sizing) or `abc_area.script` (`ABC_AREA=1`: `dch; map -B 0.9`, then
+buffering and sizing). `flow/abc_script_energy.py [--work build/abc] [--blocks ...] [--activity 0.5]
+[--reuse]` runs every block (default alu8 and lv_island) through the whole flow under each script, two
+runs at a time with `NUM_CORES=1` (about 3 minutes for the four), and measures the routed block with
+OpenSTA (`abc_power.tcl`: 6_final.v, 6_final.spef, the block's SDC, the flow's Liberty): the worst setup
+slack at the SDC's clock; `report_power` with every input at 0.5 transitions per clock period (duty 0.5)
+propagated through the cells, and again from the VCD of `rtl_sim_block.sh`'s 2000 vectors (seed 1, one
+per clock period; `RTL_SIM_VCD` / `rtl_sim.py --vcd` dump the netlist's signals, which OpenSTA reads
+with `read_vcd -scope tb/net`); energy per cycle = power x period; the cells after synthesis
+(`synth_stat.txt`) and the routed netlist's logic cells with their Liberty area. The table (runs are
+deterministic: a second run from scratch gave the same figures):
+
+| block | ABC script | clock (ns) | setup slack (ns) | closes at (ns) | cells after synthesis | cells routed | cell area (µm²) | P activity (µW) | E activity (fJ/cycle) | P vectors (µW) | E vectors (fJ/cycle) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| alu8 | speed (ABC_AREA=0) | 4.50 | -0.295 | 4.795 | 394 | 480 | 2119.5 | 1464.97 | 6592.4 | 873.87 | 3932.4 |
+| alu8 | area (ABC_AREA=1) | 4.50 | +0.516 | 3.984 | 210 | 248 | 1046.6 | 670.83 | 3018.8 | 489.68 | 2203.5 |
+| lv_island | speed (ABC_AREA=0) | 4.50 | +1.345 | 3.155 | 116 | 130 | 717.1 | 383.27 | 1724.7 | 272.86 | 1227.9 |
+| lv_island | area (ABC_AREA=1) | 4.50 | +1.704 | 2.796 | 87 | 101 | 590.1 | 349.74 | 1573.8 | 248.66 | 1119.0 |
+
+The area script wins every figure on both blocks (energy 0.46 and 0.56 of the speed script's on alu8,
+0.91 on lv_island; faster too, and alu8 under the speed script misses its 4.5 ns clock), so the
+platform sets `export ABC_AREA ?= 1` and no block sets it. The island of lv_island is measured at
+1.80 V, as the Liberty is (tt only). The trade on larger designs (issue 15: the area script at 1.4 to
+1.7 times the speed script's delay) is in the README's "Use minirail in your block".
+
 ## Platform choices
 
 - Tracks: li1 x 0.46/0.23, y 0.34/0.17; met1 0.34/0.17; met2 x 0.46/0.23, y 0.34/0.17; met3
@@ -221,9 +266,10 @@ What the island taught the flow, in this OpenROAD:
   writes block pins only on datatype 16. Then it runs `sky130A_mr.drc` with feol, beol and
   offgrid on. The item count must be 0.
 - `lvs_block.sh`: Magic extraction (connectivity only; capacitance extraction made it 24 s
-  instead of 1 s) vs. `write_verilog -include_pwr_gnd` + the CDL of every cell folder
-  (`cells/<cell>/<cell>.cdl`; unused cells are ignored), compared with netgen and
-  the kit setup. The last `Final result` line must be `Final result: Circuits match uniquely.`,
+  instead of 1 s) vs. `write_verilog -include_pwr_gnd` + the library netlist
+  `build/lib/minirail.cdl` (`MINIRAIL_CDL`; it prints `LVS_CDL <file>`; a cell the netlist uses
+  that it lacks is an error, exit 2, since netgen would take it as a black box), compared with
+  netgen and the kit setup. The last `Final result` line must be `Final result: Circuits match uniquely.`,
   and the report must contain no `Property errors were found`, `with property errors` or
   `Netlists do not match`. Tap and fill cells have no devices, and netgen flattens them away.
 - `sta_block.sh`: OpenSTA (the `sta` binary) reads the Liberty (`MINIRAIL_LIB`, as the flow),
@@ -245,7 +291,7 @@ What the island taught the flow, in this OpenROAD:
 - `sdc_spec_block.sh`: OpenSTA reads the SDC on the routed netlist (`sdc_dump.tcl`: ports, units,
   `write_sdc`), and `sdc_spec.py` compares the clock period and, port by port, the input and
   output delays, driving cell and load with the `| constraint | ports | value |` table of
-  `flow/blocks/<block>/spec.md`. A port that no row (or two rows) of a constraint names, or a
+  the block folder's `spec.md`. A port that no row (or two rows) of a constraint names, or a
   value without its unit, is an error in the spec (exit 2).
 
 The block variables these scripts need (SDC_FILE, VERILOG_FILES, VERILOG_DEFINES,
@@ -268,6 +314,19 @@ their vias; the via cells flattened, the standard cells kept as subcircuits) of 
 Candidates are the router's met1..met4 shapes of the top cell that lie entirely on a net
 joining exactly two cell pins, longest first. The first candidate after whose removal the two
 pins fall into different nets is removed from the GDS.
+
+The library netlist (tests/checks/netlist.py; its block part runs in block.py): `minirail.cdl` and
+`minirail.spice` must hold every cell folder's subckt as its CDL has it, and that comparison fails on a
+copy without nand2_1's subckt and on one with a nand2_1 pfet's drain moved off Y; ngspice reads the
+SPICE copy with the kit's models (inv_1 inverts); `library_netlist.py` refuses a subckt named otherwise
+than its file, one without `.ends`, two in one file and a CDL `$` comment (exit 2, file:line, nothing
+written). On the routed alu8, `lvs_block.sh` names the library netlist it read, stops (exit 2) naming
+nand2_1 on a copy without it, and fails netgen's comparison (exit 1) on the copy with the pfet moved.
+
+The walkthrough (tests/checks/walkthrough.py): the README's commands, as written, on
+`tests/cases/walkthrough/add4.v` in a temp folder outside the repository, to `SIGNOFF PASS` (about 40 s
+on two cores); then the signed-off folder copied without config.mk, constraint.sdc, spec.md or add4.v
+must each fail steps 2 and 3 with a message naming the copy's missing file.
 
 lv_island's check (tests/checks/island.py, with tests/checks/island_sim.py for the extracted
 simulation) plants its own, each caught for its own reason (the check's line that names it):
