@@ -44,9 +44,14 @@ def run(cmd, env, log):
     return p.returncode, p.stdout
 
 
+def block_cfg(block):
+    """The block's config.mk: a name under flow/blocks/ or a folder's path (anything with a /), as flow/block_dir.sh."""
+    return os.path.join(HERE, "blocks", block, "config.mk") if "/" not in block else os.path.join(block, "config.mk")
+
+
 def block_var(block, name, env):
     """What the block's config.mk (with the platform's) gives name, as the sign-off scripts read it."""
-    cfg = os.path.join(HERE, "blocks", block, "config.mk") if "/" not in block else os.path.join(block, "config.mk")
+    cfg = block_cfg(block)
     p = subprocess.run(["make", "-s", "--no-print-directory", "-f", cfg, "-f", os.path.join(HERE, "signoff", "print_var.mk"),
                         f"print-{name}"], env=dict(env, PLATFORM_DIR=os.path.join(HERE, "platform", "minirail")),
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -130,6 +135,9 @@ def main():
     a = ap.parse_args()
     if not 0 < a.activity <= 2 or a.jobs < 1:
         die("--activity must be in (0, 2] transitions per clock period and --jobs at least 1")
+    for b in a.blocks:
+        if not os.path.isfile(block_cfg(b)):
+            die(f"no block config {block_cfg(b)} (--blocks takes names under flow/blocks/ or folder paths)")
     a.work = os.path.abspath(a.work)
     os.makedirs(a.work, exist_ok=True)
     lib = os.path.join(ROOT, "build", "lib")
