@@ -49,7 +49,7 @@ a combinational top (the README's walkthrough, which tests/checks/walkthrough.py
 
 `run_block.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<block folder>/config.mk
 WORK_HOME=<build-dir>`. The ORFS outputs go to
-`<build-dir>/{results,logs,reports,objects}/minirail/<block>/base/`, and make's output also
+`<build-dir>/{results,logs,reports,objects}/minirail/<DESIGN_NICKNAME>/base/`, and make's output also
 goes to `<build-dir>/flow.log`.
 
 Library views: `MINIRAIL_LEF`, `MINIRAIL_LIB` and `MINIRAIL_GDS` override the defaults,
