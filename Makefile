@@ -25,9 +25,9 @@ endif
 RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin
 export PATH := $(RUST_BIN):$(PATH)
 
-.PHONY: library test venv rust bin cells pex char golden readme-table clean
+.PHONY: library test venv rust bin cells pex char netlist golden readme-table clean
 
-library: char
+library: char netlist
 	@echo "library in $(BUILD)/lib:"; ls $(BUILD)/lib
 
 venv: $(VENV)/.stamp
@@ -69,6 +69,11 @@ pex: $(foreach c,$(LOGIC),$(call pex_of,$(c)))
 $(BUILD)/lib/$(LIB): $(foreach c,$(LOGIC),$(call pex_of,$(c))) $(BUILD)/lib/minirail.lef $(wildcard char/*.py char/*.sh char/cells.json)
 	JOBS=2 char/run_char.sh $(BUILD)/char '$(CURDIR)/$(BUILD)/pex/{cell}/minirail__{cell}.pex.spice' $(BUILD)/lib
 char: $(BUILD)/lib/$(LIB)
+
+# the library netlist for block LVS: every cell's subckt in build/lib/minirail.cdl, and a SPICE copy
+netlist: $(BUILD)/lib/minirail.cdl
+$(BUILD)/lib/minirail.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) flow/library_netlist.py
+	python3 flow/library_netlist.py --cdl $@ --spice $(BUILD)/lib/minirail.spice $(filter %.cdl,$^)
 
 # refresh the committed views from a fresh build (the only way golden files change)
 golden: library
