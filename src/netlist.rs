@@ -30,6 +30,22 @@ pub struct Device {
     pub line: usize,
 }
 
+/// The junction diodes the library may use: the kit's n+ diffusion in p-well (an antenna diode).
+pub const DIODES: &[&str] = &["sky130_fd_pr__diode_pw2nd_05v5"];
+
+/// A junction diode line of the CDL (`D name anode cathode model area= pj=`), lengths in nm.
+#[derive(Clone, Debug)]
+pub struct Diode {
+    pub name: String,
+    pub anode: String,
+    pub cathode: String,
+    pub model: String,
+    /// junction area in nm^2 and perimeter in nm, as the CDL states them (um^2 and um there)
+    pub area_nm2: i64,
+    pub perim_nm: i64,
+    pub line: usize,
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Dir {
     Input,
@@ -51,6 +67,8 @@ pub struct Netlist {
     pub subckt_line: usize,
     pub pins: Vec<Pin>,
     pub devices: Vec<Device>,
+    /// junction diodes: kept apart from the transistors, which the solver places
+    pub diodes: Vec<Diode>,
 }
 
 pub const POWER_NETS: &[&str] = &["VPWR", "VPB"];
@@ -121,6 +139,7 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
     let mut pins: Vec<String> = Vec::new();
     let mut pininfo: Vec<(String, Dir)> = Vec::new();
     let mut devices = Vec::new();
+    let mut diodes = Vec::new();
     let mut ended = false;
     for (ln, line) in logical_lines(text) {
         let t = line.trim();
@@ -173,6 +192,10 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
             return Err(Error::at(path, ln, "device outside .subckt ... .ends"));
         }
         let first = head.chars().next().unwrap();
+        if first == 'd' {
+            diodes.push(parse_diode(path, ln, &words)?);
+            continue;
+        }
         if first != 'x' && first != 'm' {
             return Err(Error::at(path, ln, format!("'{}' is not a transistor (X or M line)", words[0])));
         }
@@ -273,7 +296,59 @@ pub fn parse(path: &Path, text: &str) -> Result<Netlist> {
             }
         }
     }
-    Ok(Netlist { file: path.to_path_buf(), name, subckt_line, pins: out_pins, devices })
+    for d in &diodes {
+        for net in [&d.anode, &d.cathode] {
+            if !pins.contains(net) {
+                return Err(Error::at(path, d.line, format!("{} terminal {net} is not a pin of {name}: a diode cell's diode sits between two of its pins", d.name)));
+            }
+        }
+    }
+    if !diodes.is_empty() && !devices.is_empty() {
+        return Err(Error::at(path, subckt_line, "a cell holds either transistors or one junction diode, not both"));
+    }
+    Ok(Netlist { file: path.to_path_buf(), name, subckt_line, pins: out_pins, devices, diodes })
+}
+
+/// Parses an area such as `0.34125` (um^2) into nm^2; it must be a whole number of nm^2.
+fn parse_area(text: &str) -> Option<i64> {
+    let v: f64 = text.trim().parse().ok()?;
+    let nm2 = v * 1e6;
+    if !(nm2 > 0.0) || (nm2 - nm2.round()).abs() > 1e-3 {
+        return None;
+    }
+    Some(nm2.round() as i64)
+}
+
+/// A `D` line: name, anode, cathode, one of DIODES, and its junction's area= (um^2) and pj= (um)
+/// (perim= as the kit's SPICE names it is taken too).
+fn parse_diode(path: &Path, ln: usize, words: &[&str]) -> Result<Diode> {
+    let positional: Vec<&str> = words[1..].iter().copied().filter(|w| !w.contains('=')).collect();
+    if positional.len() != 3 {
+        return Err(Error::at(path, ln, format!("diode '{}' needs anode cathode model, found {} fields", words[0], positional.len())));
+    }
+    let model = positional[2];
+    if !DIODES.contains(&model) {
+        return Err(Error::at(path, ln, format!("unknown diode '{model}' (known: {})", DIODES.join(", "))));
+    }
+    let (mut area, mut perim) = (None, None);
+    for p in words[1..].iter().filter(|w| w.contains('=')) {
+        let (k, v) = p.split_once('=').unwrap();
+        match k.to_ascii_lowercase().as_str() {
+            "area" => area = Some(parse_area(v).ok_or_else(|| Error::at(path, ln, format!("bad area '{v}' (um^2)")))?),
+            "pj" | "perim" => perim = Some(parse_len(v).ok_or_else(|| Error::at(path, ln, format!("bad perimeter '{v}' (um)")))?),
+            "m" | "mult" if v.trim() == "1" => {}
+            _ => return Err(Error::at(path, ln, format!("unsupported parameter '{p}'"))),
+        }
+    }
+    Ok(Diode {
+        name: words[0].to_string(),
+        anode: positional[0].to_string(),
+        cathode: positional[1].to_string(),
+        model: model.to_string(),
+        area_nm2: area.ok_or_else(|| Error::at(path, ln, format!("'{}' has no area=", words[0])))?,
+        perim_nm: perim.ok_or_else(|| Error::at(path, ln, format!("'{}' has no pj=", words[0])))?,
+        line: ln,
+    })
 }
 
 #[cfg(test)]
@@ -312,6 +387,20 @@ mod tests {
         let e = p(".subckt ls A X VDDL VX VPWR VGND VPB VNB\n*.PININFO A:I X:O VDDL:P VX:P\n\
                    XN X A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n.ends\n").unwrap_err();
         assert!(e.msg.contains("one second supply"), "{}", e.msg);
+    }
+    #[test]
+    fn reads_a_diode_apart_from_the_transistors() {
+        let n = p(".subckt d DIODE VGND VPWR VPB VNB\n*.PININFO DIODE:I\nD0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=0.34125 pj=2.35\n.ends\n").unwrap();
+        assert!(n.devices.is_empty());
+        assert_eq!((n.diodes[0].area_nm2, n.diodes[0].perim_nm), (341_250, 2_350));
+        assert_eq!((n.diodes[0].anode.as_str(), n.diodes[0].cathode.as_str()), ("VNB", "DIODE"));
+        assert_eq!(n.pin("DIODE").unwrap().dir, Dir::Input);
+        let e = p(".subckt d DIODE VGND VPWR VPB VNB\nD0 VNB DIODE sky130_fd_pr__diode_pd2nw_05v5 area=0.3 pj=2.2\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("unknown diode") && e.line == 2, "{}", e.msg);
+        let e = p(".subckt d DIODE VGND VPWR VPB VNB\nD0 VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 pj=2.2\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("no area="), "{}", e.msg);
+        let e = p(".subckt d DIODE VGND VPWR VPB VNB\nD0 VNB X sky130_fd_pr__diode_pw2nd_05v5 area=0.3 pj=2.2\n.ends\n").unwrap_err();
+        assert!(e.msg.contains("not a pin"), "{}", e.msg);
     }
     #[test]
     fn unknown_device_names_the_line() {
