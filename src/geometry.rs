@@ -5,6 +5,9 @@ use crate::netlist::{Dir, Kind, Netlist};
 use crate::rules::{Rules, Template, GRID_NM};
 use crate::error::Result;
 
+pub mod antenna;
+pub mod diode;
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Layer {
     Nwell,
@@ -22,6 +25,8 @@ pub enum Layer {
     Hvtp,
     Npc,
     AreaidSc,
+    /// areaid.diode: diffusion under it is a diode, not a source/drain (Magic's ndiode)
+    AreaidDiode,
     Boundary,
 }
 
@@ -44,6 +49,7 @@ impl Layer {
             Layer::Hvtp => (78, 44),
             Layer::Npc => (95, 20),
             Layer::AreaidSc => (81, 4),
+            Layer::AreaidDiode => (81, 23),
             Layer::Boundary => (235, 4),
         }
     }
@@ -111,6 +117,8 @@ pub enum CellClass {
     Core,
     WellTap,
     Spacer,
+    /// a diode the router puts on a net to repair an antenna (LEF CLASS CORE ANTENNACELL)
+    AntennaCell,
 }
 
 #[derive(Clone, Debug)]
@@ -124,7 +132,7 @@ pub struct CellLayout {
 }
 
 impl CellLayout {
-    fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+    pub(crate) fn add(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
         self.shapes.push(Shape { layer, rect, net: net.map(|s| s.to_string()), ptype: false });
     }
     fn add_p(&mut self, layer: Layer, rect: Rect, net: Option<&str>, ptype: bool) {

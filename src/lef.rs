@@ -1,5 +1,6 @@
 //! LEF view (lef21): our SITEs and one MACRO per cell, pins on li1 and the met1 rails.
 use crate::error::{Error, Result};
+use crate::geometry::antenna::{pin_antennas, PinAntenna};
 use crate::geometry::{CellClass, CellLayout, Layer, Rect};
 use crate::netlist::Dir;
 use crate::rules::Template;
@@ -46,6 +47,7 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
             CellClass::Core => None,
             CellClass::WellTap => Some(LefCoreClassType::WellTap),
             CellClass::Spacer => Some(LefCoreClassType::Spacer),
+            CellClass::AntennaCell => Some(LefCoreClassType::AntennaCell),
         },
     });
     m.foreign = Some(LefForeign { cell_name: c.name.clone(), pt: Some(LefPoint::new(dec(0), dec(0))), orient: Default::default() });
@@ -55,6 +57,7 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
     // a double-height cell (a level shifter) stands on the double-height site
     m.site = Some(if c.height == t.dbl_row_h { t.dbl_site_name.clone() } else { t.site_name.clone() });
     let mut pin_li: Vec<Rect> = Vec::new();
+    let antennas = pin_antennas(c);
     for p in &c.pins {
         let (direction, use_) = match p.dir {
             Dir::Input => (LefPinDirection::Input, LefPinUse::Signal),
@@ -72,6 +75,7 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
             direction: Some(direction),
             use_: Some(use_),
             shape,
+            antenna_attrs: antenna_attrs(antennas.get(&p.name).copied().unwrap_or_default()),
             ..Default::default()
         });
     }
@@ -91,6 +95,20 @@ pub fn cell_macro(c: &CellLayout, t: &Template) -> LefMacro {
         m.obs.push(geometries("met1", &m1));
     }
     m
+}
+
+/// ANTENNAGATEAREA and ANTENNADIFFAREA in um^2, as the kit's LEF gives them, where not zero.
+/// lef21 keeps the attribute's fields private: it is built through its serde form.
+fn antenna_attrs(a: PinAntenna) -> Vec<LefPinAntennaAttr> {
+    [("ANTENNAGATEAREA", a.gate_nm2), ("ANTENNADIFFAREA", a.diff_nm2)]
+        .into_iter()
+        .filter(|(_, v)| *v > 0)
+        .map(|(key, v)| {
+            let val = LefDecimal::new(v, 6).normalize();
+            serde_json::from_value(serde_json::json!({ "key": key, "val": val.to_string(), "layer": null }))
+                .expect("lef21's antenna attribute takes key, val and layer")
+        })
+        .collect()
 }
 
 pub fn library(cells: &[&CellLayout], t: &Template) -> LefLibrary {
@@ -113,6 +131,7 @@ fn tidy(text: &str) -> String {
         let fixed = match words.as_slice() {
             [kw @ ("SITE" | "MACRO" | "END"), name, ";"] if !t.starts_with(' ') => format!("{kw} {name}"),
             _ if t.ends_with(';') && !t.ends_with(" ;") => format!("{} ;", &t[..t.len() - 1]),
+            _ if t.ends_with("  ;") => format!("{} ;", t[..t.len() - 1].trim_end()),
             _ => t.to_string(),
         };
         out.push_str(&fixed);

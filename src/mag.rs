@@ -11,7 +11,10 @@ use std::path::Path;
 /// Magic type of one point of the active plane (diffusion, tap, poly and their contacts).
 fn active_type(has: &dyn Fn(Layer) -> bool, ptype: bool) -> Option<&'static str> {
     let (diff, tap, poly, licon) = (has(Layer::Diff), has(Layer::Tap), has(Layer::Poly), has(Layer::Licon));
+    let diode = has(Layer::AreaidDiode) && !ptype;
     Some(match () {
+        _ if licon && diff && diode => "ndiodec",
+        _ if diff && diode => "ndiode",
         _ if licon && diff => if ptype { "pdiffc" } else { "ndiffc" },
         _ if licon && tap => if ptype { "psubdiffcont" } else { "nsubdiffcont" },
         _ if licon && poly => "polycont",
@@ -106,7 +109,7 @@ pub fn text(c: &CellLayout, via1_grow: i64) -> String {
     let c = &grown;
     let mut types: BTreeMap<&'static str, Vec<Rect>> = BTreeMap::new();
     plane(c, &[Layer::Nwell], &|has, _| if has(Layer::Nwell) { Some("nwell") } else { None }, &mut types);
-    plane(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon], &|has, p| active_type(has, p), &mut types);
+    plane(c, &[Layer::Diff, Layer::Tap, Layer::Poly, Layer::Licon, Layer::AreaidDiode], &|has, p| active_type(has, p), &mut types);
     plane(c, &[Layer::Li1, Layer::Licon, Layer::Mcon], &|has, _| locali_type(has), &mut types);
     plane(c, &[Layer::Met1, Layer::Mcon, Layer::Via1], &|has, _| metal1_type(has), &mut types);
     plane(c, &[Layer::Met2, Layer::Via1], &|has, _| metal2_type(has), &mut types);
@@ -118,7 +121,7 @@ pub fn text(c: &CellLayout, via1_grow: i64) -> String {
         types.entry("pwell").or_default().push(r);
     }
     // Magic's own plane order keeps the file stable and familiar
-    let order = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiffc", "pdiffc", "psubdiff", "nsubdiff",
+    let order = ["nwell", "pwell", "scnmos", "scpmoshvt", "ndiff", "pdiff", "ndiode", "ndiffc", "pdiffc", "ndiodec", "psubdiff", "nsubdiff",
         "psubdiffcont", "nsubdiffcont", "poly", "polycont", "locali", "viali", "metal1", "via1", "metal2"];
     for ty in order {
         if let Some(rs) = types.remove(ty) {
@@ -156,6 +159,7 @@ pub fn text(c: &CellLayout, via1_grow: i64) -> String {
         CellClass::Core => "CORE",
         CellClass::WellTap => "CORE WELLTAP",
         CellClass::Spacer => "CORE SPACER",
+        CellClass::AntennaCell => "CORE ANTENNACELL",
     };
     let _ = writeln!(s, "string LEFclass {class}");
     s.push_str("<< end >>\n");

@@ -104,14 +104,19 @@ fn generate(dir: &Path, tech: &Tech, args: &Args, scratch: &Path) -> Result<Gene
     let _ = writeln!(report, "cell {}", net.name);
     if net.devices.is_empty() {
         let names: Vec<&str> = net.pins.iter().map(|p| p.name.as_str()).collect();
-        let layout = match names.as_slice() {
-            ["VPWR", "VGND"] | ["VGND", "VPWR"] => geometry::tap_cell(&net.name, &tech.tpl, &tech.rules)?,
+        let layout = match (names.as_slice(), net.diodes.as_slice()) {
+            (_, [d]) => geometry::diode::diode_cell(&net, d, &tech.tpl, &tech.rules)?,
+            (_, [_, _, ..]) => return Err(Error::at(&cdl, net.diodes[1].line, "a diode cell holds one diode")),
+            (["VPWR", "VGND"] | ["VGND", "VPWR"], _) => geometry::tap_cell(&net.name, &tech.tpl, &tech.rules)?,
             _ if names.iter().all(|n| netlist::Netlist::is_supply(n)) => {
                 geometry::background(&net.name, CellClass::Spacer, tech.tpl.site_w, &tech.tpl, &tech.rules)?
             }
-            _ => return Err(Error::at(&cdl, net.subckt_line, "a cell without devices may only have supply pins")),
+            _ => return Err(Error::at(&cdl, net.subckt_line, "a cell without devices may only have supply pins (or one diode)")),
         };
         let _ = writeln!(report, "kind {:?} (template cell, no solver)", layout.class);
+        for d in &net.diodes {
+            let _ = writeln!(report, "diode {} {} area {:.4} um2 perimeter {} um", d.name, d.model, d.area_nm2 as f64 / 1e6, um(d.perim_nm));
+        }
         let _ = writeln!(report, "width {} um ({} sites)", um(layout.width), layout.width / tech.tpl.site_w);
         return Ok(Generated { layout, report });
     }
