@@ -7,7 +7,8 @@ BUILD   ?= build
 BIN     := target/release/minirail
 VENV    := $(BUILD)/venv
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
-LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
+# cells with devices (transistors, or the antenna cell's diode): the ones extraction and characterization serve
+LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xmd]' cells/$(c)/$(c).cdl),$(c))))
 LIB     := minirail_tt_025C_1v80.lib
 # a working cargo and rustc (setup/rust.sh), first on PATH for every recipe
 RUST_BIN := $(CURDIR)/$(BUILD)/rust/bin

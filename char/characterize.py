@@ -425,6 +425,9 @@ def main():
     spec, cond = specs[cell], specs["_conditions"]
     if spec.get("kind") == "tie":
         return tie(cell, spec, cond, netlist, run, path)
+    if spec.get("kind") == "antenna":   # a diode for the router: its pin capacitance and leakage (antenna.py)
+        import antenna
+        return antenna.characterize(cell, spec, cond, netlist, run, path)
     if spec.get("kind", "logic") != "logic":
         raise SystemExit(f"{spec_line(path, cell)}: {cell} is a {spec['kind']} cell: nothing to characterize")
     iso = isolation_of(cell, spec, path)   # before any simulation: a bad entry stops here

@@ -81,7 +81,8 @@ def main():
         pins = c.find("pin")
         sig = ", ".join(f"{p.args[0]} ({p.attrs['direction']})" for p in pins)
         pg = ", ".join(f"{g.args[0]} ({g.attrs['pg_type']})" for g in c.find("pg_pin"))
-        fn = "; ".join(f"{p.args[0]} = {p.attrs['function']}" for p in pins if "function" in p.attrs) or "physical only"
+        fn = "; ".join(f"{p.args[0]} = {p.attrs['function']}" for p in pins if "function" in p.attrs) or (
+            "antenna diode, no logic" if pins else "physical only")
         cap = ", ".join(f"{p.args[0]}: {float(p.attrs['capacitance']) * 1e3:.3f}" for p in pins if p.attrs["direction"] == "input") or "-"
         lk = float(c.attrs.get("cell_leakage_power", 0)) * 1e6
         s.append(f"| {c.args[0]} | {float(c.attrs['area']):.4f} | {sig + '; ' if sig else ''}{pg} | {fn} | {cap} | {lk:.3g} |")

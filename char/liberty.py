@@ -3,7 +3,7 @@
 
   liberty.py [--lef LEF]... OUT.lib RESULT.json...
 
-Logic and tie cells come from the JSON files of characterize.py; every cells.json
+Logic, tie and antenna cells come from the JSON files of characterize.py; every cells.json
 entry with kind tap/fill becomes a physical-only cell (area + pg_pins).
 Corner, temperature and supply (library name, operating_conditions, voltage_map)
 come from the results, which must agree.  Area: the cell's SIZE in a LEF given
@@ -240,6 +240,29 @@ def tie_cell(r, spec, area):
     return s + "  }\n"
 
 
+def antenna_cell(r, spec, area):
+    """An antenna cell (kit style, as sky130_fd_sc_hd__diode_2): one input pin, no function, no arcs; its pin
+    capacitance and leakage per pin state from char/antenna.py. The platform's DONT_USE_CELLS keeps synthesis
+    and the resizer off it; the router's antenna repair finds it by its LEF class, ANTENNACELL."""
+    name = "minirail__" + r["cell"]
+    pin = spec["pin"]
+    if set(r["pins"]) != {pin}:
+        raise SystemExit(f"{r['cell']}: characterized pins {sorted(r['pins'])}, cells.json says {pin}")
+    leak = r["leakage"]
+    c = r["pins"][pin]
+    s = f"  cell ({name}) {{\n    area : {area:.4f};\n"
+    s += f'    cell_footprint : "{name[:-2] if name[-2] == "_" else name}";\n'
+    s += f"    cell_leakage_power : {num(sum(x['power_uW'] for x in leak) / len(leak))};\n"
+    for x in leak:
+        s += f'    leakage_power () {{\n      when : "{when(x["when"])}";\n      value : {num(x["power_uW"])};\n    }}\n'
+    s += pg_pins(["VPWR", "VGND", "VPB", "VNB"], "    ")
+    return s + (f"    pin ({pin}) {{\n      direction : input;\n"
+                f"      capacitance : {num(c['capacitance'])};\n"
+                f"      rise_capacitance : {num(c['rise_capacitance'])};\n"
+                f"      fall_capacitance : {num(c['fall_capacitance'])};\n"
+                '      related_power_pin : "VPWR";\n      related_ground_pin : "VGND";\n    }\n  }\n')
+
+
 def phys_cell(cell, spec, area):
     name = "minirail__" + cell
     # pg pins = ports of the cell's CDL subckt (tap: VPWR VGND; fill: + VPB VNB)
@@ -280,18 +303,19 @@ def main():
             raise SystemExit(f"{r['cell']}: characterization has errors, not writing Liberty")
         if r["cell"] not in specs:
             raise SystemExit(f"{r['cell']}: no entry in {os.path.join(HERE, 'cells.json')}")
-        if (r.get("kind") == "tie") != (specs[r["cell"]].get("kind") == "tie"):
+        if r.get("kind", "logic") != specs[r["cell"]].get("kind", "logic"):
             raise SystemExit(f"{r['cell']}: characterized as {r.get('kind', 'logic')}, cells.json says "
                              f"{specs[r['cell']].get('kind', 'logic')}")
     ties = [r for r in res if r.get("kind") == "tie"]
-    logic = [r for r in res if r.get("kind") != "tie"]
+    antennas = [r for r in res if r.get("kind") == "antenna"]
+    logic = [r for r in res if r.get("kind", "logic") == "logic"]
     cond = specs["_conditions"]
     r0 = logic[0] if logic else {"slews": [0.01], "max_transition": 0.01, **cond}
     for r in logic:
         if (r["corner"], r["temp"], r["vdd"], r["slews"], r["max_transition"]) != \
                 (r0["corner"], r0["temp"], r0["vdd"], r0["slews"], r0["max_transition"]):
             raise SystemExit(f"{r['cell']}: corner, supply or slew index differs from {r0['cell']}")
-    for r in ties:
+    for r in ties + antennas:
         if (r["corner"], r["temp"], r["vdd"]) != (r0["corner"], r0["temp"], r0["vdd"]):
             raise SystemExit(f"{r['cell']}: corner or supply differs from {r0.get('cell', 'cells.json')}")
     vdd, temp, corner = r0["vdd"], r0["temp"], r0["corner"]
@@ -313,6 +337,8 @@ def main():
                + "); percentages of each pin's own swing;\n   internal power per supply (related_pg_pin)." if lsup else "")
     tie_note = ("\n   Tie cells: constant outputs, no arcs; static power from a DC operating point, one under "
                 "1 fW (the DC\n   solution's resolution) written as 0." if ties else "")
+    tie_note += ("\n   Antenna cells: a diode on its one input, no function or arcs; the pin's capacitance over a "
+                 "ramp,\n   leakage per pin state (the diode's reverse current included)." if antennas else "")
     s = f"""/* {name}: minirail 7-track (2.38 um) low-energy cells, sky130A.
    Characterized with ngspice (char/characterize.py), {corner}, {temp:g} C, {vdd:g} V.
    Netlists: {", ".join(os.path.relpath(r["netlist"], os.path.dirname(os.path.abspath(out))) for r in res)}
@@ -360,7 +386,7 @@ library ({name}) {{
   default_operating_conditions : {name[len("minirail_"):]};
 {tmpls}"""
     for r in res:
-        write = tie_cell if r.get("kind") == "tie" else logic_cell
+        write = {"tie": tie_cell, "antenna": antenna_cell}.get(r.get("kind"), logic_cell)
         s += write(r, specs[r["cell"]], area_of(r["cell"], specs[r["cell"]], sizes))
     for cell, spec in specs.items():
         if not cell.startswith("_") and spec.get("kind") in ("tap", "fill"):

@@ -26,7 +26,7 @@ for d in "$root"/cells/*/; do
     cell=$(basename "$d")
     kind=$(python3 -c "import json,sys; print(json.load(open('$here/cells.json')).get('$cell', {}).get('kind', 'logic'))")
     case $kind in
-        logic|tie) ;;   # tie: output levels and static power from a DC operating point (characterize.py)
+        logic|tie|antenna) ;;   # tie: output levels and static power from a DC operating point (characterize.py); antenna: pin capacitance and leakage (antenna.py)
         *) echo "$cell: $kind cell, Liberty area + pg_pins only"; continue ;;
     esac
     list="$list $cell"

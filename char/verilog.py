@@ -7,7 +7,7 @@ Path delays are the Liberty values at 40 ps input slew and 5 fF load
 (rise, fall), in integer ps (Yosys keeps only integer specify delays); bilinear
 between table points as STA does (5 fF lies between points of an x2/x4 cell's
 load index).  An arc with a `when` becomes `if (when) (pin => out)`.  Tie cells (constant outputs) are
-`assign HI = 1'b1;` style models without a specify block.  Tap/fill cells are empty blackbox modules.
+`assign HI = 1'b1;` style models without a specify block; an antenna cell (a diode) its input port only.  Tap/fill cells are empty blackbox modules.
 Power pins are on the port list when USE_POWER_PINS is defined (kit style): VPWR VGND VPB VNB, or cells.json
 "pg_pins" (lsbuf_lh_1: VDDL VPWR VGND VNB, its CDL's order; the Liberty's pg_pins must agree).
 """
@@ -57,6 +57,15 @@ def main():
         c = lib.one("cell", name)
         if c is None:
             raise SystemExit(f"verilog.py: {name} (cells.json) is not in {libf}")
+        if spec.get("kind") == "antenna":
+            # a diode on its one input: no logic and no paths, the port only (kit style)
+            pin = spec["pin"]
+            if [p.args[0] for p in c.find("pin")] != [pin] or c.one("pin", pin).attrs.get("direction") != "input":
+                raise SystemExit(f"verilog.py: {name} in {libf} is not the one-input antenna cell of cells.json")
+            s += ["`celldefine", f"module {name} (", "`ifdef USE_POWER_PINS", "  VPWR, VGND, VPB, VNB,", "`endif",
+                  f"  {pin});", f"  input {pin};", "`ifdef USE_POWER_PINS", "  inout VPWR, VGND, VPB, VNB;", "`endif",
+                  "endmodule", "`endcelldefine", ""]
+            continue
         if spec.get("kind") == "tie":
             # constant outputs: continuous assigns, no specify block (no paths); the Liberty's functions
             # must be the constants cells.json names

@@ -14,15 +14,17 @@ rm -f "$OUT" "$CELL.lvs.out"
 magic -dnull -noconsole -rcfile "$PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc" "$HERE/extract_lvs.tcl" \
     </dev/null >"$CELL.extract_lvs.log" 2>&1
 [ -s "$OUT" ] || { echo "LVS ERROR (no extracted netlist, see $PWD/$CELL.extract_lvs.log)"; exit 2; }
+PY=${PYTHON_EXE:-python3}
+# the reference's kit diodes in the form Magic extracts them (diode_cards.py); other lines unchanged
+"$PY" "$HERE/diode_cards.py" lvs "$REF" >"$CELL.ref.spice" || { echo "LVS ERROR (reference $REF unreadable)"; exit 2; }
 # read both as SPICE explicitly (netgen guesses the format from the name and rejects some .cdl files)
 cat >"$CELL.netgen.tcl" <<EOT
 set f1 [readnet spice {$OUT}]
-set f2 [readnet spice {$REF}]
+set f2 [readnet spice {$PWD/$CELL.ref.spice}]
 lvs "\$f1 {$CELL}" "\$f2 {$REFCELL}" {$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl} {$PWD/$CELL.lvs.out}
 EOT
 netgen -batch source "$CELL.netgen.tcl" </dev/null >"$CELL.netgen.log" 2>&1
 [ -s "$CELL.lvs.out" ] || { echo "LVS ERROR (netgen wrote no output, see $PWD/$CELL.netgen.log)"; exit 2; }
-PY=${PYTHON_EXE:-python3}
 # a reference without devices (tap, fill) is "Not checked" by netgen: judge it by pins and shorts instead
 "$PY" "$HERE/lvs_nodev.py" "$OUT" "$CELL.extract_lvs.log" "$REF" "$REFCELL"; rc=$?
 [ $rc -eq 2 ] || exit $rc

@@ -20,6 +20,9 @@ fi
 LVS=$OUT/lvs; mkdir -p "$LVS"; cd "$LVS" || exit 2
 : >cells.cdl
 for c in $CELLS; do need "$CDL_DIR/$c/$c.cdl"; cat "$CDL_DIR/$c/$c.cdl" >>cells.cdl; echo >>cells.cdl; done
+# the antenna diode's CDL D line in the form Magic extracts it (signoff/diode_cards.py)
+"${PYTHON_EXE:-python3}" "$ROOT/signoff/diode_cards.py" lvs cells.cdl >cells.lvs.cdl && mv cells.lvs.cdl cells.cdl \
+  || { echo "LVS ERROR: signoff/diode_cards.py could not read cells.cdl"; exit 2; }
 if [ -n "${LVS_VERILOG:-}" ]; then   # test hook: compare against a given netlist instead
   cp "$LVS_VERILOG" "${BLOCK}_lvs.v" || exit 2
 else ODB=$ODB OUT_V=$LVS/${BLOCK}_lvs.v openroad -no_init -exit "$SIGNOFF_DIR/lvs_netlist.tcl" >netlist.log 2>&1 \

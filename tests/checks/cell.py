@@ -47,6 +47,12 @@ def check_cell(cell, logic):
         rc1, pre, _ = bench(cell, f"cells/{cell}/{cell}.cdl", os.path.join(run, "bench_pre"))
         rc2, post, _ = bench(cell, pex_of(cell), os.path.join(run, "bench_post"))
         ps = lambda v, k, s: f"{float(v[k]) * s:.1f}" if k in v else "?"
+        if "c_rise_F" in pre:  # an antenna diode: its capacitance, reverse current and forward clamp
+            figures = lambda v: (f"C rise {ps(v, 'c_rise_F', 1e15)} fF, reverse {ps(v, 'i_reverse_1v8_A', 1e15)} fA at "
+                                 f"1.8 V, forward {ps(v, 'v_forward_10uA_V', 1e3)} mV at 10 uA")
+            record(f"{cell}: bench pre-layout (CDL)", rc1 == 0, figures(pre))
+            record(f"{cell}: bench post-layout (Magic extraction, C)", rc2 == 0, figures(post))
+            return
         if "hi_drop_1uA_V" in pre:  # a tie cell: its levels under load, no delay or switching energy
             figures = lambda v: (f"HI drop {ps(v, 'hi_drop_1uA_V', 1e3)} mV, LO rise {ps(v, 'lo_rise_1uA_V', 1e3)} mV at 1 uA, "
                                  f"static {ps(v, 'pstatic_W', 1e15)} fW")
