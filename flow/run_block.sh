@@ -1,7 +1,7 @@
 #!/bin/bash
 # Run an ORFS block flow (Verilog -> routed GDS) for the minirail platform.
 # Usage: flow/run_block.sh <build-dir> [make-target ...]      (default target: finish)
-#   BLOCK=<name>   block under flow/blocks/ (default alu8)
+#   BLOCK=<name>   block under flow/blocks/ (default alu8); BLOCK_CONFIG=<config.mk> one elsewhere
 #   NUM_CORES=<n>  (default 2)
 #   MINIRAIL_LEF / MINIRAIL_LIB / MINIRAIL_GDS override the library views
 #   (defaults build/lib/minirail.lef, char/minirail_tt_025C_1v80.lib, build/lib/minirail.gds).
@@ -12,7 +12,7 @@ set -u -o pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$HERE/.." && pwd)
 BLOCK=${BLOCK:-alu8}
-CFG=$HERE/blocks/$BLOCK/config.mk
+CFG=${BLOCK_CONFIG:-$HERE/blocks/$BLOCK/config.mk}   # BLOCK_CONFIG: a test case's config outside flow/blocks
 [ -f "$CFG" ] || { echo "no block config $CFG" >&2; exit 2; }
 : "${FLOW_HOME:?FLOW_HOME not set (ORFS flow directory)}"
 : "${PDK_ROOT:?PDK_ROOT not set}"

@@ -16,7 +16,7 @@ import time
 sys.dont_write_bytecode = True  # no __pycache__ in the repo
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from harness import sh, record, results, fresh, cells, gds_of, TEST  # noqa: E402
-from checks import arcs, block, cell, faults, function, generator, island, kit_table, layout, library, margin, milestones, supply, upf  # noqa: E402
+from checks import antenna, antenna_block, arcs, block, cell, faults, function, generator, island, kit_table, layout, library, margin, milestones, supply, upf  # noqa: E402
 from checks.common import GEN, MAGVIEW  # noqa: E402
 
 WORKERS = int(os.environ.get("MINIRAIL_TEST_WORKERS", "2"))
@@ -59,6 +59,9 @@ def plan():
         ("view gates", library.check_view_gates),
         ("merged LEF against GDS", layout.check_lef_vs_gds_library),
         ("no kit cell", layout.check_no_kit_cell),
+        ("LEF antenna figures", antenna.check_antennas),
+        ("antenna figure faults", antenna.check_antenna_faults),
+        ("antenna repair on a planted long net", antenna_block.check_antenna_block),
         ("second supply never on a row rail", supply.check_second_supply),
         ("second supply faults", supply.check_second_supply_faults),
         ("spine faults", faults.check_faults),

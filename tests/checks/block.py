@@ -72,6 +72,8 @@ def check_block():
         t0 = time.time()
         rc, out = sh([f"flow/signoff/{script}", RUN], env=env)
         record(f"block {BLOCK}: {script}", rc == 0, f"{last(out, want)} ({time.time() - t0:.1f} s)")
+    from checks.antenna_block import record_antennas   # here: antenna_block imports this module
+    record_antennas(BLOCK)
     t0 = time.time()
     rc, out = sh(["flow/signoff/sta_block.sh", RUN], env=env)
     setup, hold, period = sta_figures(out)

@@ -49,6 +49,7 @@ export GDS_FILES = $(MINIRAIL_GDS) $(ADDITIONAL_GDS)
 export DONT_USE_CELLS += minirail__tap_1 minirail__fill_1
 export DONT_USE_CELLS += minirail__iso0_1 minirail__iso1_1  # isolation cells: only the power-intent flow (UPF, flow/signoff/upf_iso.sh) inserts them; ABC would take them as and2 / or2b
 export DONT_USE_CELLS += minirail__lsbuf_lh_1  # level shifters: only the power-intent flow inserts them; ABC or the resizer would take one as a buffer (X = A)
+export DONT_USE_CELLS += minirail__diode_2  # the antenna diode: only the router's antenna repair places it; it is no logic
 
 export FILL_CELLS ?= minirail__fill_1
 
@@ -104,6 +105,15 @@ export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+# Antenna repair: check_antennas weighs each net's wires against the gate area it reaches and the
+# diffusion that drains it (the cells' ANTENNAGATEAREA / ANTENNADIFFAREA, the kit tech LEF's ratios);
+# repair_antennas, after global routing (global_route.tcl) and again after detailed routing
+# (detail_route.tcl), puts the LEF's one CORE ANTENNACELL, minirail__diode_2, on a net that fails.
+# The ORFS defaults, stated so that no block turns the repair off unseen.
+export SKIP_ANTENNA_REPAIR ?= 0
+export SKIP_ANTENNA_REPAIR_POST_DRT ?= 0
+export MAX_REPAIR_ANTENNAS_ITER_GRT ?= 5
+export MAX_REPAIR_ANTENNAS_ITER_DRT ?= 5
 
 #-----------------------------------------------------
 # Back end: kit/ORFS files read in place

@@ -1,0 +1,91 @@
+"""The platform's antenna repair (flow/platform/minirail/config.mk) at work.
+
+antenna_figures(block)  what the routed block's logs say: check_antennas after global routing (violations found,
+                        jumpers and diodes the repair inserted, violations left) and after detailed routing
+                        (net and pin violations), and the diodes in 6_final.def
+record_antennas(block)  one record for a block the tests route anyway (alu8: no net needs a diode)
+check_antenna_block()   the planted long net tests/cases/antenna_long (one nand2 276 um from its input port, routed
+                        on met1-met3, so no jumper can break the wire): the flow must find a violation, insert a
+                        diode and end with none; the block's sign-off (route DRC, taps, Magic and KLayout DRC, LVS
+                        with the diode's CDL) must pass. Planted: the diode taken out of the routed block, the
+                        antenna check must find the violation again; the diode taken out of the LVS netlist, LVS
+                        must fail (the diode is compared, not ignored).
+Run folders: build/flow/antenna_long (the flow), build/test/antenna_block (faults).
+"""
+import os
+import re
+import time
+
+from harness import sh, record, fresh, last, TEST, ROOT
+from checks.block import block_env, run_of
+
+CASE = "antenna_long"
+CASE_CONFIG = os.path.join(ROOT, "tests", "cases", CASE, "config.mk")
+SIGNOFF = [("route_drc.sh", "ROUTE_DRC"), ("check_taps.sh", "TAP_"), ("magic_drc_block.sh", "DRC_COUNT"),
+           ("klayout_drc_block.sh", "KLAYOUT_DRC_COUNT"), ("lvs_block.sh", "LVS")]
+
+
+def _ints(pattern, text):
+    return [int(x) for x in re.findall(pattern, text, re.M)]
+
+
+def antenna_figures(block):
+    """{grt_found, grt_jumpers, grt_diodes, grt_left, drt_nets, drt_pins, diodes} from the block's logs and DEF."""
+    run, res = run_of(block)
+    logs = os.path.join(run, "logs", "minirail", block, "base")
+    grt = open(os.path.join(logs, "5_1_grt.log")).read()
+    repair = grt[grt.find("Repair antennas..."):]
+    found = _ints(r"GRT-0012\] Found (\d+) antenna violations", repair)
+    drt = open(os.path.join(logs, "5_2_route.log")).read()
+    nets, pins = _ints(r"ANT-0002\] Found (\d+) net violations", drt), _ints(r"ANT-0001\] Found (\d+) pin violations", drt)
+    diodes = len(re.findall(r"^\s*-\s+\S+\s+minirail__diode_2\b", open(os.path.join(res, "6_final.def")).read(), re.M))
+    return {"grt_found": found[0] if found else None, "grt_left": found[-1] if found else None,
+            "grt_jumpers": sum(_ints(r"GRT-0302\] Inserted (\d+) jumpers", repair)),
+            "grt_diodes": sum(_ints(r"GRT-0015\] Inserted (\d+) diodes", repair)),
+            "drt_nets": nets[-1] if nets else None, "drt_pins": pins[-1] if pins else None, "diodes": diodes}
+
+
+def describe(f):
+    return (f"after global routing {f['grt_found']} violations, {f['grt_jumpers']} jumpers and {f['grt_diodes']} diodes "
+            f"inserted, {f['grt_left']} left; after detailed routing {f['drt_nets']} net and {f['drt_pins']} pin "
+            f"violations; {f['diodes']} minirail__diode_2 in 6_final.def")
+
+
+def record_antennas(block):
+    f = antenna_figures(block)
+    record(f"block {block}: check_antennas after global and detailed routing, none left", f["grt_left"] == 0
+           and f["drt_nets"] == 0 and f["drt_pins"] == 0 and f["diodes"] == f["grt_diodes"], describe(f))
+
+
+def check_antenna_block():
+    env = block_env(CASE, BLOCK_CONFIG=CASE_CONFIG)
+    run, res = run_of(CASE)
+    fresh(run)
+    t0 = time.time()
+    rc, out = sh(["flow/run_block.sh", run], env=env)
+    if rc != 0 or not os.path.isfile(os.path.join(res, "6_final.gds")):
+        record(f"planted long net {CASE}: OpenROAD flow to a routed GDS", False, out[-800:])
+        return
+    f = antenna_figures(CASE)
+    record(f"planted long net {CASE}: the antenna check finds the long input net, the repair puts a diode on it, "
+           "none left", (f["grt_found"] or 0) >= 1 and f["grt_diodes"] >= 1 and f["grt_left"] == 0
+           and f["drt_nets"] == 0 and f["drt_pins"] == 0 and f["diodes"] == f["grt_diodes"],
+           f"{describe(f)} ({time.time() - t0:.0f} s)")
+    for script, want in SIGNOFF:
+        rc, out = sh([f"flow/signoff/{script}", run], env=env)
+        record(f"planted long net {CASE}, its diode in place: {script}", rc == 0, last(out, want))
+    bad = fresh(os.path.join(TEST, "antenna_block"))
+    rc, out = sh(["openroad", "-no_init", "-exit", "tests/antenna_drop.tcl"], env=dict(env, IN=os.path.join(res, "6_final.odb")))
+    removed = _ints(r"^removed (\d+) diodes", out)
+    nets = _ints(r"ANT-0002\] Found (\d+) net violations", out)
+    record(f"fault caught: {CASE}'s diode taken out of the routed block (check_antennas)",
+           bool(removed) and removed[0] >= 1 and bool(nets) and nets[-1] >= 1,
+           f"{last(out, '^removed')}; {last(out, 'ANT-0002')}")
+    lvs_v = os.path.join(run, "signoff", "lvs", f"{CASE}_lvs.v")
+    cut = os.path.join(bad, f"{CASE}_no_diode.v")
+    text = open(lvs_v).read()
+    with open(cut, "w") as fh:
+        fh.write(re.sub(r"^\s*minirail__diode_2\s+\S+\s*\(.*?\);\n", "", text, flags=re.M | re.S))
+    rc, out = sh(["flow/signoff/lvs_block.sh", run], env=dict(env, LVS_VERILOG=cut, SIGNOFF_OUT=bad))
+    record(f"fault caught: {CASE}'s diode taken out of the LVS netlist (lvs_block.sh)",
+           rc == 1 and "minirail__diode_2" not in open(cut).read(), last(out, "LVS Final"))
