@@ -220,6 +220,19 @@ module minirail__lsbuf_lh_1 (
 endmodule
 `endcelldefine
 
+`celldefine
+module minirail__diode_2 (
+`ifdef USE_POWER_PINS
+  VPWR, VGND, VPB, VNB,
+`endif
+  DIODE);
+  input DIODE;
+`ifdef USE_POWER_PINS
+  inout VPWR, VGND, VPB, VNB;
+`endif
+endmodule
+`endcelldefine
+
 (* blackbox *)
 module minirail__tap_1 (VPWR, VGND);
   inout VPWR, VGND;

@@ -12,7 +12,7 @@ SITE minirail_dbl_site
     SIZE 0.46 BY 4.76 ;
 END minirail_dbl_site
 MACRO minirail__buf_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__buf_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.84 BY 2.38 ;
@@ -55,6 +55,7 @@ MACRO minirail__buf_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.117 ;
         PORT
             LAYER li1 ;
                 RECT 0.915 1.105 1.245 1.275 ;
@@ -63,6 +64,7 @@ MACRO minirail__buf_1
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.24115 ;
         PORT
             LAYER li1 ;
                 RECT 0.095 0.33 0.425 0.5 ;
@@ -90,7 +92,7 @@ MACRO minirail__buf_1
     END
 END minirail__buf_1
 MACRO minirail__buf_2
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__buf_2 0 0 ;
     ORIGIN 0 0 ;
     SIZE 2.3 BY 2.38 ;
@@ -133,6 +135,7 @@ MACRO minirail__buf_2
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1365 ;
         PORT
             LAYER li1 ;
                 RECT 1.455 1.105 1.785 1.275 ;
@@ -141,6 +144,7 @@ MACRO minirail__buf_2
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.2716 ;
         PORT
             LAYER li1 ;
                 RECT 0.715 0.28 0.885 0.61 ;
@@ -172,7 +176,7 @@ MACRO minirail__buf_2
     END
 END minirail__buf_2
 MACRO minirail__buf_4
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__buf_4 0 0 ;
     ORIGIN 0 0 ;
     SIZE 3.22 BY 2.38 ;
@@ -215,6 +219,7 @@ MACRO minirail__buf_4
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1575 ;
         PORT
             LAYER li1 ;
                 RECT 2.815 1.025 3.075 1.355 ;
@@ -223,6 +228,7 @@ MACRO minirail__buf_4
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.5432 ;
         PORT
             LAYER li1 ;
                 RECT 0.64 0.28 0.81 0.61 ;
@@ -261,6 +267,62 @@ MACRO minirail__buf_4
             RECT 2.475 1.105 2.645 1.83 ;
     END
 END minirail__buf_4
+MACRO minirail__diode_2
+    CLASS CORE ANTENNACELL ;
+    FOREIGN minirail__diode_2 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 0.92 BY 2.38 ;
+    SYMMETRY X Y ;
+    SITE minirail_site ;
+    PIN VGND
+        DIRECTION INOUT ;
+        USE GROUND ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 -0.24 0.92 0.24 ;
+        END
+    END VGND
+    PIN VPWR
+        DIRECTION INOUT ;
+        USE POWER ;
+        SHAPE ABUTMENT ;
+        PORT
+            LAYER met1 ;
+                RECT 0 2.14 0.92 2.62 ;
+        END
+    END VPWR
+    PIN VPB
+        DIRECTION INOUT ;
+        USE POWER ;
+        PORT
+            LAYER nwell ;
+                RECT -0.19 1.1 1.11 2.57 ;
+        END
+    END VPB
+    PIN VNB
+        DIRECTION INOUT ;
+        USE GROUND ;
+        PORT
+            LAYER pwell ;
+                RECT 0 0 0.92 1.1 ;
+        END
+    END VNB
+    PIN DIODE
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        ANTENNADIFFAREA 0.34125 ;
+        PORT
+            LAYER li1 ;
+                RECT 0.095 0.255 0.825 2.125 ;
+        END
+    END DIODE
+    OBS
+        LAYER li1 ;
+            RECT 0 -0.085 0.92 0.085 ;
+            RECT 0 2.295 0.92 2.465 ;
+    END
+END minirail__diode_2
 MACRO minirail__fill_1
     CLASS CORE SPACER ;
     FOREIGN minirail__fill_1 0 0 ;
@@ -309,7 +371,7 @@ MACRO minirail__fill_1
     END
 END minirail__fill_1
 MACRO minirail__inv_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__inv_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.38 BY 2.38 ;
@@ -352,6 +414,7 @@ MACRO minirail__inv_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1365 ;
         PORT
             LAYER li1 ;
                 RECT 0.605 1.025 0.775 1.355 ;
@@ -360,6 +423,7 @@ MACRO minirail__inv_1
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.24115 ;
         PORT
             LAYER li1 ;
                 RECT 0.865 0.33 1.195 0.5 ;
@@ -380,7 +444,7 @@ MACRO minirail__inv_1
     END
 END minirail__inv_1
 MACRO minirail__inv_2
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__inv_2 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.38 BY 2.38 ;
@@ -423,6 +487,7 @@ MACRO minirail__inv_2
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.291 ;
         PORT
             LAYER li1 ;
                 RECT 0.145 1.025 0.435 1.355 ;
@@ -431,6 +496,7 @@ MACRO minirail__inv_2
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.2716 ;
         PORT
             LAYER li1 ;
                 RECT 0.605 0.28 0.775 0.61 ;
@@ -455,7 +521,7 @@ MACRO minirail__inv_2
     END
 END minirail__inv_2
 MACRO minirail__inv_4
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__inv_4 0 0 ;
     ORIGIN 0 0 ;
     SIZE 2.3 BY 2.38 ;
@@ -498,6 +564,7 @@ MACRO minirail__inv_4
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.582 ;
         PORT
             LAYER li1 ;
                 RECT 1.025 1.105 1.355 1.275 ;
@@ -506,6 +573,7 @@ MACRO minirail__inv_4
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.5432 ;
         PORT
             LAYER li1 ;
                 RECT 0.585 0.36 0.915 0.53 ;
@@ -538,7 +606,7 @@ MACRO minirail__inv_4
     END
 END minirail__inv_4
 MACRO minirail__iso0_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__iso0_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 2.3 BY 2.38 ;
@@ -581,6 +649,7 @@ MACRO minirail__iso0_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.126 ;
         PORT
             LAYER li1 ;
                 RECT 1.815 1.105 2.155 1.275 ;
@@ -589,6 +658,7 @@ MACRO minirail__iso0_1
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.117 ;
         PORT
             LAYER li1 ;
                 RECT 0.975 1.105 1.305 1.275 ;
@@ -597,6 +667,7 @@ MACRO minirail__iso0_1
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.24115 ;
         PORT
             LAYER li1 ;
                 RECT 0.155 0.33 0.485 0.5 ;
@@ -626,7 +697,7 @@ MACRO minirail__iso0_1
     END
 END minirail__iso0_1
 MACRO minirail__iso1_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__iso1_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 3.22 BY 2.38 ;
@@ -669,6 +740,7 @@ MACRO minirail__iso1_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.117 ;
         PORT
             LAYER li1 ;
                 RECT 1.835 1.105 2.165 1.275 ;
@@ -677,6 +749,7 @@ MACRO minirail__iso1_1
     PIN EN
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.117 ;
         PORT
             LAYER li1 ;
                 RECT 0.595 1.105 0.925 1.275 ;
@@ -685,6 +758,7 @@ MACRO minirail__iso1_1
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.24115 ;
         PORT
             LAYER li1 ;
                 RECT 2.795 0.33 3.125 0.5 ;
@@ -723,7 +797,7 @@ MACRO minirail__iso1_1
     END
 END minirail__iso1_1
 MACRO minirail__lsbuf_lh_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__lsbuf_lh_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 8.74 BY 4.76 ;
@@ -767,6 +841,7 @@ MACRO minirail__lsbuf_lh_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.405 ;
         PORT
             LAYER li1 ;
                 RECT 2.32 1.105 2.65 1.275 ;
@@ -775,6 +850,7 @@ MACRO minirail__lsbuf_lh_1
     PIN X
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.26235 ;
         PORT
             LAYER li1 ;
                 RECT 8.215 0.33 8.545 0.5 ;
@@ -846,7 +922,7 @@ MACRO minirail__lsbuf_lh_1
     END
 END minirail__lsbuf_lh_1
 MACRO minirail__nand2_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__nand2_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.84 BY 2.38 ;
@@ -889,6 +965,7 @@ MACRO minirail__nand2_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1725 ;
         PORT
             LAYER li1 ;
                 RECT 1.355 1.105 1.695 1.275 ;
@@ -897,6 +974,7 @@ MACRO minirail__nand2_1
     PIN B
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1725 ;
         PORT
             LAYER li1 ;
                 RECT 0.605 1.025 0.845 1.355 ;
@@ -905,6 +983,7 @@ MACRO minirail__nand2_1
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.3142 ;
         PORT
             LAYER li1 ;
                 RECT 1.365 0.41 1.695 0.58 ;
@@ -927,7 +1006,7 @@ MACRO minirail__nand2_1
     END
 END minirail__nand2_1
 MACRO minirail__nor2_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__nor2_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.84 BY 2.38 ;
@@ -970,6 +1049,7 @@ MACRO minirail__nor2_1
     PIN A
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1485 ;
         PORT
             LAYER li1 ;
                 RECT 0.995 1.025 1.235 1.355 ;
@@ -978,6 +1058,7 @@ MACRO minirail__nor2_1
     PIN B
         DIRECTION INPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.1485 ;
         PORT
             LAYER li1 ;
                 RECT 0.145 1.105 0.485 1.275 ;
@@ -986,6 +1067,7 @@ MACRO minirail__nor2_1
     PIN Y
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNADIFFAREA 0.26775 ;
         PORT
             LAYER li1 ;
                 RECT 0.575 0.33 0.905 0.5 ;
@@ -1041,7 +1123,7 @@ MACRO minirail__tap_1
     END
 END minirail__tap_1
 MACRO minirail__tie_1
-    CLASS CORE  ;
+    CLASS CORE ;
     FOREIGN minirail__tie_1 0 0 ;
     ORIGIN 0 0 ;
     SIZE 1.38 BY 2.38 ;
@@ -1084,6 +1166,8 @@ MACRO minirail__tie_1
     PIN HI
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.054 ;
+        ANTENNADIFFAREA 0.2919 ;
         PORT
             LAYER li1 ;
                 RECT 0.965 1.77 1.135 2.1 ;
@@ -1096,6 +1180,8 @@ MACRO minirail__tie_1
     PIN LO
         DIRECTION OUTPUT ;
         USE SIGNAL ;
+        ANTENNAGATEAREA 0.063 ;
+        ANTENNADIFFAREA 0.225 ;
         PORT
             LAYER li1 ;
                 RECT 0.095 0.33 0.425 0.5 ;
