@@ -68,7 +68,7 @@ at their first failure, then sequential cells, then the rest with the library-wi
 
 | folder | what |
 |---|---|
-| `src/` | the generator, one module per stage: netlist, rules, model (split by constraint family in `src/model/`), solve, greedy, geometry, mag, gds, lef |
+| `src/` | the generator, one module per stage: netlist, rules, model (split by constraint family in `src/model/`), solve, greedy, geometry (with `geometry/antenna.rs`, the pins' antenna figures, and `geometry/diode.rs`, the antenna diode), mag, gds, lef |
 | `solver/` | the thin CP-SAT driver (JSON model in, JSON solution out) |
 | `tech/sky130/` | rule table, row template (`TEMPLATE.md` says why each number), capacitance weights |
 | `cells/<cell>/` | `spec.md`, the hand-drawn `<cell>.cdl`, the bench `tb_<cell>.spice` |
@@ -161,6 +161,20 @@ of the same width has 0.875 of the kit's area. buf_1, nand2_1 and nor2_1 take on
 the kit's (4 against 3); the solver proves 4 optimal in this template, where every poly contact
 sits on the one channel track that clears the diffusion (y = 1.19) and all routing is li1, while
 the kit's taller row has room for contacts on two tracks.
+
+Every signal pin of the LEF carries the antenna figures a router's antenna check reads, computed by the
+generator from the drawn shapes (`src/geometry/antenna.rs`): ANTENNAGATEAREA on an input, the poly over
+diffusion of the gates on its net, and ANTENNADIFFAREA on an output, the source/drain diffusion that holds
+one of its contacts (nand2_1: A and B 0.1725 µm², Y 0.3142 µm²; the kit's nand2_1 has 0.2475 and 0.439).
+`tests/checks/antenna.py` measures both apart from the generator (KLayout's netlist extraction of the GDS)
+and fails on any figure 1 % off. Besides the logic cells the library has three cells drawn from the row
+template alone: the tap `tap_1`, the fill `fill_1` and the antenna diode `diode_2`, one n+ diffusion under
+areaid.diode (the kit's `diode_pw2nd_05v5` from the pin DIODE to the p-well, 0.34125 µm², two sites) sized
+by the `D` line of its CDL, `CLASS CORE ANTENNACELL` with its ANTENNADIFFAREA in the LEF, its pin
+capacitance (0.82 fF after extraction) and leakage in the Liberty. The platform never uses it as logic
+(`DONT_USE_CELLS`); OpenROAD's `repair_antennas` places it after global and after detailed routing where a
+net fails the check. alu8 needs none; `tests/checks/antenna_block.py` routes a planted long net
+(`tests/cases/antenna_long`), where the repair puts one diode and the block signs off, LVS included.
 
 The isolation cells do not yet keep the library's headline promise. Against the kit's lpflow input
 isolation cells (one bench for both, `signoff/kit_compare_iso.spice`) they are as fast or faster
