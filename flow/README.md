@@ -65,7 +65,8 @@ platform (a PLATFORM_TCL that turned `repair_design`, `repair_timing` and
 | 3_3_place_gp | `remove_buffers`, `buffer_ports` (buf_1 on every input and output), `global_placement -timing_driven -routability_driven` (its virtual `repair_design` keeps its changes) |
 | 3_4_place_resized | `repair_design` (slew, capacitance, fanout; sizes drivers, inserts buffers) |
 | 4_1_cts | `clock_tree_synthesis -buf_list "minirail__buf_1 minirail__buf_2 minirail__buf_4"` (`CTS_BUF_LIST`), then `repair_timing` (setup and hold) |
-| 5_1_grt | `repair_design` and `repair_timing` on global-route parasitics |
+| 5_1_grt | `repair_design` and `repair_timing` on global-route parasitics, then `repair_antennas` (`MAX_REPAIR_ANTENNAS_ITER_GRT`): a net whose wires fail the kit tech LEF's antenna ratios against the cells' ANTENNAGATEAREA / ANTENNADIFFAREA gets a jumper to a higher layer or `minirail__diode_2`, the LEF's one CORE ANTENNACELL (on `DONT_USE_CELLS`: nothing else places it); alu8 needs neither, the planted `tests/cases/antenna_long` gets a diode (`tests/checks/antenna_block.py`) |
+| 5_2_route | `detailed_route`, then `repair_antennas` again while `check_antennas` finds a violation (`MAX_REPAIR_ANTENNAS_ITER_DRT`) |
 | 6_report | OpenRCX extraction (sky130hs rules) and the final OpenSTA reports (`6_finish.rpt`) |
 
 CTS: the library has no flop. A flop-less block constrained with a virtual clock has no
