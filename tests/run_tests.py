@@ -61,6 +61,7 @@ def plan():
         ("no kit cell", layout.check_no_kit_cell),
         ("LEF antenna figures", antenna.check_antennas),
         ("antenna figure faults", antenna.check_antenna_faults),
+        ("diode LVS faults", antenna.check_diode_lvs_faults),
         ("antenna repair on a planted long net", antenna_block.check_antenna_block),
         ("second supply never on a row rail", supply.check_second_supply),
         ("second supply faults", supply.check_second_supply_faults),

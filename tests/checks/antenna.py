@@ -3,10 +3,11 @@
 check_antennas()        every macro of the merged build/lib LEF: each signal pin's ANTENNAGATEAREA and
                         ANTENNADIFFAREA against this file's own measurement of the merged GDS, within REL;
                         one record per cell, with the figures
+check_diode_lvs_faults()  diode_2's CDL diode 3 % too large or its terminals traded fails LVS, 1.5 % passes
 check_antenna_faults()  planted: nand2_1's A gate area halved, Y's diffusion area doubled, Y's figure given as a
                         gate area (swapped), diode_2's ANTENNADIFFAREA removed: each must fail; A's figure moved
                         by 0.99 x REL passes and by 1.01 x REL fails (the gate)
-Run folder: build/test/antenna/.
+Run folders: build/test/antenna/faults, build/test/antenna/diode_lvs.
 
 The measurement (CLI, run with $PYTHON_EXE for klayout.db):
   antenna.py measure GDS      one line per cell and signal pin: "ANT <cell> <pin> <gate um2> <diff um2>"
@@ -171,7 +172,7 @@ def set_figure(text, macro, pin, key, value=None, rename=None):
 
 
 def check_antenna_faults():
-    run = fresh(RUN)
+    run = fresh(os.path.join(RUN, "faults"))
     text = open(lib_view("lef")).read()
     measured = measure(lib_view("gds"))
     figs = lef_figures(text)
@@ -199,6 +200,28 @@ def check_antenna_faults():
         ok = (bool(misses) if want_fail else not misses) and not others
         name = f"fault caught: {what}" if want_fail else f"gate: {what} passes"
         record(name + " (antenna.py)", ok, "; ".join(misses[:2]) or f"no miss (A {a}, Y {y}, DIODE {d} um2)")
+
+
+def check_diode_lvs_faults():
+    """diode_2's LVS compares the diode itself through signoff/diode_cards.py: its CDL area 3 % off (past the kit
+    setup's 2 %) and its terminals traded fail, 1.5 % off passes."""
+    from checks.common import GEN, lvs
+    from harness import gds_of, ROOT
+    run = fresh(os.path.join(RUN, "diode_lvs"))
+    cdl = open(os.path.join(ROOT, "cells", "diode_2", "diode_2.cdl")).read()
+    line = re.search(r"^D0 (\S+) (\S+) (\S+) area=(\S+) (.*)$", cdl, re.M)
+    area = float(line.group(4))
+    cases = [("area 3 % high (past the kit setup's 2 %)", f"D0 {line[1]} {line[2]} {line[3]} area={area * 1.03:.6g} {line[5]}", True),
+             ("anode and cathode traded", f"D0 {line[2]} {line[1]} {line[3]} area={line[4]} {line[5]}", True),
+             ("area 1.5 % high (inside the kit setup's 2 %)", f"D0 {line[1]} {line[2]} {line[3]} area={area * 1.015:.6g} {line[5]}", False)]
+    for k, (what, new, want_fail) in enumerate(cases):
+        path = os.path.join(run, f"case{k}", "diode_2.cdl")
+        os.makedirs(os.path.dirname(path))
+        with open(path, "w") as f:
+            f.write(cdl[:line.start()] + new + cdl[line.end():])
+        rc, res = lvs(gds_of(GEN, "diode_2"), "minirail__diode_2", path, os.path.join(run, f"case{k}", "lvs"))
+        name = f"fault caught: diode_2's CDL diode {what} (LVS)" if want_fail else f"gate: diode_2's CDL diode {what} passes LVS"
+        record(name, rc == (1 if want_fail else 0), res)
 
 
 if __name__ == "__main__":
