@@ -77,7 +77,7 @@ at their first failure, then sequential cells, then the rest with the library-wi
 | `lef/` | the committed library LEF |
 | `flow/` | the OpenROAD platform (with buffers: repair_design, timing-driven placement, port buffering, repair_timing; a VDDL island in `island*.tcl`), the `alu8` block that uses every logic cell, the `iso_upf` block whose UPF OpenROAD isolates with our cells, the `lv_island` block with a VDDL island that uses every cell, and their sign-off (with the supply check and the extracted simulation of a two-supply block) |
 | `setup/` | `rust.sh`: a working cargo on a fresh machine |
-| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/` (`milestones.py` holds `MILESTONES.md`, the milestones' items, against `GAPS.md`); the independent arc check (`arc_check.py` with `arc_liberty.py`, `arc_plan.py`, `arc_measure.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
+| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/` (`milestones.py` holds `MILESTONES.md`, the milestones' items, against `GAPS.md`); the independent arc check (`arc_check.py` with `arc_liberty.py`, `arc_plan.py`, `arc_measure.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case, `antenna_long`: a planted long net for the antenna repair), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
 
 A new cell is a new folder under `cells/`; the tests cover it without further edits. The
 committed views (`lef/minirail.lef`, `char/*.lib`, `char/minirail.v`, `char/datasheet.md`)
