@@ -7,7 +7,8 @@ BUILD   ?= build
 BIN     := target/release/minirail
 VENV    := $(BUILD)/venv
 CELLS   := $(sort $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.cdl))))
-LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xm]' cells/$(c)/$(c).cdl),$(c))))
+# cells with devices (transistors, or the antenna cell's diode): the ones extraction and characterization serve
+LOGIC   := $(sort $(foreach c,$(CELLS),$(if $(shell grep -il '^[xmd]' cells/$(c)/$(c).cdl),$(c))))
 LIB     := minirail_tt_025C_1v80.lib
 # what the generator reads besides a cell's own folder: a change here regenerates every cell
 GEN_INPUTS := $(BIN) $(VENV)/.stamp solver/cpsat_driver.py $(wildcard tech/sky130/*.csv tech/sky130/*.txt)

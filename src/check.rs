@@ -123,7 +123,8 @@ pub fn check(net: &Netlist, spec: &Path, allowed: &[GateOnRail], dropped: &[Stri
     let signal = |p: &&crate::netlist::Pin| matches!(p.dir, Dir::Input | Dir::Output);
     if run("port-used") {
         for p in net.pins.iter().filter(signal) {
-            if !on_diffusion(&p.name) && !on_gate(&p.name) {
+            let on_diode = net.diodes.iter().any(|d| d.anode == p.name || d.cathode == p.name);
+            if !on_diffusion(&p.name) && !on_gate(&p.name) && !on_diode {
                 err("port-used", net.subckt_line, format!("port {} is on no device", p.name));
             }
         }

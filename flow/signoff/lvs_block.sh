@@ -18,6 +18,9 @@ CDL=${MINIRAIL_CDL:-$ROOT/build/lib/minirail.cdl}
 CDL=$(cd "$(dirname "$CDL")" && pwd)/$(basename "$CDL")
 echo "LVS_CDL $CDL"
 LVS=$OUT/lvs; mkdir -p "$LVS"; cd "$LVS" || exit 2
+# the antenna diode's CDL D line in the form Magic extracts it (signoff/diode_cards.py)
+"${PYTHON_EXE:-python3}" "$ROOT/signoff/diode_cards.py" lvs "$CDL" >cells.cdl \
+  || { echo "LVS ERROR: signoff/diode_cards.py could not read $CDL"; exit 2; }
 if [ -n "${LVS_VERILOG:-}" ]; then   # test hook: compare against a given netlist instead
   cp "$LVS_VERILOG" "${TOP}_lvs.v" || exit 2
 else ODB=$ODB OUT_V=$LVS/${TOP}_lvs.v openroad -no_init -exit "$SIGNOFF_DIR/lvs_netlist.tcl" >netlist.log 2>&1 \
@@ -33,7 +36,7 @@ GDS=$GDS CELL=$TOP OUT=$LVS/${TOP}_extracted.spice \
   "$SIGNOFF_DIR/magic_extract.tcl" </dev/null >extract.log 2>&1
 [ -s "${TOP}_extracted.spice" ] || { echo "LVS ERROR: extraction failed (see $LVS/extract.log)"; exit 2; }
 RPT=$OUT/lvs.rpt; rm -f "$RPT"
-LAYOUT=$LVS/${TOP}_extracted.spice CDL=$CDL VERILOG=$LVS/${TOP}_lvs.v CELL=$TOP \
+LAYOUT=$LVS/${TOP}_extracted.spice CDL=$LVS/cells.cdl VERILOG=$LVS/${TOP}_lvs.v CELL=$TOP \
   SETUP=$PDK_ROOT/$PDK/libs.tech/netgen/${PDK}_setup.tcl REPORT=$RPT \
   netgen -batch source "$SIGNOFF_DIR/netgen_lvs.tcl" </dev/null >netgen.log 2>&1
 [ -s "$RPT" ] || { echo "LVS ERROR: no netgen report (see $LVS/netgen.log)"; exit 2; }

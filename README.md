@@ -120,7 +120,7 @@ at their first failure, then sequential cells, then the rest with the library-wi
 
 | folder | what |
 |---|---|
-| `src/` | the generator, one module per stage: netlist, check (the netlist checks), rules, generate (one cell's search), model (split by constraint family in `src/model/`), solve (with the count limits), greedy, geometry, mag, gds, lef, output (all-or-nothing writing, the merged library) |
+| `src/` | the generator, one module per stage: netlist, check (the netlist checks), rules, generate (one cell's search), model (split by constraint family in `src/model/`), solve (with the count limits), greedy (its first-fit search in `greedy/fit.rs`), geometry (with `geometry/antenna.rs`, the pins' antenna figures, and `geometry/diode.rs`, the antenna diode), mag, gds, lef, output (all-or-nothing writing, the merged library) |
 | `solver/` | the thin CP-SAT driver (JSON model in, JSON solution out) |
 | `tech/sky130/` | rule table, row template (`TEMPLATE.md` says why each number), capacitance weights |
 | `cells/<cell>/` | `spec.md`, the hand-drawn `<cell>.cdl`, the bench `tb_<cell>.spice` |
@@ -129,7 +129,7 @@ at their first failure, then sequential cells, then the rest with the library-wi
 | `lef/` | the committed library LEF |
 | `flow/` | the OpenROAD platform (with buffers: repair_design, timing-driven placement, port buffering, repair_timing; a VDDL island in `island*.tcl`), the `alu8` block that uses every logic cell, the `iso_upf` block whose UPF OpenROAD isolates with our cells, the `lv_island` block with a VDDL island that uses every cell, and their sign-off (with the supply check and the extracted simulation of a two-supply block) |
 | `setup/` | `rust.sh`: a working cargo on a fresh machine |
-| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/` (`generator_input.py`: the bad inputs of `tests/cases/bad/`, each netlist check dropped in turn, the count limits, `make`'s rebuilds) (`milestones.py` holds `MILESTONES.md`, the milestones' items, against `GAPS.md`); the independent arc check (`arc_check.py` with `arc_liberty.py`, `arc_plan.py`, `arc_measure.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input, a finger-choice case), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
+| `tests/` | `run_tests.py` (walks every cell folder) with its checks in `tests/checks/` (`generator_input.py`: the bad inputs of `tests/cases/bad/`, each netlist check dropped in turn, the count limits, `make`'s rebuilds; `milestones.py` holds `MILESTONES.md`, the milestones' items, against `GAPS.md`); the independent arc check (`arc_check.py` with `arc_liberty.py`, `arc_plan.py`, `arc_measure.py`, apart from `char/`); view comparison; planted faults; `cases/` holds inputs the project writes (bad input with its expected errors, count-limit and finger-choice cases, `walkthrough`: the README walkthrough's RTL, `antenna_long`: a planted long net for the antenna repair), `fixtures/` files taken from elsewhere (none yet: kit cells are read in place) |
 
 A new cell is a new folder under `cells/`; the tests cover it without further edits. The
 committed views (`lef/minirail.lef`, `char/*.lib`, `char/minirail.v`, `char/datasheet.md`)
@@ -213,6 +213,20 @@ of the same width has 0.875 of the kit's area. buf_1, nand2_1 and nor2_1 take on
 the kit's (4 against 3); the solver proves 4 optimal in this template, where every poly contact
 sits on the one channel track that clears the diffusion (y = 1.19) and all routing is li1, while
 the kit's taller row has room for contacts on two tracks.
+
+Every signal pin of the LEF carries the antenna figures a router's antenna check reads, computed by the
+generator from the drawn shapes (`src/geometry/antenna.rs`): ANTENNAGATEAREA on an input, the poly over
+diffusion of the gates on its net, and ANTENNADIFFAREA on an output, the source/drain diffusion that holds
+one of its contacts (nand2_1: A and B 0.1725 µm², Y 0.3142 µm²; the kit's nand2_1 has 0.2475 and 0.439).
+`tests/checks/antenna.py` measures both apart from the generator (KLayout's netlist extraction of the GDS)
+and fails on any figure 1 % off. Besides the logic cells the library has three cells drawn from the row
+template alone: the tap `tap_1`, the fill `fill_1` and the antenna diode `diode_2`, one n+ diffusion under
+areaid.diode (the kit's `diode_pw2nd_05v5` from the pin DIODE to the p-well, 0.34125 µm², two sites) sized
+by the `D` line of its CDL, `CLASS CORE ANTENNACELL` with its ANTENNADIFFAREA in the LEF, its pin
+capacitance (0.82 fF after extraction) and leakage in the Liberty. The platform never uses it as logic
+(`DONT_USE_CELLS`); OpenROAD's `repair_antennas` places it after global and after detailed routing where a
+net fails the check. alu8 needs none; `tests/checks/antenna_block.py` routes a planted long net
+(`tests/cases/antenna_long`), where the repair puts one diode and the block signs off, LVS included.
 
 The isolation cells do not yet keep the library's headline promise. Against the kit's lpflow input
 isolation cells (one bench for both, `signoff/kit_compare_iso.spice`) they are as fast or faster
