@@ -35,7 +35,7 @@ done
 # RUN_DIR/CELL/CELL.json is newer than its netlist and every characterizer input is not run again.
 for cell in $list; do echo "$cell"; done | xargs -P "$jobs" -I{} sh -c \
     'net=$(echo "$2" | sed "s#{cell}#$3#g"); json="$4/$3/$3.json"
-     if [ -f "$json" ] && [ -z "$(find "$net" "$1"/characterize.py "$1"/spicebind.py "$1"/models.sh "$1"/cells.json -newer "$json")" ]; then
+     if [ -f "$json" ] && [ -z "$(find "$net" "$1"/characterize.py "$1"/antenna.py "$1"/spicebind.py "$1"/models.sh "$1"/cells.json -newer "$json")" ]; then
          echo "$3: up to date ($json)"; exit 0; fi
      rm -f "$json"; python3 "$1/characterize.py" "$3" "$net" "$4/$3"' \
     sh "$here" "$pat" {} "$run"

@@ -6,13 +6,14 @@ are small `nfet_01v8` (down to 0.36 um under areaid.standardc) and `pfet_01v8_hv
 cell drops into OpenROAD through the platform in `flow/`.
 
 What the library has today: inverters `inv_1`, `inv_2`, `inv_4`, buffers `buf_1`, `buf_2`, `buf_4`,
-`nand2_1`, `nor2_1`, the tie cell `tie_1` (HI and LO), the isolation cells `iso0_1` and `iso1_1`, the
-low-to-high level shifter `lsbuf_lh_1`, and the physical cells `tap_1` and `fill_1` (all named
-`minirail__<cell>`), as LEF, GDS, a Liberty, Verilog models and a library netlist (`build/lib/minirail.cdl`).
-What it lacks: no flip-flop, latch or clock gate yet, so no registered design maps (a block must be
-combinational, timed with a virtual clock); no adder cells; no antenna figures in the LEF and no diode
-cell; the Liberty is at one corner only, tt 25 °C 1.80 V (`char/minirail_tt_025C_1v80.lib`). To put
-your own RTL through it, see "Use minirail in your block" below.
+`nand2_1`, `nor2_1`, the tie cell `tie_1` (HI and LO), the isolation cells `iso0_1` and `iso1_1`,
+the low-to-high level shifter `lsbuf_lh_1`, the antenna diode `diode_2`, and the physical cells
+`tap_1` and `fill_1` (all named `minirail__<cell>`), as LEF (with each pin's antenna gate and
+diffusion areas), GDS, a Liberty, Verilog models and a library netlist (`build/lib/minirail.cdl`,
+and `minirail.spice`). What it lacks: no flip-flop, latch or clock gate yet, so no registered design
+maps (a block must be combinational, timed with a virtual clock); no adder cells; the Liberty is at
+one corner only, tt 25 °C 1.80 V (`char/minirail_tt_025C_1v80.lib`). To put your own RTL through it,
+see "Use minirail in your block" below.
 
 `minirail` reads a cell's transistor netlist (`cells/<cell>/<cell>.cdl`) and the design-rule
 table (`tech/sky130/rules.csv`, keyed by the kit's rule ids) and solves two CP-SAT models
