@@ -330,11 +330,12 @@ wins) or in the environment; the platform's defaults:
 | `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN` | 0, 1 | ORFS's defaults, stated (port buffers, timing-driven placement) |
 | `IO_PLACER_H`, `IO_PLACER_V` | met3, met2 | pin layers (`IO_CONSTRAINTS`, ORFS's, places them by hand) |
 | `MIN_ROUTING_LAYER`, `MAX_ROUTING_LAYER`, `MIN_CLK_ROUTING_LAYER` | met1, met5, met3 | |
+| `SKIP_ANTENNA_REPAIR`, `SKIP_ANTENNA_REPAIR_POST_DRT`, `MAX_REPAIR_ANTENNAS_ITER_GRT`, `_DRT` | 0, 0, 5, 5 | the antenna check and repair after global and detailed routing: `minirail__diode_2`, the LEF's one ANTENNACELL, on a net whose wire outgrows its gates (the cells' ANTENNAGATEAREA and ANTENNADIFFAREA against the kit tech LEF's ratios) |
 | `MINIRAIL_ISLAND`, `MINIRAIL_ISLAND_ROWS`, `MINIRAIL_ISLAND_NET` | unset, unset, VDDL | a VDDL island (two supplies, below) |
 | `NUM_CORES` | 2 | `run_block.sh`'s threads |
 
-`DONT_USE_CELLS` takes more cells with `+=`; the platform's (tap, fill, the isolation cells and the level
-shifter) stay on it. The site, tap cell, tech LEF and back-end files are fixed.
+`DONT_USE_CELLS` takes more cells with `+=`; the platform's (tap, fill, the isolation cells, the level
+shifter and the antenna diode) stay on it. The site, tap cell, tech LEF and back-end files are fixed.
 
 ### Synthesis script: ABC_AREA, energy against delay
 
