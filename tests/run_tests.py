@@ -100,13 +100,27 @@ def plan():
     ]
 
 
-def run_group(title, stop_early, tasks, log=results, note=record):
+TAKEN = []  # (seconds, check) of every check run, for the slowest-checks list CI prints
+
+
+def timed(name, fn, taken):
+    """fn, recording its wall time in taken as it ends (a failure or a crash too)."""
+    def run():
+        t0 = time.time()
+        try:
+            return fn()
+        finally:
+            taken.append((time.time() - t0, name))
+    return run
+
+
+def run_group(title, stop_early, tasks, log=results, note=record, taken=TAKEN):
     """Runs the tasks on the workers; returns False if it stopped early on a failure (log: the verdicts)."""
     t0 = time.time()
     print(f"\n== {title}: {len(tasks)} checks", flush=True)
     failed_before = sum(1 for _, ok in log if not ok)
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {pool.submit(fn): name for name, fn in tasks}
+        futures = {pool.submit(timed(name, fn, taken)): name for name, fn in tasks}
         for fut in cf.as_completed(futures):
             try:
                 fut.result()
@@ -133,7 +147,7 @@ def check_stop_early():
         ran.append(k)
     tasks = [("planted failure", failing)] + [(f"later {k}", lambda k=k: later(k)) for k in range(2 * WORKERS + 2)]
     stopped = not run_group("self-test: a stop-early group with a planted failure", True, tasks, log=log,
-                            note=lambda n, ok, d="": log.append((n, ok)))
+                            note=lambda n, ok, d="": log.append((n, ok)), taken=[])
     record("fault caught: a failure in the first group stops the run before the checks queued behind it",
            stopped and len(ran) < len(tasks) - 1, f"{len(ran)} of {len(tasks) - 1} later checks ran")
 
@@ -146,7 +160,9 @@ def main():
     t0 = time.time()
     os.makedirs(TEST, exist_ok=True)
     # the library under test: a fresh build of every view
+    t_lib = time.time()
     rc, out = sh(["make", "library"])
+    TAKEN.append((time.time() - t_lib, "make library (alone)"))
     record("make library (cells, extraction, characterization)", rc == 0)
     if rc != 0:
         print(out[-4000:])
@@ -163,6 +179,10 @@ def main():
         if not run_group(title, stop_early, tasks):
             break
     failed = [n for n, ok in results if not ok]
+    # where CI's time goes: the slowest checks (wall time, while WORKERS run side by side)
+    print(f"\n== the 12 slowest checks of {len(TAKEN)} ({WORKERS} at a time)")
+    for took, name in sorted(TAKEN, reverse=True)[:12]:
+        print(f"  {took:6.0f} s  {name}")
     print(f"\n{len(results) - len(failed)} passed, {len(failed)} failed, {time.time() - t0:.0f} s")
     for n in failed:
         print(f"  FAILED: {n}")

@@ -113,7 +113,8 @@ make library   # the main job: cells, extraction and Liberty into build/lib/
 make test      # every check: DRC, LVS, benches, Liberty, the routed block, planted faults, bad input
 ```
 
-`.ci/run` runs `make test` with the kit's default location, then prints its elapsed time and `GAPS.md`.
+`.ci/run` runs `make test` with the kit's default location, then prints its elapsed time and `GAPS.md`;
+the test run ends with its twelve slowest checks (`make library` among them), to show where CI's time goes.
 The tests run the central cells (isolation cells, level shifters) and the routed block first and stop
 at their first failure, then sequential cells, then the rest with the library-wide checks.
 
