@@ -73,7 +73,7 @@ char: $(BUILD)/lib/$(LIB)
 
 # the library netlist for block LVS: every cell's subckt in build/lib/minirail.cdl, and a SPICE copy
 netlist: $(BUILD)/lib/minirail.cdl
-$(BUILD)/lib/minirail.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) flow/library_netlist.py
+$(BUILD)/lib/minirail.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl) flow/library_netlist.py signoff/diode_cards.py
 	python3 flow/library_netlist.py --cdl $@ --spice $(BUILD)/lib/minirail.spice $(filter %.cdl,$^)
 
 # refresh the committed views from a fresh build (the only way golden files change)

@@ -3,7 +3,8 @@
 
 Block LVS (flow/signoff/lvs_block.sh) reads the CDL; the SPICE copy is for a simulator (include the
 kit's models first). Each input must hold exactly one `.subckt minirail__<cell>` (the folder's name)
-and its `.ends`; the SPICE copy drops the CDL's `*.PININFO` pin directions (SPICE has none), and a
+and its `.ends`; the SPICE copy drops the CDL's `*.PININFO` pin directions (SPICE has none) and states
+the antenna diode's D line as the kit's diode subckt takes it (signoff/diode_cards.py ngspice), and a
 CDL construct SPICE reads otherwise (a `$` comment, a `/` before an instance's subckt name) is refused.
 Usage: library_netlist.py --cdl OUT.cdl --spice OUT.spice cells/<cell>/<cell>.cdl ...
 Prints NETLIST <n> subckts -> OUT.cdl, OUT.spice; exit 2 naming the file and line on bad input.
@@ -12,6 +13,9 @@ import argparse
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff"))
+from diode_cards import convert  # noqa: E402  the kit diode's card in ngspice's form
 
 
 def die(msg):
@@ -73,6 +77,7 @@ def main():
     for cell, lines in cells:
         cdl += [""] + lines
         spice += [""] + [l for l in lines if not re.match(r"^\*\.pininfo\b", l.strip(), re.I)]
+    spice = convert("\n".join(spice), "ngspice").splitlines()
     for path, text in ((a.cdl, cdl), (a.spice, spice)):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         tmp = path + ".tmp"

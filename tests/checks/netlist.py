@@ -3,8 +3,12 @@ it as the folder's CDL has it, ngspice reads the SPICE copy with the kit's model
 refuses bad cell netlists, and block LVS (lvs_block.sh) reads it: each shown on a planted fault."""
 import os
 import re
+import sys
 
 from harness import sh, record, fresh, last, cells, TEST, BUILD, ROOT, PY
+
+sys.path.insert(0, os.path.join(ROOT, "signoff"))
+from diode_cards import convert  # noqa: E402  the kit diode's card as ngspice takes it (the SPICE copy's form)
 
 CDL = os.path.join(BUILD, "lib", "minirail.cdl")
 SPICE = os.path.join(BUILD, "lib", "minirail.spice")
@@ -28,12 +32,14 @@ def subckts(text):
     return out
 
 
-def differences(netlist_text, what):
-    """What the netlist lacks or holds otherwise than the cell folders' CDL files: a list of strings."""
+def differences(netlist_text, what, spice=False):
+    """What the netlist lacks or holds otherwise than the cell folders' CDL files (for the SPICE copy, their
+    diode cards in ngspice's form): a list of strings."""
     got, bad = subckts(netlist_text), []
     want = {}
     for c, _ in cells():
-        want.update(subckts(open(os.path.join(ROOT, "cells", c, f"{c}.cdl")).read()))
+        text = open(os.path.join(ROOT, "cells", c, f"{c}.cdl")).read()
+        want.update(subckts(convert(text, "ngspice") if spice else text))
     for name, bodies in sorted(want.items()):
         if name not in got:
             bad.append(f"{what} has no subckt {name}")
@@ -64,7 +70,7 @@ def check_library_netlist():
         return
     n = len(cells())
     for path in (CDL, SPICE):
-        bad = differences(open(path).read(), os.path.basename(path))
+        bad = differences(open(path).read(), os.path.basename(path), spice=path == SPICE)
         record(f"library netlist: {os.path.basename(path)} holds every cell folder's subckt as its CDL has it ({n} cells)",
                not bad, "; ".join(bad[:5]) or f"{len(subckts(open(path).read()))} subckts")
     text = open(CDL).read()
@@ -79,19 +85,22 @@ def check_library_netlist():
 
 
 def spice_reads(run):
-    """ngspice reads the SPICE copy with the kit's models: inv_1 inverts (A = 0 and 1.8 V, DC)."""
+    """ngspice reads the SPICE copy with the kit's models: inv_1 inverts (A = 0 and 1.8 V, DC), and diode_2's
+    diode, 1.8 V reverse, leaks under 1 nA (its card in the kit diode subckt's form)."""
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
                           "libs.tech", "combined", "sky130.lib.spice")
     deck = os.path.join(run, "inv_1.spice")
     with open(deck, "w") as f:
         f.write(f"* minirail.spice read by ngspice\n.lib {models} tt\n.include {SPICE}\nVP vp 0 1.8\n"
                 "VL lo 0 0\nVH hi 0 1.8\nX0 lo y0 vp 0 vp 0 minirail__inv_1\nX1 hi y1 vp 0 vp 0 minirail__inv_1\n"
-                ".control\nop\nprint v(y0) v(y1)\n.endc\n.end\n")
+                "VD d 0 1.8\nX2 d vp 0 vp 0 minirail__diode_2\n.control\nop\nprint v(y0) v(y1) i(VD)\n.endc\n.end\n")
     rc, out = sh(["ngspice", "-b", deck], cwd=run)
-    v = dict(re.findall(r"^v\((y[01])\)\s*=\s*(\S+)", out, re.M))
-    ok = rc == 0 and "y0" in v and "y1" in v and float(v["y0"]) > 1.7 and float(v["y1"]) < 0.1
-    record("library netlist: ngspice reads minirail.spice with the kit's models (inv_1 at A = 0 and 1.8 V)", ok,
-           f"Y = {v.get('y0', '?')} V and {v.get('y1', '?')} V" if v else out[-400:])
+    v = {(m[0] or m[1]): m[2] for m in re.findall(r"^(?:v\((y[01])\)|i\((vd)\))\s*=\s*(\S+)", out, re.M)}
+    ok = rc == 0 and {"y0", "y1", "vd"} <= set(v) and float(v["y0"]) > 1.7 and float(v["y1"]) < 0.1 \
+        and abs(float(v["vd"])) < 1e-9
+    record("library netlist: ngspice reads minirail.spice with the kit's models (inv_1 at A = 0 and 1.8 V, "
+           "diode_2 at 1.8 V reverse)", ok,
+           f"Y = {v.get('y0', '?')} V and {v.get('y1', '?')} V, diode {v.get('vd', '?')} A" if v else out[-400:])
 
 
 def bad_cell_netlists(run):
