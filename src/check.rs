@@ -3,7 +3,7 @@
 //! refused here, each error naming its line. Every check has an id, so a planted fault can drop
 //! one (`--drop-check ID`) and show that it alone catches its case.
 use crate::error::Error;
-use crate::netlist::{Dir, Kind, Netlist};
+use crate::netlist::{Dir, Kind, Netlist, GROUND_NETS, POWER_NETS};
 use std::path::Path;
 
 /// The checks, in the order they run, each with what it holds.
@@ -57,10 +57,7 @@ pub fn check(net: &Netlist, spec: &Path, allowed: &[GateOnRail], dropped: &[Stri
     let mut errors = Vec::new();
     let file = net.file.as_path();
     let second = net.second_supply().map(str::to_string);
-    let mut rails: Vec<&str> = vec!["VPWR", "VGND", "VPB", "VNB"];
-    if let Some(s) = &second {
-        rails.push(s);
-    }
+    let rails: Vec<&str> = POWER_NETS.iter().chain(GROUND_NETS).copied().chain(second.as_deref()).collect();
     let is_rail = |n: &str| rails.contains(&n);
     let port = |n: &str| net.pins.iter().any(|p| p.name == n);
     let on_diffusion = |n: &str| net.devices.iter().any(|d| d.drain == n || d.source == n);

@@ -116,14 +116,9 @@ fn parse_args() -> std::result::Result<Option<Args>, String> {
     Ok(Some(a))
 }
 
-/// One cell of the run, read and checked.
-struct CellInput {
-    net: netlist::Netlist,
-}
-
 /// Reads and checks one cell folder: its CDL (named as the folder) and the gate-on-rail reasons of
 /// its spec.md, where it has one. Every error, not only the first.
-fn read_cell(dir: &Path, tech: &Tech, dropped: &[String]) -> std::result::Result<CellInput, Vec<Error>> {
+fn read_cell(dir: &Path, tech: &Tech, dropped: &[String]) -> std::result::Result<netlist::Netlist, Vec<Error>> {
     let stem = dir.file_name().and_then(|s| s.to_str()).unwrap_or("").to_string();
     let cdl = dir.join(format!("{stem}.cdl"));
     if !dir.is_dir() {
@@ -141,7 +136,7 @@ fn read_cell(dir: &Path, tech: &Tech, dropped: &[String]) -> std::result::Result
         Err(e) => return Err(vec![Error::at(&spec, 0, format!("cannot read: {e}"))]),
     };
     let errors = check::check(&net, &spec, &allowed, dropped);
-    if errors.is_empty() { Ok(CellInput { net }) } else { Err(errors) }
+    if errors.is_empty() { Ok(net) } else { Err(errors) }
 }
 
 fn read_tech(a: &Args) -> Result<Tech> {
@@ -170,14 +165,14 @@ fn run(a: &Args) -> std::result::Result<(), Vec<Error>> {
         return Ok(());
     }
     let mut errors = Vec::new();
-    let mut inputs = Vec::new();
+    let mut nets = Vec::new();
     for (i, dir) in a.cells.iter().enumerate() {
         if a.cells[..i].iter().any(|d| d.file_name() == dir.file_name()) {
             errors.push(Error::at(dir, 0, "this cell is named twice in the run: its outputs would collide"));
             continue;
         }
         match read_cell(dir, &tech, &a.drop_checks) {
-            Ok(c) => inputs.push(c),
+            Ok(net) => nets.push(net),
             Err(e) => errors.extend(e),
         }
     }
@@ -190,15 +185,15 @@ fn run(a: &Args) -> std::result::Result<(), Vec<Error>> {
     }
     let opts = Options { drop_rule: a.drop_rule.clone(), met1: a.met1.clone(), greedy: a.greedy, split_gates: a.split_gates, limits: a.limits };
     let scratch = std::env::temp_dir().join(format!("minirail-{}", std::process::id()));
-    let n = inputs.len();
+    let n = nets.len();
     let mut done = Vec::new();
     let mut result = Ok(());
-    for (i, c) in inputs.iter().enumerate() {
-        let stem = c.net.name.strip_prefix(&tech.tpl.prefix).unwrap_or(&c.net.name).to_string();
-        let what = if c.net.devices.is_empty() { "template cell".to_string() } else { format!("{} devices, solving", c.net.devices.len()) };
+    for (i, net) in nets.iter().enumerate() {
+        let stem = net.name.strip_prefix(&tech.tpl.prefix).unwrap_or(&net.name).to_string();
+        let what = if net.devices.is_empty() { "template cell".to_string() } else { format!("{} devices, solving", net.devices.len()) };
         progress(format!("{stem} ({} of {n}): {what}", i + 1));
         let t0 = std::time::Instant::now();
-        match generate::generate(&c.net, &tech, &opts, &scratch) {
+        match generate::generate(net, &tech, &opts, &scratch) {
             Ok(g) => {
                 progress(format!("{stem} ({} of {n}): {}, {} sites, conflicts {}, deterministic time {:.3}, {:.1} s",
                     i + 1, g.status, g.layout.width / tech.tpl.site_w, g.conflicts, g.deterministic_time, t0.elapsed().as_secs_f64()));

@@ -1,9 +1,5 @@
 """The platform's antenna repair (flow/platform/minirail/config.mk) at work.
 
-antenna_figures(block)  what the routed block's logs say: check_antennas after global routing (violations found,
-                        jumpers and diodes the repair inserted, violations left) and after detailed routing
-                        (net and pin violations), and the diodes in 6_final.def
-record_antennas(block)  one record for a block the tests route anyway (alu8: no net needs a diode)
 check_antenna_block()   the planted long net tests/cases/antenna_long (one nand2 276 um from its input port, routed
                         on met1-met3, so no jumper can break the wire): the flow must find a violation, insert a
                         diode and end with none; the block's sign-off (route DRC, taps, Magic and KLayout DRC, LVS
@@ -17,44 +13,12 @@ import re
 import time
 
 from harness import sh, record, fresh, last, TEST, ROOT
-from checks.block import block_env, run_of
+from checks.block import antenna_figures, block_env, describe_antennas, run_of
 
 CASE = "antenna_long"
 CASE_DIR = os.path.join(ROOT, "tests", "cases", CASE)  # a block folder outside flow/blocks: BLOCK takes its path
 SIGNOFF = [("route_drc.sh", "ROUTE_DRC"), ("check_taps.sh", "TAP_"), ("magic_drc_block.sh", "DRC_COUNT"),
            ("klayout_drc_block.sh", "KLAYOUT_DRC_COUNT"), ("lvs_block.sh", "LVS")]
-
-
-def _ints(pattern, text):
-    return [int(x) for x in re.findall(pattern, text, re.M)]
-
-
-def antenna_figures(block):
-    """{grt_found, grt_jumpers, grt_diodes, grt_left, drt_nets, drt_pins, diodes} from the block's logs and DEF."""
-    run, res = run_of(block)
-    logs = os.path.join(run, "logs", "minirail", block, "base")
-    grt = open(os.path.join(logs, "5_1_grt.log")).read()
-    repair = grt[grt.find("Repair antennas..."):]
-    found = _ints(r"GRT-0012\] Found (\d+) antenna violations", repair)
-    drt = open(os.path.join(logs, "5_2_route.log")).read()
-    nets, pins = _ints(r"ANT-0002\] Found (\d+) net violations", drt), _ints(r"ANT-0001\] Found (\d+) pin violations", drt)
-    diodes = len(re.findall(r"^\s*-\s+\S+\s+minirail__diode_2\b", open(os.path.join(res, "6_final.def")).read(), re.M))
-    return {"grt_found": found[0] if found else None, "grt_left": found[-1] if found else None,
-            "grt_jumpers": sum(_ints(r"GRT-0302\] Inserted (\d+) jumpers", repair)),
-            "grt_diodes": sum(_ints(r"GRT-0015\] Inserted (\d+) diodes", repair)),
-            "drt_nets": nets[-1] if nets else None, "drt_pins": pins[-1] if pins else None, "diodes": diodes}
-
-
-def describe(f):
-    return (f"after global routing {f['grt_found']} violations, {f['grt_jumpers']} jumpers and {f['grt_diodes']} diodes "
-            f"inserted, {f['grt_left']} left; after detailed routing {f['drt_nets']} net and {f['drt_pins']} pin "
-            f"violations; {f['diodes']} minirail__diode_2 in 6_final.def")
-
-
-def record_antennas(block):
-    f = antenna_figures(block)
-    record(f"block {block}: check_antennas after global and detailed routing, none left", f["grt_left"] == 0
-           and f["drt_nets"] == 0 and f["drt_pins"] == 0 and f["diodes"] == f["grt_diodes"], describe(f))
 
 
 def check_antenna_block():
@@ -70,7 +34,7 @@ def check_antenna_block():
     record(f"planted long net {CASE}: the antenna check finds the long input net, the repair puts a diode on it, "
            "none left", (f["grt_found"] or 0) >= 1 and f["grt_diodes"] >= 1 and f["grt_left"] == 0
            and f["drt_nets"] == 0 and f["drt_pins"] == 0 and f["diodes"] == f["grt_diodes"],
-           f"{describe(f)} ({time.time() - t0:.0f} s)")
+           f"{describe_antennas(f)} ({time.time() - t0:.0f} s)")
     for script, want in SIGNOFF:
         rc, out = sh([f"flow/signoff/{script}", run], env=env)
         record(f"planted long net {CASE}, its diode in place: {script}", rc == 0, last(out, want))

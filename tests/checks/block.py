@@ -74,7 +74,6 @@ def check_block():
         t0 = time.time()
         rc, out = sh([f"flow/signoff/{script}", RUN], env=env)
         record(f"block {BLOCK}: {script}", rc == 0, f"{last(out, want)} ({time.time() - t0:.1f} s)")
-    from checks.antenna_block import record_antennas   # here: antenna_block imports this module
     record_antennas(BLOCK)
     t0 = time.time()
     rc, out = sh(["flow/signoff/sta_block.sh", RUN], env=env)
@@ -99,13 +98,52 @@ def check_block():
     print(f"block {BLOCK}: planted faults, gates and bad input took {time.time() - t0:.0f} s", flush=True)
 
 
+def char_cells():
+    """char/cells.json: each cell's description (kind, isolation, level_shifter...)."""
+    return json.load(open(os.path.join(ROOT, "char", "cells.json")))
+
+
 def block_cells():
     """The logic cells the block must use: all but the isolation cells and level shifters, which only
     the power intent places (the platform's DONT_USE_CELLS; tests/checks/upf.py covers the isolation
     cells, tests/checks/island.py's lv_island uses every cell)."""
-    spec = json.load(open(os.path.join(ROOT, "char", "cells.json")))
+    spec = char_cells()
     interface = ("isolation", "level_shifter")
     return [c for c, is_logic in cells() if is_logic and not any(k in spec.get(c, {}) for k in interface)]
+
+
+def _ints(pattern, text):
+    return [int(x) for x in re.findall(pattern, text, re.M)]
+
+
+def antenna_figures(block):
+    """{grt_found, grt_jumpers, grt_diodes, grt_left, drt_nets, drt_pins, diodes} from the block's logs and DEF."""
+    run, res = run_of(block)
+    logs = os.path.join(run, "logs", "minirail", block, "base")
+    grt = open(os.path.join(logs, "5_1_grt.log")).read()
+    repair = grt[grt.find("Repair antennas..."):]
+    found = _ints(r"GRT-0012\] Found (\d+) antenna violations", repair)
+    drt = open(os.path.join(logs, "5_2_route.log")).read()
+    nets, pins = _ints(r"ANT-0002\] Found (\d+) net violations", drt), _ints(r"ANT-0001\] Found (\d+) pin violations", drt)
+    diodes = len(re.findall(r"^\s*-\s+\S+\s+minirail__diode_2\b", open(os.path.join(res, "6_final.def")).read(), re.M))
+    return {"grt_found": found[0] if found else None, "grt_left": found[-1] if found else None,
+            "grt_jumpers": sum(_ints(r"GRT-0302\] Inserted (\d+) jumpers", repair)),
+            "grt_diodes": sum(_ints(r"GRT-0015\] Inserted (\d+) diodes", repair)),
+            "drt_nets": nets[-1] if nets else None, "drt_pins": pins[-1] if pins else None, "diodes": diodes}
+
+
+def describe_antennas(f):
+    return (f"after global routing {f['grt_found']} violations, {f['grt_jumpers']} jumpers and {f['grt_diodes']} diodes "
+            f"inserted, {f['grt_left']} left; after detailed routing {f['drt_nets']} net and {f['drt_pins']} pin "
+            f"violations; {f['diodes']} minirail__diode_2 in 6_final.def")
+
+
+def record_antennas(block):
+    """One record for a block the tests route anyway (alu8: no net needs a diode); tests/checks/antenna_block.py
+    shows the repair at work on a planted long net."""
+    f = antenna_figures(block)
+    record(f"block {block}: check_antennas after global and detailed routing, none left", f["grt_left"] == 0
+           and f["drt_nets"] == 0 and f["drt_pins"] == 0 and f["diodes"] == f["grt_diodes"], describe_antennas(f))
 
 
 def masters(netlist):

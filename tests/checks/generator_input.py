@@ -21,7 +21,7 @@ import shutil
 import tempfile
 import time
 
-from harness import sh, record, fresh, last, TEST, BIN, ROOT, ENV, cells
+from harness import sh, record, fresh, last, TEST, BIN, ROOT, cells
 
 RUN = os.path.join(TEST, "generator_input")
 BAD = os.path.join(ROOT, "tests", "cases", "bad")
@@ -134,19 +134,20 @@ def check_count_limits():
     steps = int(report_figure(base, "inv_1", r"greedy model violations \d+ \(steps (\d+) of"))
     model = report_figure(base, "buf_4", r"deterministic time ([\d.]+) of [\d.]+ per model")
     whole = report_figure(base, "buf_4", r"per model, ([\d.]+) of [\d.]+ per cell")
+    # (what, cell, option, what the cell uses, the limit just inside, the limit just past)
     gates = [
-        ("the greedy placer's steps", "inv_1", "--max-greedy-steps", steps, steps - 1, "--max-greedy-steps"),
-        ("one model's deterministic time", "buf_4", "--max-model-time", round(model * 1.05, 4), round(model * 0.9, 4), "--max-model-time"),
-        ("one cell's deterministic time", "buf_4", "--max-cell-time", round(whole * 1.05, 4), round(whole * 0.9, 4), "--max-cell-time"),
+        ("the greedy placer's steps", "inv_1", "--max-greedy-steps", steps, steps, steps - 1),
+        ("one model's deterministic time", "buf_4", "--max-model-time", round(model, 4), round(model * 1.05, 4), round(model * 0.9, 4)),
+        ("one cell's deterministic time", "buf_4", "--max-cell-time", round(whole, 4), round(whole * 1.05, 4), round(whole * 0.9, 4)),
     ]
-    for what, cell, option, inside, past, name in gates:
+    for what, cell, option, uses, inside, past in gates:
         for limit, want_pass in ((inside, True), (past, False)):
             rc, text, _ = generate([option, str(limit), f"cells/{cell}"], os.path.join(run, f"{cell}{option}{limit}"))
             end = last(text, rf"{cell} \(1 of 1\): (OPTIMAL|NOT_OPTIMAL|stopped)|error")
             passed = rc == 0 and re.search(r": OPTIMAL,", end) is not None
-            named = name in text and (rc != 0 or "NOT_OPTIMAL" in end)
-            record(f"gate: {what} limited to {limit} ({cell} uses {inside if option == '--max-greedy-steps' else round(model if 'model' in option else whole, 4)}) "
-                   f"{'passes' if want_pass else 'stops the cell or leaves it NOT_OPTIMAL, naming ' + name}",
+            named = option in text and (rc != 0 or "NOT_OPTIMAL" in end)
+            record(f"gate: {what} limited to {limit} ({cell} uses {uses}) "
+                   f"{'passes' if want_pass else 'stops the cell or leaves it NOT_OPTIMAL, naming ' + option}",
                    passed if want_pass else named, first_error(text))
     # the try limit: lsbuf_lh_1's first topology has no geometry, the second has
     for tries, want_pass in ((2, True), (1, False)):

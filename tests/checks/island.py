@@ -1,13 +1,12 @@
 """The two-supply block lv_island: a VDDL island beside 1.8 V logic through OpenROAD, its sign-off, its
 extracted simulation at two VDDL values, and each check on a planted fault."""
 import collections
-import json
 import os
 import re
 import time
 
-from harness import sh, record, fresh, last, cells, TEST, PY, ROOT
-from checks.block import block_env, run_of, run_flow, sta_figures, tap_gate, slack_gate
+from harness import sh, record, fresh, last, cells, TEST, PY
+from checks.block import block_env, char_cells, run_of, run_flow, sta_figures, tap_gate, slack_gate
 
 BLOCK = "lv_island"   # flow/blocks/lv_island: an island on VDDL, every library cell used
 RUN, RES = run_of(BLOCK)
@@ -64,7 +63,7 @@ def every_cell():
     """Every cell folder's cell among the routed block's components (6_final.def: tap and fill too); and the
     same check on a copy of the DEF without one cell's components, which must report it missing."""
     # an antenna cell stands only where the router's repair needs one (tests/checks/antenna_block.py shows it placed)
-    spec = json.load(open(os.path.join(ROOT, "char", "cells.json")))
+    spec = char_cells()
     want = [c for c, _ in cells() if spec.get(c, {}).get("kind") != "antenna"]
     text = open(os.path.join(RES, "6_final.def")).read()
     missing, used = cells_missing(text, want)
