@@ -13,7 +13,7 @@ import re
 import time
 
 from harness import sh, record, fresh, last, TEST, ROOT
-from checks.block import antenna_figures, block_env, describe_antennas, run_of
+from checks.block import antenna_figures, block_env, describe_antennas, log_ints, run_of
 
 CASE = "antenna_long"
 CASE_DIR = os.path.join(ROOT, "tests", "cases", CASE)  # a block folder outside flow/blocks: BLOCK takes its path
@@ -40,8 +40,8 @@ def check_antenna_block():
         record(f"planted long net {CASE}, its diode in place: {script}", rc == 0, last(out, want))
     bad = fresh(os.path.join(TEST, "antenna_block"))
     rc, out = sh(["openroad", "-no_init", "-exit", "tests/antenna_drop.tcl"], env=dict(env, IN=os.path.join(res, "6_final.odb")))
-    removed = _ints(r"^removed (\d+) diodes", out)
-    nets = _ints(r"ANT-0002\] Found (\d+) net violations", out)
+    removed = log_ints(r"^removed (\d+) diodes", out)
+    nets = log_ints(r"ANT-0002\] Found (\d+) net violations", out)
     record(f"fault caught: {CASE}'s diode taken out of the routed block (check_antennas)",
            bool(removed) and removed[0] >= 1 and bool(nets) and nets[-1] >= 1,
            f"{last(out, '^removed')}; {last(out, 'ANT-0002')}")

@@ -112,7 +112,8 @@ def block_cells():
     return [c for c, is_logic in cells() if is_logic and not any(k in spec.get(c, {}) for k in interface)]
 
 
-def _ints(pattern, text):
+def log_ints(pattern, text):
+    """Every whole number a log line matching pattern (one group) reports."""
     return [int(x) for x in re.findall(pattern, text, re.M)]
 
 
@@ -122,13 +123,13 @@ def antenna_figures(block):
     logs = os.path.join(run, "logs", "minirail", block, "base")
     grt = open(os.path.join(logs, "5_1_grt.log")).read()
     repair = grt[grt.find("Repair antennas..."):]
-    found = _ints(r"GRT-0012\] Found (\d+) antenna violations", repair)
+    found = log_ints(r"GRT-0012\] Found (\d+) antenna violations", repair)
     drt = open(os.path.join(logs, "5_2_route.log")).read()
-    nets, pins = _ints(r"ANT-0002\] Found (\d+) net violations", drt), _ints(r"ANT-0001\] Found (\d+) pin violations", drt)
+    nets, pins = log_ints(r"ANT-0002\] Found (\d+) net violations", drt), log_ints(r"ANT-0001\] Found (\d+) pin violations", drt)
     diodes = len(re.findall(r"^\s*-\s+\S+\s+minirail__diode_2\b", open(os.path.join(res, "6_final.def")).read(), re.M))
     return {"grt_found": found[0] if found else None, "grt_left": found[-1] if found else None,
-            "grt_jumpers": sum(_ints(r"GRT-0302\] Inserted (\d+) jumpers", repair)),
-            "grt_diodes": sum(_ints(r"GRT-0015\] Inserted (\d+) diodes", repair)),
+            "grt_jumpers": sum(log_ints(r"GRT-0302\] Inserted (\d+) jumpers", repair)),
+            "grt_diodes": sum(log_ints(r"GRT-0015\] Inserted (\d+) diodes", repair)),
             "drt_nets": nets[-1] if nets else None, "drt_pins": pins[-1] if pins else None, "diodes": diodes}
 
 
